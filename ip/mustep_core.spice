@@ -1,0 +1,13 @@
+* Mustep core: EA, dynamic bias, sense stage, Mp1
+.subckt mustep_core vin vss en vrefs vfb vsense vout g2 ibias
+
+Xea vin vss en vrefs vfb vsense g1 ibias ithr vcas mustep_ea
+Xdyn vin g2 mustep_dynbias
+Xsense vin vss en isense ithr vsense g2 mustep_sense
+Xmp1 vin g1 vout vcas isense mustep_mp1
+
+* wire loads, estimates until the core is drawn
+Cw_g1 g1 vss 20f
+Cw_vcas vcas vss 10f
+Cw_isense isense vss 10f
+.ends mustep_core

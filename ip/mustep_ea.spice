@@ -1,0 +1,66 @@
+* Folded-cascode error amplifier with cascode (Ahuja) compensation
+.subckt mustep_ea vin vss en vrefs vfb vsense g1 ibias ithr vcas
+
+* enable inverter
+XMinvp enb en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinvn enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias reference, 1 uA from the ibias pin
+XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PMOS bias diode, 1 uA
+XMbn1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbp pbias pbias vin vin sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* tail, 2 uA
+* 2 uA: the outer loop's zero at beta*gm1/Cb stays below the crossover at no load
+XMtail tail pbias vin vin sky130_fd_pr__pfet_01v8 W=5 L=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+
+* input pair, well tied to the common source
+* 220 um x 0.18 um: 1.3 mV sigma of pair offset, low threshold at ss_cold
+XM1 fa vfb tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
+XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
+
+* folding sinks, 4 uA each, 3 uA left for each cascode branch
+* area 32 um2 each: their mismatch stays under the pair's
+XM3 fa ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.3 as=2.3 pd=17.2 ps=17.2
+XM4 fb ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.3 as=2.3 pd=17.2 ps=17.2
+
+* NMOS cascodes, the current buffer for Cb
+* short and wide for gm: the buffer pole must stay well above the loop crossover
+XM5 da ncas fa vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XM6 g1 ncas fb vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
+* PMOS mirror load, low-voltage cascode
+* W/L 2.5 at 3 uA: moderate inversion for matching, little headroom taken from g1
+XM7 pa da vin vin sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XM8 pb da vin vin sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XM9 da pcas pa vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+
+* NMOS cascode bias, 0.5 uA
+XMcp ncas pbias vin vin sky130_fd_pr__pfet_01v8 W=1.25 L=1 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* 0.42/8: about 0.25 V above the cascode's own gate drive, for the sinks' headroom
+XMcn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PMOS cascode bias, 0.5 uA
+XMpn pcas ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/4: leaves 0.25 to 0.4 V across the mirror devices
+XMpp pcas pcas vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* threshold branch for the sense stage, 0.5 uA
+XMthr ithr ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica cascode bias, 0.5 uA diode hung off vsense
+* vsense rather than vout, so a break at vsense opens this path too
+XMvc vcas vcas vsense vin sky130_fd_pr__pfet_01v8 W=0.5 L=0.25 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMvn vcas ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compensation capacitor Cb, vsense to the output-side folding node
+* 0.8 pF: its pole with the buffer's 1/gm stays above the local loop's crossover at 1 mA
+XCb fb vsense sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* disable: pass devices off
+XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mustep_ea

@@ -1,0 +1,38 @@
+* Reference soft-start RC with its discharge switch
+.subckt mustep_softstart vin vss en vref vrefs
+
+* Series resistor
+* 215.9 um: 50 kOhm unit, four give 200 kOhm
+XR1 vref series1 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+* same unit
+XR2 series1 series2 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+* same unit
+XR3 series2 series3 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+* same unit
+XR4 series3 vrefs vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+
+* Reference capacitor
+* 28.72 um square: 1.67 pF unit, six give 10 pF and tau = 2 us
+XC1 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* same unit
+XC2 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* same unit
+XC3 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* same unit
+XC4 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* same unit
+XC5 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* same unit
+XC6 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+
+* Enable inverter
+* minimum width: drives only the switch gate
+XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84 um: twice the NMOS, so en_b rises in a few ns
+XMinvp en_b en vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Discharge switch
+* 3 / 0.5 um: about 1 kOhm on, so vrefs stays under 3 mV against the driven vref; 30 pA off at ff, 105 C
+XMdis vrefs en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends mustep_softstart

@@ -1,0 +1,363 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mustep.loopgain import (  # noqa: E402
+    MeasurementError,
+    crossover,
+    damping_from_decay,
+    decay_ratio,
+    equivalent_phase_margin,
+    loop_gain,
+    read_wrdata,
+)
+
+CASES = ROOT / "tests" / "cases" / "loopgain"
+POST = ROOT / "benches" / "stability_post.py"
+TAGS = ["0p1ma", "2ma", "20ma", "sw1", "sw2", "sw3", "sw4", "sw5"]
+FREQ = np.logspace(1, 9, 161)
+
+
+# synthetic loops
+
+def poles_loop(freq, gain, poles_hz):
+    s = 2j * np.pi * np.asarray(freq)
+    T = gain * np.ones_like(s)
+    for pole in poles_hz:
+        T = T / (1 + s / (2 * np.pi * pole))
+    return T
+
+
+def exact_crossover(gain, poles_hz):
+    low, high = poles_hz[0], 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(poles_loop(middle, gain, poles_hz)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles_hz)
+
+
+def thevenin(freq, gain, poles_hz):
+    """Driver E = -A*V(Y) behind Zo at X, load Zi at Y."""
+    s = 2j * np.pi * freq
+    return poles_loop(freq, gain, poles_hz), 1e3 + s * 1e-6, 1 / (1 / 10e3 + s * 10e-12)
+
+
+def thevenin_injection(freq, gain, poles_hz):
+    A, Zo, Zi = thevenin(freq, gain, poles_hz)
+    return A + Zo / Zi, (A + 1) * Zi / Zo, A * Zi / (Zi + Zo)
+
+
+# synthetic kicks
+
+def kick_time(periods, period=100e-9):
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.002, 0.014, size=int(periods / 0.008)) * period
+    return np.concatenate([[-1e-9], np.cumsum(steps) - steps[0]])
+
+
+def ringing_kick(zeta, sign=-1, periods=6, period=100e-9):
+    time = kick_time(periods, period)
+    omega_d = 2 * np.pi / period
+    sigma = zeta * omega_d / math.sqrt(1 - zeta**2)
+    t = np.clip(time, 0, None)
+    ring = np.exp(-sigma * t) * np.sin(omega_d * t)
+    regulation = 50e-6 * (time >= 0)
+    return time, 1.5 + sign * (10e-3 * ring + regulation)
+
+
+def monotonic_kick(periods=6, period=100e-9):
+    time = kick_time(periods, period)
+    t = np.clip(time, 0, None)
+    return time, 1.5 - 10e-3 * (np.exp(-t / period) - np.exp(-t / (0.2 * period))) - 50e-6 * (time >= 0)
+
+
+def ratio_of(zeta):
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+
+
+# wrdata files
+
+def write_wrdata(path, names, columns):
+    lines = ["".join(f" {name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_load(folder, tag, poles_hz, kick):
+    tv, ti, _ = thevenin_injection(FREQ, 1000, poles_hz)
+    write_wrdata(
+        folder / f"loop_{tag}.txt",
+        ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"],
+        [FREQ, tv.real, tv.imag, ti.real, ti.imag],
+    )
+    write_wrdata(folder / f"kick_{tag}.txt", ["time", "vout"], list(kick))
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, str(POST)], env=environment, capture_output=True, text=True, cwd=ROOT, timeout=60
+    )
+
+
+# Loads for the post script: the ring-down sets the row at 0p1ma, the break at 2ma.
+LOADS = {
+    "0p1ma": ([1e3, 1e6], 0.2),
+    "2ma": ([1e3, 300e3], None),
+    **{tag: ([1e3], 0.5) for tag in TAGS[2:]},
+}
+
+
+@pytest.fixture
+def stability_dir(tmp_path):
+    for tag, (poles_hz, zeta) in LOADS.items():
+        kick = ringing_kick(zeta) if zeta else monotonic_kick()
+        write_load(tmp_path, tag, poles_hz, kick)
+    return tmp_path
+
+
+# reader
+
+def test_reads_ngspice_ac_file():
+    names = ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"]
+    freq, tv_re, tv_im, ti_re, ti_im = read_wrdata(CASES / "wrdata_ac.txt", names)
+    assert freq.size == 8
+    assert freq[0] == 10.0
+    assert tv_im[0] == pytest.approx(-6.28318528e-05)
+
+
+def test_reads_ngspice_tran_file():
+    # ngspice printed the last time point twice here
+    time, vout = read_wrdata(CASES / "wrdata_tran.txt", ["time", "vout"])
+    assert time.size == 6
+    assert time[-1] == time[-2] == 12e-6
+    assert vout[-1] == pytest.approx(-7.94965214e-05)
+
+
+def test_rejects_complex_pair_columns(tmp_path):
+    path = tmp_path / "pairs.txt"
+    write_wrdata(path, ["frequency", "tv", "tv"], [FREQ, FREQ, FREQ])
+    with pytest.raises(MeasurementError, match="header"):
+        read_wrdata(path, ["frequency", "tv_re", "tv_im"])
+
+
+def test_rejects_nan_value(tmp_path):
+    path = tmp_path / "nan.txt"
+    write_wrdata(path, ["time", "vout"], [[0.0, 1e-9, 2e-9], [1.5, float("nan"), 1.5]])
+    assert " nan " in path.read_text()
+    with pytest.raises(MeasurementError, match="NaN"):
+        read_wrdata(path, ["time", "vout"])
+
+
+# loop gain
+
+def test_double_injection_gives_thevenin_loop_gain():
+    tv, ti, T_true = thevenin_injection(FREQ, 1000, [1e3, 5e6])
+    assert np.max(np.abs(loop_gain(tv, ti) / T_true - 1)) < 1e-9
+
+
+def test_injection_ratios_from_node_equations():
+    A, Zo, Zi = thevenin(FREQ, 1000, [1e3, 5e6])
+    tv_known, ti_known, _ = thevenin_injection(FREQ, 1000, [1e3, 5e6])
+
+    # 1 V in series, V(Y) - V(X) = 1
+    v_y = 1 / (1 + A + Zo / Zi)
+    v_x = v_y - 1
+    assert np.allclose(-v_x / v_y, tv_known, rtol=1e-12)
+
+    # 1 A into the junction; both currents run from X toward Y, as ti needs
+    v = 1 / (1 / Zi + (A + 1) / Zo)
+    i_x = (-A * v - v) / Zo
+    i_y = v / Zi
+    assert np.allclose(-i_x / i_y, ti_known, rtol=1e-12)
+
+
+@pytest.mark.parametrize("poles_hz", [[1e3], [1e3, 1e6], [1e3, 300e3], [1e3, 2e6, 4e6]])
+def test_crossover_of_pole_loops(poles_hz):
+    ugf, pm = crossover(FREQ, poles_loop(FREQ, 1000, poles_hz))
+    ugf_true, pm_true = exact_crossover(1000, poles_hz)
+    assert ugf == pytest.approx(ugf_true, rel=0.01)
+    assert pm == pytest.approx(pm_true, abs=0.5)
+
+
+def test_two_pole_margin_known_value():
+    # second pole at the one-pole crossover: 90 - atan(0.786) deg
+    ugf, pm = crossover(FREQ, poles_loop(FREQ, 1000, [1e3, 1e6]))
+    assert ugf == pytest.approx(786.2e3, rel=0.01)
+    assert pm == pytest.approx(51.8, abs=0.5)
+
+
+def two_crossing_loop(first_phase, last_phase):
+    """|T| falls through 1 at 10^3.13 Hz, comes back at 10^4.14 Hz and falls again at 10^5.5 Hz."""
+    log_freq = np.log10(FREQ)
+    log_mag = np.interp(log_freq, [1, 3.5, 5, 6, 9], [2.13, -0.37, 0.5, -0.5, -3.5])
+    phase = np.interp(
+        log_freq,
+        [1, 2.9, 3.3, 3.9, 4.4, 5.3, 5.7, 9],
+        [0, first_phase, first_phase, -125, -125, last_phase, last_phase, last_phase - 100],
+    )
+    return 10**log_mag * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_phase, last_phase", [(-150, -110), (-110, -150)])
+def test_two_crossings_report_worse_margin(first_phase, last_phase):
+    ugf, pm = crossover(FREQ, two_crossing_loop(first_phase, last_phase))
+    assert ugf == pytest.approx(10**5.5, rel=0.01)
+    assert pm == pytest.approx(30, abs=0.5)
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(MeasurementError, match="negative feedback"):
+        crossover(FREQ, -poles_loop(FREQ, 1000, [1e3]))
+
+
+@pytest.mark.parametrize("gain, match", [(0.5, "below unity"), (1e9, "above unity")])
+def test_loop_without_crossing_fails(gain, match):
+    with pytest.raises(MeasurementError, match=match):
+        crossover(FREQ, poles_loop(FREQ, gain, [1e3]))
+
+
+def test_garbled_loop_fails():
+    T = poles_loop(FREQ, 1000, [1e3])
+    with pytest.raises(MeasurementError, match="NaN"):
+        crossover(FREQ, np.where(FREQ == FREQ[40], np.nan, T))
+    with pytest.raises(MeasurementError, match="ascending"):
+        crossover(FREQ[[0, 1, 3, 2, *range(4, FREQ.size)]], T)
+    with pytest.raises(MeasurementError, match="ascending"):
+        crossover(FREQ[[0, 1, 1, *range(3, FREQ.size)]], T)
+    with pytest.raises(MeasurementError, match="shape"):
+        crossover(FREQ[:-1], T)
+
+
+# ring-down
+
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("zeta", [0.2, 0.5])
+def test_decay_of_damped_ring(zeta, sign):
+    ratio = decay_ratio(*ringing_kick(zeta, sign))
+    assert ratio == pytest.approx(ratio_of(zeta), rel=0.03)
+    assert damping_from_decay(ratio) == pytest.approx(zeta, rel=0.03)
+
+
+def test_kick_time_order():
+    time, vout = ringing_kick(0.5)
+    repeated = decay_ratio(np.append(time, time[-1]), np.append(vout, vout[-1]))
+    assert repeated == pytest.approx(decay_ratio(time, vout), rel=1e-6)
+    time[[100, 101]] = time[[101, 100]]
+    with pytest.raises(MeasurementError, match="ascending"):
+        decay_ratio(time, vout)
+
+
+def test_monotonic_recovery_has_no_decay():
+    assert decay_ratio(*monotonic_kick()) == 0
+
+
+def test_overshoot_under_one_percent_is_none():
+    assert ratio_of(0.85) < 0.01
+    assert decay_ratio(*ringing_kick(0.85)) == 0
+
+
+@pytest.mark.parametrize("zeta", [0, -0.05])
+def test_unsettled_ring_fails(zeta):
+    with pytest.raises(MeasurementError, match="settled"):
+        decay_ratio(*ringing_kick(zeta))
+
+
+def test_record_cut_in_second_lobe_fails():
+    time, vout = ringing_kick(0.5)
+    keep = time < 60e-9
+    with pytest.raises(MeasurementError):
+        decay_ratio(time[keep], vout[keep])
+
+
+def test_growing_ratio_gives_negative_margin():
+    assert damping_from_decay(1.5) < 0
+    assert equivalent_phase_margin(damping_from_decay(1.5)) < 0
+
+
+def test_damping_and_equivalent_margin():
+    assert damping_from_decay(0) == 1
+    for zeta in (0.1, 0.3, 0.7):
+        assert damping_from_decay(ratio_of(zeta)) == pytest.approx(zeta, rel=1e-12)
+    assert equivalent_phase_margin(1) == pytest.approx(76.3, abs=0.05)
+    assert equivalent_phase_margin(0.5) == pytest.approx(51.8, abs=0.05)
+    assert equivalent_phase_margin(0.2) == pytest.approx(22.6, abs=0.05)
+    with pytest.raises(MeasurementError):
+        damping_from_decay(float("nan"))
+
+
+# post script
+
+def parse_figures(stdout):
+    figures = []
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures.append((name, float(value)))
+    return figures
+
+
+def test_post_prints_every_figure(stability_dir):
+    result = run_post(stability_dir)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    names = [name for name, _ in figures]
+    values = dict(figures)
+
+    for tag in TAGS:
+        for name in (f"pm_break_{tag}_deg", f"ugf_{tag}_mhz", f"decay_{tag}", f"pm_ring_{tag}_deg"):
+            assert names.count(name) == 1
+    assert names.count("pm_0p1ma_deg") == names.count("pm_2ma_deg") == names.count("pm_20ma_deg") == 1
+    assert names.count("pm_switch_deg") == 5
+
+    ugf, pm_break = crossover(FREQ, thevenin_injection(FREQ, 1000, LOADS["0p1ma"][0])[2])
+    assert pm_break > 30
+    assert values["ugf_0p1ma_mhz"] == pytest.approx(ugf / 1e6, rel=1e-3)
+    assert values["pm_break_0p1ma_deg"] == pytest.approx(pm_break, abs=0.05)
+    assert values["pm_0p1ma_deg"] == pytest.approx(22.6, abs=0.7)
+
+    _, pm_break = crossover(FREQ, thevenin_injection(FREQ, 1000, LOADS["2ma"][0])[2])
+    assert pm_break < 70
+    assert values["pm_ring_2ma_deg"] == pytest.approx(76.3, abs=0.05)
+    assert values["pm_2ma_deg"] == pytest.approx(pm_break, abs=0.05)
+
+    assert values["decay_sw3"] == pytest.approx(ratio_of(0.5), rel=0.03)
+    assert values["pm_switch_deg"] == pytest.approx(51.8, abs=0.7)
+
+
+def cut_mid_row(path):
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2 + 7])
+
+
+def put_nan(path):
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(lines[50].split()[2], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_fails_on_bad_input(stability_dir):
+    (stability_dir / "kick_sw3.txt").unlink()
+    cut_mid_row(stability_dir / "loop_20ma.txt")
+    put_nan(stability_dir / "loop_2ma.txt")
+    (stability_dir / "loop_sw5.txt").write_text("Error: no such vector tv_re\n")
+
+    result = run_post(stability_dir)
+    assert result.returncode != 0
+    for tag in ("sw3", "20ma", "2ma", "sw5"):
+        assert f"load {tag}:" in result.stderr
+    names = [name for name, _ in parse_figures(result.stdout)]
+    assert names.count("pm_switch_deg") == 3
+    assert "pm_0p1ma_deg" in names
