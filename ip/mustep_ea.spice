@@ -22,10 +22,11 @@ XMtail tail pbias vin vin sky130_fd_pr__pfet_01v8 W=5 L=1 nf=2 ad=1.45 as=1.45 p
 XM1 fa vfb tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
 XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
 
-* folding sinks, 4 uA each, 3 uA left for each cascode branch
-* area 32 um2 each: their mismatch stays under the pair's
-XM3 fa ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.3 as=2.3 pd=17.2 ps=17.2
-XM4 fb ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.3 as=2.3 pd=17.2 ps=17.2
+* folding sinks, 6 uA each, 5 uA left for each cascode branch
+* 5 uA: the buffer pole gm/Cb stays near 2x the local loop's crossover through the switchover
+* 24/8: 0.8 mV of input offset sigma from the pair of them
+XM3 fa ibias vss vss sky130_fd_pr__nfet_01v8 W=24 L=8 nf=4 ad=7 as=7 pd=50 ps=50
+XM4 fb ibias vss vss sky130_fd_pr__nfet_01v8 W=24 L=8 nf=4 ad=7 as=7 pd=50 ps=50
 
 * NMOS cascodes, the current buffer for Cb
 * short and wide for gm: the buffer pole must stay well above the loop crossover
@@ -33,9 +34,10 @@ XM5 da ncas fa vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2
 XM6 g1 ncas fb vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * PMOS mirror load, low-voltage cascode
-* W/L 2.5 at 3 uA: moderate inversion for matching, little headroom taken from g1
-XM7 pa da vin vin sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XM8 pb da vin vin sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* W/L 2.5 at 5 uA: moderate inversion for matching, little headroom taken from g1
+* 15/6: 1.5 mV of input offset sigma; longer would put the mirror pole near the crossover
+XM7 pa da vin vin sky130_fd_pr__pfet_01v8 W=15 L=6 nf=3 ad=4.4 as=4.4 pd=31.7 ps=31.7
+XM8 pb da vin vin sky130_fd_pr__pfet_01v8 W=15 L=6 nf=3 ad=4.4 as=4.4 pd=31.7 ps=31.7
 XM9 da pcas pa vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
@@ -58,8 +60,9 @@ XMvc vcas vcas vsense vin sky130_fd_pr__pfet_01v8 W=0.5 L=0.25 nf=1 ad=0.15 as=0
 XMvn vcas ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation capacitor Cb, vsense to the output-side folding node
-* 0.8 pF: its pole with the buffer's 1/gm stays above the local loop's crossover at 1 mA
-XCb fb vsense sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 1 pF: less moves the outer loop's zero above the no-load crossover, more brings the
+* buffer pole down onto the crossover near the switchover
+XCb fb vsense sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * disable: pass devices off
 XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,9 +11,10 @@ XMtd ithr ithr vin vin sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 * 40 um: 20 uA, so Mp2 starts at 50 x 20 uA = 1 mA in Mp1
 XMt g2 ithr vin vin sky130_fd_pr__pfet_01v8 W=40 L=1 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* nested Miller capacitor, two units of about 1.5 pF
-XCm1 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-XCm2 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+* nested Miller capacitor, two units of about 2.6 pF
+* 5 pF: the phase margin just above the switchover falls with less
+XCm1 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+XCm2 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 
 * disable: Mp2 off
 XMoff g2 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -92,7 +92,10 @@ def crossover(freq, T):
     margins = []
     for k in crossings:
         u = -log_mag[k] / (log_mag[k + 1] - log_mag[k])
-        margins.append(180 + phase[k] + u * (phase[k + 1] - phase[k]))
+        margin = 180 + phase[k] + u * (phase[k + 1] - phase[k])
+        # A conditionally stable loop can lag past -180 deg and recover before
+        # crossover; the margin is the distance from -180 deg, whichever turn.
+        margins.append((margin + 180) % 360 - 180)
         ugf = math.exp(log_freq[k] + u * (log_freq[k + 1] - log_freq[k]))
     return ugf, min(margins)
 

@@ -218,6 +218,18 @@ def test_two_crossings_report_worse_margin(first_phase, last_phase):
     assert pm == pytest.approx(30, abs=0.5)
 
 
+def test_conditionally_stable_loop_margin():
+    # the lag jumps by 200 deg between two points, which unwrapping reads as a
+    # 160 deg lead; the margin must still be 45 deg, not 405
+    log_freq = np.log10(FREQ)
+    log_mag = np.interp(log_freq, [1, 6, 9], [4, 0, -3])
+    jump = log_freq > 4.5
+    phase = np.where(jump, -300 + (log_freq - 4.5) / 1.5 * 165, np.interp(log_freq, [1, 4.5], [0, -100]))
+    ugf, pm = crossover(FREQ, 10**log_mag * np.exp(1j * np.radians(phase)))
+    assert ugf == pytest.approx(1e6, rel=0.01)
+    assert pm == pytest.approx(45, abs=0.5)
+
+
 def test_positive_feedback_fails():
     with pytest.raises(MeasurementError, match="negative feedback"):
         crossover(FREQ, -poles_loop(FREQ, 1000, [1e3]))

@@ -1,0 +1,78 @@
+# Mustep benches, tests and generated views
+
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+.DEFAULT_GOAL := sim
+.NOTPARALLEL:
+
+CONFIG := signoff/mustep.toml
+CORNER ?= tt
+JOBS ?= 1
+BENCHES ?= loadsweep iq loadstep loadsteps stability dropout psr startup noise
+BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbias blk_mp1
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim blocks test cout clean tools
+
+# Tool and kit guard
+tools:
+	@[ -n "$${PDK_ROOT:-}" ] || { echo "make: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
+	@[ -d "$$PDK_ROOT/sky130A" ] || { echo "make: $$PDK_ROOT/sky130A does not exist" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+
+# Benches one at a time
+# Every bench runs even after one fails, and the list of failures ends the run.
+define run_benches
+failed=""
+for bench in $(1); do
+	out=build/signoff/mustep.sim.$$bench
+	echo "== $$bench at $(CORNER)"
+	if signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 -j $(JOBS) --out $$out; then
+		if [ "$$(wc -l < $$out/spec/table.md)" -gt 2 ]; then cat $$out/spec/table.md; fi
+	else
+		failed="$$failed $$bench"
+	fi
+	echo
+done
+if [ -n "$$failed" ]; then echo "make: failed:$$failed" >&2; exit 1; fi
+endef
+
+.ONESHELL:
+
+sim: | tools
+	@$(call run_benches,$(BENCHES))
+
+blocks: | tools
+	@$(call run_benches,$(BLOCKS))
+
+# CI
+# Only PASS and OPEN verdicts count, so a run cut short without a verdict line fails.
+test: | tools
+	@status=0
+	mkdir -p build/test
+	echo "== unit tests"
+	python3 -m pytest -q -p no:cacheprovider tests || status=1
+	for config in $(CONFIGS); do
+		log=build/test/$$(basename $$config .toml).log
+		echo
+		echo "== signoff run $$config"
+		signoff run $$config -j $(JOBS) 2>&1 | tee $$log || true
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 || true)
+		case "$$verdict" in
+			"SIGNOFF PASS"* | "SIGNOFF OPEN"*) ;;
+			*) status=1 ;;
+		esac
+	done
+	[ -n "$(CONFIGS)" ] || { echo "make: no configuration in signoff/" >&2; status=1; }
+	echo
+	echo "== open items (signoff/pending)"
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi
+	exit $$status
+
+# Generated views
+cout: | tools
+	python3 ip/gen_cout.py
+
+clean: | tools
+	rm -rf build

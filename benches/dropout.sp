@@ -1,0 +1,36 @@
+Mustep dropout: supply sweep at 20 mA
+.include ip/mustep_core.spice
+.include ip/mustep.spice
+
+* supplies and references
+Vsup sup 0 {vdd}
+Rsup sup vin 0.2
+Vref refsrc 0 0.6
+Rref refsrc vref 10k
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Iib 0 ibias 1u
+Rib ibias 0 100meg
+
+* regulator at 20 mA
+XDUT vin 0 en vref ibias vout vout mustep
+Iload vout 0 dc 20m
+
+.control
+let supply = @vsup[dc]
+save v(vin) v(vout) v(xdut.xcore.xea.tail)
+dc vsup 1.45 $&supply 1m
+* the sweep ends at the corner's supply
+let last = length(v(vout)) - 1
+let nominal = v(vout)[last]
+let limit = 0.99*nominal
+let headroom = v(vin) - v(vout)
+let tail_sd = v(vin) - v(xdut.xcore.xea.tail)
+meas dc drop find headroom when v(vout)=$&limit cross=last
+meas dc tail find tail_sd when v(vout)=$&limit cross=last
+let dropout = drop*1e3
+let tail_mv = tail*1e3
+echo "dropout_mv = $&dropout"
+echo "tail_sd_mv = $&tail_mv"
+.endc
+.end

@@ -1,0 +1,29 @@
+Mustep loadsweep: output error from 0.1 to 20 mA
+.include ip/mustep_core.spice
+.include ip/mustep.spice
+
+* supplies and references
+Vsup sup 0 {vdd}
+Rsup sup vin 0.2
+Vref refsrc 0 0.6
+Rref refsrc vref 10k
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Iib 0 ibias 1u
+Rib ibias 0 100meg
+
+* regulator, vsense tied at the load
+XDUT vin 0 en vref ibias vout vout mustep
+Iload vout 0 dc 0.1m
+
+.control
+save v(vout)
+dc iload 0.1m 20m 0.1m
+let error = 100*abs(v(vout) - 1.5)/1.5
+meas dc error_pct max error
+let vmin = vecmin(v(vout))
+let vmax = vecmax(v(vout))
+echo "vout_min_v = $&vmin"
+echo "vout_max_v = $&vmax"
+.endc
+.end

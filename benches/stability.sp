@@ -1,0 +1,90 @@
+Mustep stability: loop gain at the vsense pin and ring-down after a load kick
+.include ip/mustep_core.spice
+.include ip/mustep.spice
+
+* supplies and references
+Vsup sup 0 {vdd}
+Rsup sup vin 0.2
+Vref refsrc 0 0.6
+Rref refsrc vref 10k
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Iib 0 ibias 1u
+Rib ibias 0 100meg
+
+* regulator, loop broken between vout and vsense
+XDUT vin 0 en vref ibias vout vsense mustep
+Vx vout junction dc 0 ac 0
+Vy junction vsense dc 0
+Iinj 0 junction dc 0 ac 0
+
+* load and kick
+Vload vout load 0
+Iload load 0 dc 0.1m
+Ikick vout 0 dc 0 pulse(0 50u 100n 5n 5n 1 2)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* switchover current: the load where Mp2 carries a tenth of it
+save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+dc iload 0.2m 4m 20u
+* the kit model reports a PMOS drain current as positive
+let mp2 = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+let share = mp2/i(vload)
+meas dc switch_a when share=0.1 cross=1
+let switch_ma = switch_a*1e3
+echo "switch_ma = $&switch_ma"
+set switch = $&switch_a
+
+* Mp1 current at 20 mA
+op
+alter iload dc = 20m
+op
+let mp1_20 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+let mp1_20ma_ma = mp1_20*1e3
+echo "mp1_20ma_ma = $&mp1_20ma_ma"
+
+let s1 = 0.7*$switch
+let s2 = 0.85*$switch
+let s3 = 1.0*$switch
+let s4 = 1.2*$switch
+let s5 = 1.5*$switch
+set loads = ( 0.1m 2m 20m $&s1 $&s2 $&s3 $&s4 $&s5 )
+set tags = ( "0p1ma" "2ma" "20ma" "sw1" "sw2" "sw3" "sw4" "sw5" )
+set k = 1
+foreach tag $tags
+  set load = $loads[$k]
+  alter iload dc = $load
+
+* voltage injection
+  alter vx acmag = 1
+  alter iinj acmag = 0
+  ac dec 20 10 1g
+  set vplot = $curplot
+  let tv = -v(vout)/v(vsense)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+
+* current injection
+  alter vx acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 10 1g
+  let ti = -i(vx)/i(vy)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  let tv_re = {$vplot}.tv_re
+  let tv_im = {$vplot}.tv_im
+  wrdata loop_{$tag}.txt tv_re tv_im ti_re ti_im
+  alter iinj acmag = 0
+
+* ring-down
+  tran 1n 6.1u 90n 1n
+  let vout = v(vout)
+  wrdata kick_{$tag}.txt vout
+  let next = $k + 1
+  set k = $&next
+end
+.endc
+.end
