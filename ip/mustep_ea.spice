@@ -18,15 +18,18 @@ XMbp pbias pbias vin vin sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.73 as=0.73 
 XMtail tail pbias vin vin sky130_fd_pr__pfet_01v8 W=5 L=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 
 * input pair, well tied to the common source
-* 220 um x 0.18 um: 1.3 mV sigma of pair offset, low threshold at ss_cold
-XM1 fa vfb tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
-XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.18 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
+* 220 um x 0.25 um: 1.1 mV sigma of pair offset, 0.25 V left for the tail at the ss_cold dropout point
+* L 0.25 rather than 0.18: the drain resistance at the folding nodes sets the 10 kHz supply rejection
+* at ff_hot, which was 29.8 dB at 0.18 um
+XM1 fa vfb tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
+XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
 
-* folding sinks, 6 uA each, 5 uA left for each cascode branch
-* 5 uA: the buffer pole gm/Cb stays near 2x the local loop's crossover through the switchover
-* 24/8: 0.8 mV of input offset sigma from the pair of them
-XM3 fa ibias vss vss sky130_fd_pr__nfet_01v8 W=24 L=8 nf=4 ad=7 as=7 pd=50 ps=50
-XM4 fb ibias vss vss sky130_fd_pr__nfet_01v8 W=24 L=8 nf=4 ad=7 as=7 pd=50 ps=50
+* folding sinks, 7.5 uA each, 6.5 uA left for each cascode branch
+* 6.5 uA: the buffer pole gm/Cb stays near 2x the local loop's crossover just below the switchover
+* 23/8: 0.8 mV of input offset sigma from the pair of them; against the 2/4 reference
+* the longer L mirrors at 7.8x per 6x of W/L, so W is trimmed to 23 for 7.5 uA
+XM3 fa ibias vss vss sky130_fd_pr__nfet_01v8 W=23 L=8 nf=4 ad=6.7 as=6.7 pd=48 ps=48
+XM4 fb ibias vss vss sky130_fd_pr__nfet_01v8 W=23 L=8 nf=4 ad=6.7 as=6.7 pd=48 ps=48
 
 * NMOS cascodes, the current buffer for Cb
 * short and wide for gm: the buffer pole must stay well above the loop crossover
@@ -34,10 +37,10 @@ XM5 da ncas fa vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2
 XM6 g1 ncas fb vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * PMOS mirror load, low-voltage cascode
-* W/L 2.5 at 5 uA: moderate inversion for matching, little headroom taken from g1
-* 15/6: 1.5 mV of input offset sigma; longer would put the mirror pole near the crossover
-XM7 pa da vin vin sky130_fd_pr__pfet_01v8 W=15 L=6 nf=3 ad=4.4 as=4.4 pd=31.7 ps=31.7
-XM8 pb da vin vin sky130_fd_pr__pfet_01v8 W=15 L=6 nf=3 ad=4.4 as=4.4 pd=31.7 ps=31.7
+* W/L 3.25 at 6.5 uA: moderate inversion for matching, little headroom taken from g1
+* 19.5/6: 1.5 mV of input offset sigma; longer would put the mirror pole near the crossover
+XM7 pa da vin vin sky130_fd_pr__pfet_01v8 W=19.5 L=6 nf=3 ad=5.7 as=5.7 pd=41 ps=41
+XM8 pb da vin vin sky130_fd_pr__pfet_01v8 W=19.5 L=6 nf=3 ad=5.7 as=5.7 pd=41 ps=41
 XM9 da pcas pa vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
@@ -48,8 +51,8 @@ XMcn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 p
 
 * PMOS cascode bias, 0.5 uA
 XMpn pcas ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.42/4: leaves 0.25 to 0.4 V across the mirror devices
-XMpp pcas pcas vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/8: keeps the mirror devices out of triode at ss_cold, where 0.42/4 cost 10 dB of gain
+XMpp pcas pcas vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * threshold branch for the sense stage, 0.5 uA
 XMthr ithr ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

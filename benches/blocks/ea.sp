@@ -36,14 +36,17 @@ save v(g1) v(vfb) i(vout) i(vmeter)
 
 * Output range, Mp1 on g1
 dc vfeedback 0.3 0.9 10m
-meas dc g1_max_v max v(g1)
-meas dc g1_min_v min v(g1)
+meas dc g1_top max v(g1)
+meas dc g1_bottom min v(g1)
 meas dc coarse when i(vout)=1m
+let g1_max_v = g1_top
+let g1_min_v = g1_bottom
 echo "g1_max_v = $&g1_max_v"
 echo "g1_min_v = $&g1_min_v"
 
 * Balance: vfb where Mp1 carries 1 mA
-* Bisect with single operating points, because a fine dc sweep of vfb needs gmin stepping at most points and runs ten times longer.
+* Bisect with single operating points, because a fine dc sweep of vfb needs gmin
+* stepping at most points and runs ten times longer.
 let low = coarse - 10m
 let high = coarse + 10m
 set low = $&low
@@ -71,9 +74,10 @@ echo "mp1_ma = $&mp1_ma"
 * Open-loop response at balance
 ac dec 20 10 1g
 let gain_db = db(v(g1) / v(vfb))
-meas ac ea_gain_db find gain_db at=10
-meas ac ugf when gain_db=0 cross=1
-let ea_ugf_mhz = ugf / 1e6
+meas ac gain_10hz find gain_db at=10
+meas ac unity when gain_db=0 cross=1
+let ea_gain_db = gain_10hz
+let ea_ugf_mhz = unity / 1e6
 echo "ea_gain_db = $&ea_gain_db"
 echo "ea_ugf_mhz = $&ea_ugf_mhz"
 .endc
