@@ -51,8 +51,9 @@ let s2 = 0.85*$switch
 let s3 = 1.0*$switch
 let s4 = 1.2*$switch
 let s5 = 1.5*$switch
-set loads = ( 0.1m 2m 20m $&s1 $&s2 $&s3 $&s4 $&s5 )
-set tags = ( "0p1ma" "2ma" "20ma" "sw1" "sw2" "sw3" "sw4" "sw5" )
+* no load has no row, but its margin is the lowest, so it is printed as a figure of our own
+set loads = ( 0.1m 2m 20m $&s1 $&s2 $&s3 $&s4 $&s5 0 )
+set tags = ( "0p1ma" "2ma" "20ma" "sw1" "sw2" "sw3" "sw4" "sw5" "0ma" )
 set k = 1
 foreach tag $tags
   set load = $loads[$k]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan read the specification and the plan and worked failing cases through them by hand calculation, with small nodal models of the loop. Nothing was simulated in the review itself. The first seven rows below are its findings. The last three come from a second review of the design after it had moved from the plan. Where a fix changed after the review because of a simulation result, the row says so.
+Before any design work, reviewers who had no part in the plan read the specification and the plan and worked failing cases through them by hand calculation, with small nodal models of the loop. Nothing was simulated in the review itself. The first seven rows below are its findings. The last three come from a second review of the plan, also by reading. Where a fix changed after the review because of a simulation result, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Status
    * - Three-stage mode oscillates through Cb's local loop at 2 and 20 mA. The pole at g2 sits inside a loop with a DC gain of about 475, against a Routh limit near 43.
      - Blocks pm_2ma, pm_20ma, pm_switchover and the limit-cycle row
-     - Cm from g2 to vsense, as in the plan. Simulation at tt then replaced the plan's dynamic bias (third row) with a replica of Mp2 at 1/2000 that loads g2 as a diode. Mp2 carries about 2000 times the sense current less the 20 uA threshold, and g2 is a mirror node rather than a high-impedance one.
+     - Cm from g2 to vsense, as in the plan. Simulation at tt then replaced the plan's dynamic bias (third row) with a replica of Mp2, 1/2000 by width and 1/500 to 1/1300 in effect, that loads g2 as a diode. Mp2 carries that ratio times the sense current less the 9 uA threshold, and g2 is a mirror node rather than a high-impedance one.
      - Stability bench (loop break and ring-down) and loadsteps ripple at every corner
      - Exists now
    * - The loop break at vsense cannot see Cb's local loop. At 20 mA it read 100 to 115 degrees while the opened loop already held right-half-plane poles.
@@ -24,17 +24,17 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Exists now
    * - The two-stage Cb pole pair is underdamped (damping 0.23 at 0.1 mA and 0.13 at the switchover), because Mp1's gm rises 35 times while the buffer current stays fixed.
      - Threatens pm_0p1ma and pm_switchover
-     - The plan's fix, Md from g1 into both folding sinks, failed in simulation at tt. The EA's common-mode-to-output error (0.3 to 3%) times gm(Md) times the EA's output resistance of tens of megaohms gave a positive-feedback loop gain well above 1 from 0.1 mA up, and the break read 180 degrees of phase at DC. Md no longer feeds the sinks, and the dynamic-bias device is now the Mp2 replica of the first row. A smaller Cb (0.8 pF) now keeps the buffer pole gm/Cb above the local loop's crossover at 1 mA.
+     - The plan's fix, Md from g1 into both folding sinks, failed in simulation at tt. The EA's common-mode-to-output error (0.3 to 3%) times gm(Md) times the EA's output resistance of tens of megaohms gave a positive-feedback loop gain well above 1 from 0.1 mA up, and the break read 180 degrees of phase at DC. Md no longer feeds the sinks, and the dynamic-bias device is now the Mp2 replica of the first row. Instead, Cb is 1 pF and each cascode branch carries 6.5 uA, which keeps the buffer pole gm/Cb near twice the local loop's crossover up to the switchover. The threshold sits near 0.45 mA, so Mp2 and Cm take over before Mp1's gm outruns the buffer.
      - pm_0p1ma and pm_switchover, loop break and ring-down, at every corner
      - Exists now
    * - The sense ratio is set by drain voltage, not by K. With Ms at about 1.2 V and Mp1 at 0.3 V, DIBL makes Ms carry 2.4 to 5 times its share, and the threshold falls toward zero.
      - Threatens the pm rows and iq_noload
      - Ms keeps its PMOS cascode, biased by the vcas diode hung off vsense, so its drain follows the output. Mp1 and Ms are 0.35 um long rather than 0.15 um, because simulation at ff_hot showed Mp1 carrying the 8 uA divider current at only 0.23 V of gate drive, which the EA output cannot reach.
-     - Stability bench prints the switchover current and Mp1's current at 20 mA at every corner, to be read against 0.5 to 2 mA and 0.5 mA. Neither is a row.
+     - Stability bench prints the switchover current and Mp1's current at 20 mA at every corner, to be read against the plan's 0.5 to 2 mA and 0.5 mA. Neither is a row. The switchover now sits near 0.45 mA by design, below the plan's window (third row).
      - Exists now
    * - EA tail headroom at ss, -40 C, 1.75 V falls to about 0.3 V, and to 0.08 V with a long input pair.
      - Threatens dropout
-     - Input pair 220 um by 0.18 um with its n-well tied to the common source.
+     - Input pair 220 um wide with its n-well tied to the common source. Its length is 0.25 um rather than 0.18 um, because the drain resistance at the folding nodes sets the 10 kHz supply rejection at ff_hot (29.8 dB at 0.18 um, 31.6 dB at 0.25 um); the tail keeps 0.25 V at the ss_cold dropout point.
      - Dropout bench at ss_cold prints the tail's source-drain voltage at the dropout point, to be read against 0.1 V. It is not a row.
      - Exists now
    * - The output-error budget does not close. The offset gives 1.35% at 3 sigma and 0.69 um divider units give 0.48%, so the linear sum is 2.13%.

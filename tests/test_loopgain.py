@@ -22,7 +22,7 @@ from mustep.loopgain import (  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "loopgain"
 POST = ROOT / "benches" / "stability_post.py"
-TAGS = ["0p1ma", "2ma", "20ma", "sw1", "sw2", "sw3", "sw4", "sw5"]
+TAGS = ["0p1ma", "2ma", "20ma", "sw1", "sw2", "sw3", "sw4", "sw5", "0ma"]
 FREQ = np.logspace(1, 9, 161)
 
 
@@ -333,6 +333,7 @@ def test_post_prints_every_figure(stability_dir):
             assert names.count(name) == 1
     assert names.count("pm_0p1ma_deg") == names.count("pm_2ma_deg") == names.count("pm_20ma_deg") == 1
     assert names.count("pm_switch_deg") == 5
+    assert names.count("pm_noload_deg") == 1
 
     ugf, pm_break = crossover(FREQ, thevenin_injection(FREQ, 1000, LOADS["0p1ma"][0])[2])
     assert pm_break > 30

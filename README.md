@@ -1,0 +1,82 @@
+# Mustep
+
+Mustep is a capacitor-less 1.5 V low-dropout regulator for SKY130. It runs from a 1.75 to 1.95 V rail, delivers 0 to 20 mA, and has only 100 pF of on-chip MIM capacitance at its output. It is meant for the analog lanes of an optical-link transceiver.
+
+The pass device is split. A small device, Mp1, runs alone at light load, so the gate that the error amplifier drives stays small and the loop stays fast. A sense device Ms carries 1/50 of Mp1's current. Once that current passes a 9 uA threshold (about 0.45 mA of load), the enable stage pulls the gate of the large device Mp2 down, and Mp2 takes the rest of the load. The loop then has three stages instead of two. The stage in between is a current mirror: a small replica of Mp2 sits as a diode on g2, so Mp2 carries a fixed multiple of the sense current above the threshold and g2 never becomes a high-impedance node.
+
+```
+ vref ─► softstart ─vrefs─► ┌─────────────┐  g1   ┌─────────┐
+                            │ folded-     ├──────►│ Mp1, Ms ├──isense──┐
+ vsense ─► divider ─vfb───► │ cascode EA  │       └────┬────┘          ▼
+    │                       │ Cb to vsense│◄── vcas ───┤       ┌───────────────┐ g2 ┌─────┐
+ ibias ───────────────────► └──────┬──────┘            │       │ sense mirror, ├───►│ Mp2 ├─┐
+                                   └──── ithr ─────────┼──────►│ threshold, Cm │    └─────┘ │
+ en ──────────── every block                           │       │ Mp2 replica   │            │
+                                                       │       └───────────────┘            │
+                                                       └────────────── vout ◄───────────────┘
+                                                                      Cout 100 pF to vss
+```
+
+The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | supply | 1.75 to 1.95 V |
+| vss | supply | ground |
+| en | input | enable, active high, 1.8 V logic |
+| vref | input | 0.6 V reference |
+| ibias | input | 1 uA bias current, sourced into the pin |
+| vout | output | 1.5 V, 0 to 20 mA |
+| vsense | input | divider top and compensation return, tied to vout at the load |
+
+## Results
+
+Every figure below comes from one run, `signoff run signoff/mustep.toml -j 7` on commit f1f54f5 (2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). All of them are from the schematic with estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, although several rows of the specification ask for that.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.38% | ss_cold, sample 8 |
+| No-load quiescent current (ibias included) | 30 uA | 27.2 uA | tt |
+| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 124 mV | ff_hot |
+| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 114 mV | ff_hot |
+| Phase margin at 0.1 mA | 45 deg | 60.2 deg | ff_hot |
+| Phase margin at 2 mA | 45 deg | 52.8 deg | ff_hot (ring-down) |
+| Phase margin at 20 mA | 45 deg | 69.7 deg | ff_hot (ring-down) |
+| Phase margin at 0.7 to 1.5 times the switchover current | 45 deg | 50.0 deg | ff_hot (ring-down) |
+| Dropout at 20 mA | 200 mV | 172 mV | ss_cold |
+| Supply rejection at 10 kHz, 20 mA | 30 dB | 31.6 dB | ff_hot |
+| Start-up settling within 2% | 20 us | 10.3 us | ss_cold |
+| Start-up peak | 1.6 V | 1.501 V | ss_cold |
+| Settled error over the stepped load, tt | 1% | 0.039% | tt |
+| Output ripple at the end of every dwell | 5 mV | 0.018 mV | ff_hot |
+| Supply rejection at 1 MHz (stretch) | 20 dB | 10.3 dB, unmet | ss_cold |
+| Output noise, 10 kHz to 10 MHz (stretch) | 500 uVrms | 933 uVrms, unmet | ff_hot |
+
+Each phase-margin figure is the lower of two readings: the margin of the loop gain at the vsense break, and the margin of a second-order loop with the damping seen in the ring-down after a 50 uA load kick. A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.42 mA and Mp1 carried 1.14 to 1.36 mA at 20 mA of load.
+
+The rows not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model rows have no bench yet, so the run's verdict is SIGNOFF OPEN.
+
+## Running it
+
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy, scipy, control, matplotlib, pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
+
+```
+make          # every row bench at tt, one at a time, with its figures
+make test     # what CI runs: unit tests, signoff run on each configuration, the pending list
+```
+
+`make blocks` runs the block benches, and `make cout` writes the output capacitor's netlist again from its generator. `.ci/run` installs what is missing and then runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
+| `benches/` | one ngspice deck per group of rows, and `stability_post.py`, which reads the stability deck's loop and ring-down data |
+| `benches/blocks/` | block benches, each loaded by its next stage; no row reads them |
+| `mustep/` | Python measurement code (loop gain by double injection, phase margin, ring-down damping) |
+| `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs that the project wrote |
+| `signoff/` | the sign-off configuration, the locked limits it includes, and the pending list |
+| `doc/` | the project's review table and short notes on design failures met on the way |
