@@ -24,5 +24,10 @@ echo "noise_uvrms = $&total"
 * the divider's own share, so a silent resistor model shows up
 let divider = sqrt(onoise_total_r.xdut.xdiv.xr1.rbody^2 + onoise_total_r.xdut.xdiv.xr2.rbody^2 + onoise_total_r.xdut.xdiv.xr3.rbody^2 + onoise_total_r.xdut.xdiv.xr4.rbody^2 + onoise_total_r.xdut.xdiv.xr5.rbody^2)*1e6
 echo "divider_noise_uvrms = $&divider"
+* a silent resistor model would drop about 90 uV from the total, so the run is voided
+if divider < 10
+  echo "noise: the divider resistors make no noise"
+  let void = silent_divider
+end
 .endc
 .end
