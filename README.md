@@ -60,7 +60,7 @@ The rows not met yet, and the parts of the specification not built yet, are list
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy, scipy, control, matplotlib, pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
 
 ```
 make          # every row bench at tt, one at a time, with its figures
