@@ -74,5 +74,5 @@ test: | tools
 cout: | tools
 	python3 ip/gen_cout.py
 
-clean: | tools
+clean:
 	rm -rf build
