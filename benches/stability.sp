@@ -39,7 +39,6 @@ echo "switch_ma = $&switch_ma"
 set switch = $&switch_a
 
 * Mp1 current at 20 mA
-op
 alter iload dc = 20m
 op
 let mp1_20 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
