@@ -66,4 +66,4 @@ Before any design work, reviewers who had no part in the plan read the specifica
 Open points
 -----------
 
-In simulation the phase margin at no load is about 30 degrees at every corner, below the plan's budget of 55 degrees. The rows start at 0.1 mA, so no row judges 0 mA, but the margin there is still to be improved. The core is not drawn yet, so its LVS and the configuration that judges the extracted core are still to come.
+At no load the loop break reads 27.4 to 35.1 degrees over the corners (pm_noload_deg of the stability bench, signoff sim at tt, ss_cold and ff_hot on commit 507f0ed), below the plan's budget of 55 degrees, while the ring-down after the 50 uA kick reads 62 degrees or more. The rows start at 0.1 mA, so no row judges 0 mA, but the margin there is still to be improved. The core is not drawn yet, so its LVS and the configuration that judges the extracted core are still to come.
