@@ -14,7 +14,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Status
    * - Three-stage mode oscillates through Cb's local loop at 2 and 20 mA. The pole at g2 sits inside a loop with a DC gain of about 475, against a Routh limit near 43.
      - Blocks pm_2ma, pm_20ma, pm_switchover and the limit-cycle row
-     - Cm from g2 to vsense, as in the plan. Simulation at tt then replaced the plan's dynamic bias (third row) with a replica of Mp2, 1/2000 by width and 1/500 to 1/1300 in effect, that loads g2 as a diode. Mp2 carries that ratio times the sense current less the 9 uA threshold, and g2 is a mirror node rather than a high-impedance one.
+     - Cm from g2 to vsense, as in the plan. Simulation at tt then replaced the plan's dynamic bias (third row) with a replica of Mp2, 1/2000 by width and 1/520 to 1/1290 in effect (dynbias block bench at tt, ss_cold and ff_hot on commit 507f0ed), that loads g2 as a diode. Mp2 carries that ratio times the sense current less the 9 uA threshold, and g2 is a mirror node rather than a high-impedance one.
      - Stability bench (loop break and ring-down) and loadsteps ripple at every corner
      - Exists now
    * - The loop break at vsense cannot see Cb's local loop. At 20 mA it read 100 to 115 degrees while the opened loop already held right-half-plane poles.
@@ -34,7 +34,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Exists now
    * - EA tail headroom at ss, -40 C, 1.75 V falls to about 0.3 V, and to 0.08 V with a long input pair.
      - Threatens dropout
-     - Input pair 220 um wide with its n-well tied to the common source. Its length is 0.25 um rather than 0.18 um, because the drain resistance at the folding nodes sets the 10 kHz supply rejection at ff_hot (29.8 dB at 0.18 um, 31.6 dB at 0.25 um); the tail keeps 0.25 V at the ss_cold dropout point.
+     - Input pair 220 um wide with its n-well tied to the common source. Its length is 0.25 um rather than 0.18 um, because the drain resistance at the folding nodes sets the 10 kHz supply rejection at ff_hot (29.8 dB at 0.18 um in the first whole run, 31.6 dB at 0.25 um in the signoff run on commit f1f54f5); the tail keeps 0.25 V at the ss_cold dropout point.
      - Dropout bench at ss_cold prints the tail's source-drain voltage at the dropout point, to be read against 0.1 V. It is not a row.
      - Exists now
    * - The output-error budget does not close. The offset gives 1.35% at 3 sigma and 0.69 um divider units give 0.48%, so the linear sum is 2.13%.
