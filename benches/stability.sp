@@ -45,18 +45,34 @@ let mp1_20 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 let mp1_20ma_ma = mp1_20*1e3
 echo "mp1_20ma_ma = $&mp1_20ma_ma"
 
+* loads around the switchover, and 1 mA
 let s1 = 0.7*$switch
 let s2 = 0.85*$switch
 let s3 = 1.0*$switch
 let s4 = 1.2*$switch
 let s5 = 1.5*$switch
+let s6 = 2.0*$switch
+let s7 = 2.5*$switch
 * no load has no row, but its margin is the lowest, so it is printed as a figure of our own
-set loads = ( 0.1m 2m 20m $&s1 $&s2 $&s3 $&s4 $&s5 0 )
-set tags = ( "0p1ma" "2ma" "20ma" "sw1" "sw2" "sw3" "sw4" "sw5" "0ma" )
+set loads = ( 0.1m 2m 20m $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 $&s7 1m 0 )
+set tags = ( "0p1ma" "2ma" "20ma" "sw1" "sw2" "sw3" "sw4" "sw5" "sw6" "sw7" "1ma" "0ma" )
 set k = 1
 foreach tag $tags
   set load = $loads[$k]
   alter iload dc = $load
+
+* The kick is at most a tenth of Mp1's current, so the ring-down stays small-signal;
+* at no load Mp1 carries only the divider current.
+  op
+  let mp1 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+  let kick = 0.1*mp1
+  if kick > 50u
+    let kick = 50u
+  end
+  let kick_ua = kick*1e6
+  echo "kick_{$tag}_ua = $&kick_ua"
+  alter @ikick[pulse] = [ 0 $&kick 100n 5n 5n 1 2 ]
+  destroy $curplot
 
 * voltage injection
   alter vx acmag = 1

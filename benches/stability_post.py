@@ -29,6 +29,9 @@ ROW_NAMES = {
     "sw3": "pm_switch_deg",
     "sw4": "pm_switch_deg",
     "sw5": "pm_switch_deg",
+    "sw6": "pm_switch_deg",
+    "sw7": "pm_switch_deg",
+    "1ma": "pm_switch_deg",
     "0ma": "pm_noload_deg",
 }
 

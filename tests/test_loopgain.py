@@ -22,7 +22,7 @@ from mustep.loopgain import (  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "loopgain"
 POST = ROOT / "benches" / "stability_post.py"
-TAGS = ["0p1ma", "2ma", "20ma", "sw1", "sw2", "sw3", "sw4", "sw5", "0ma"]
+TAGS = ["0p1ma", "2ma", "20ma", "sw1", "sw2", "sw3", "sw4", "sw5", "sw6", "sw7", "1ma", "0ma"]
 FREQ = np.logspace(1, 9, 161)
 
 
@@ -332,7 +332,7 @@ def test_post_prints_every_figure(stability_dir):
         for name in (f"pm_break_{tag}_deg", f"ugf_{tag}_mhz", f"decay_{tag}", f"pm_ring_{tag}_deg"):
             assert names.count(name) == 1
     assert names.count("pm_0p1ma_deg") == names.count("pm_2ma_deg") == names.count("pm_20ma_deg") == 1
-    assert names.count("pm_switch_deg") == 5
+    assert names.count("pm_switch_deg") == 8
     assert names.count("pm_noload_deg") == 1
 
     ugf, pm_break = crossover(FREQ, thevenin_injection(FREQ, 1000, LOADS["0p1ma"][0])[2])
@@ -372,5 +372,5 @@ def test_post_fails_on_bad_input(stability_dir):
     for tag in ("sw3", "20ma", "2ma", "sw5"):
         assert f"load {tag}:" in result.stderr
     names = [name for name, _ in parse_figures(result.stdout)]
-    assert names.count("pm_switch_deg") == 3
+    assert names.count("pm_switch_deg") == 6
     assert "pm_0p1ma_deg" in names
