@@ -1,4 +1,4 @@
-Mustep loadstep: 0.1 to 20 mA and back with 1 us edges
+Mustep loadstep: 0.1 to 20 mA and back with 1 us edges, and the same from no load
 .include ip/mustep_core.spice
 .include ip/mustep.spice
 
@@ -27,5 +27,17 @@ let undershoot = (before_rise - low)*1e3
 let overshoot = (high - before_fall)*1e3
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
+
+* the same step from no load, which has no row
+alter @iload[pwl] = [ 0 0 40u 0 41u 20m 70u 20m 71u 0 ]
+tran 2n 100u 0 20n
+meas tran before_rise avg v(vout) from=38u to=40u
+meas tran low min v(vout) from=40u to=55u
+meas tran before_fall avg v(vout) from=68u to=70u
+meas tran high max v(vout) from=70u to=85u
+let undershoot = (before_rise - low)*1e3
+let overshoot = (high - before_fall)*1e3
+echo "undershoot_0ma_mv = $&undershoot"
+echo "overshoot_0ma_mv = $&overshoot"
 .endc
 .end
