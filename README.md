@@ -19,6 +19,8 @@ The pass device is split. A small device, Mp1, runs alone at light load, so the 
 
 The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop.
 
+The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode branch at every load. The plan scaled it with the load through a replica of Mp1 feeding the folding sinks, but that version latched in simulation, because the added current is common-mode for the folded cascode and the mirror load turns a small part of it into output current, which closes a loop from g1 back to g1 with a gain well above 1. The block called `mustep_dynbias` therefore does not bias the amplifier. It is a small replica of Mp2 wired as a diode at g2, which makes the enable stage a current mirror, so Mp2 carries a fixed multiple of the sense current above the threshold. The amplifier's current efficiency at light load, which a load-scaled bias would give, is open work.
+
 ## Pins
 
 | Pin | Direction | Description |
