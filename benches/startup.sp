@@ -1,4 +1,4 @@
-Mustep startup: enable edge at full and light load
+Mustep startup: enable edge at full, light and no load, from 0 V and from a charged output
 .include ip/mustep_core.spice
 .include ip/mustep.spice
 
@@ -7,27 +7,62 @@ Vsup sup 0 {vdd}
 Rsup sup vin 0.2
 Vref refsrc 0 0.6
 Rref refsrc vref 10k
-Ven ensrc 0 pwl(0 0 1u 0 1.01u {vdd})
+* on at 1 us, off at 41 us, on again after 60 us low
+Ven ensrc 0 pwl(0 0 1u 0 1.01u {vdd} 41u {vdd} 41.01u 0 101u 0 101.01u {vdd})
 Ren ensrc en 1k
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
-* regulator, 75 Ohm (20 mA) then 15 kOhm (0.1 mA)
+* regulator, 75 Ohm (20 mA), 15 kOhm (0.1 mA), then 1 TOhm (no load)
 XDUT vin 0 en vref ibias vout vout mustep
 Rload vout 0 75
 
 .control
 save v(vout)
+
+* en crosses half the supply 5 ns into each 10 ns edge, so every window starts 5 ns after
+* its edge. A window whose output is out of the band at its end, or never enters it,
+* prints the window length as settle_us.
+
+* full and light load from 0 V
 foreach load 75 15k
   alter rload = $load
   tran 5n 40u 0 20n
-* en crosses half the supply 5 ns into its 10 ns edge
   let band = abs(v(vout) - 1.5) - 0.03
+  let last_out = -1
   meas tran last_out when band=0 cross=last
   meas tran peak max v(vout)
+  let end_band = band[length(band) - 1]
   let settle = (last_out - 1.005e-6)*1e6
+  if last_out < 0 or end_band > 0
+    echo "startup: not settled into $load Ohm by 40 us"
+    let settle = 40
+  end
   echo "settle_us = $&settle"
   echo "peak_v = $&peak"
 end
+
+* no load: from the DC off state at 1 us, then after 60 us low at 101 us
+alter rload = 1e12
+tran 5n 141u 0 20n
+let band = abs(v(vout) - 1.5) - 0.03
+foreach start 1.005e-6 101.005e-6
+  let stop = $start + 39.9e-6
+  let last_out = -1
+  meas tran last_out when band=0 cross=last from=$start to=$&stop
+  meas tran peak max v(vout) from=$start to=$&stop
+  meas tran end_out find v(vout) at=$&stop
+  let settle = (last_out - $start)*1e6
+  if last_out < 0 or abs(end_out - 1.5) > 0.03
+    echo "startup: not settled at no load by 40 us after the edge at $start s"
+    let settle = 40
+  end
+  echo "settle_us = $&settle"
+  echo "peak_v = $&peak"
+end
+
+* output 20 us after en falls, no load
+meas tran off_out find v(vout) at=61u
+echo "off_v = $&off_out"
 .endc
 .end
