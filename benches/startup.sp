@@ -21,8 +21,9 @@ Rload vout 0 75
 save v(vout)
 
 * en crosses half the supply 5 ns into each 10 ns edge, so every window starts 5 ns after
-* its edge. A window whose output is out of the band at its end, or never enters it,
-* prints the window length as settle_us.
+* its edge and lasts 39.9 us. A failed meas keeps the value set just before it, so a window
+* that never enters the band, or ends outside it, prints its length as settle_us, and a
+* window cut short by the run prints a peak of 9 V.
 
 * full and light load from 0 V
 foreach load 75 15k
@@ -30,13 +31,24 @@ foreach load 75 15k
   tran 5n 40u 0 20n
   let band = abs(v(vout) - 1.5) - 0.03
   let last_out = -1
-  meas tran last_out when band=0 cross=last
-  meas tran peak max v(vout)
-  let end_band = band[length(band) - 1]
+  let peak = 9
+  let start_out = -1
+  let end_out = -1
+  meas tran last_out when band=0 cross=last from=1.005e-6 to=39.905e-6
+  meas tran peak max v(vout) from=1.005e-6 to=39.905e-6
+  meas tran start_out find v(vout) at=1.005e-6
+  meas tran end_out find v(vout) at=39.905e-6
   let settle = (last_out - 1.005e-6)*1e6
-  if last_out < 0 or end_band > 0
+  if end_out < 0
+    echo "startup: the run into $load Ohm ended before its window"
+    let peak = 9
+  end
+  if last_out < 0 and abs(start_out - 1.5) <= 0.03
+    let settle = 0
+  end
+  if abs(end_out - 1.5) > 0.03 or (last_out < 0 and abs(start_out - 1.5) > 0.03)
     echo "startup: not settled into $load Ohm by 40 us"
-    let settle = 40
+    let settle = 39.9
   end
   echo "settle_us = $&settle"
   echo "peak_v = $&peak"
@@ -49,19 +61,31 @@ let band = abs(v(vout) - 1.5) - 0.03
 foreach start 1.005e-6 101.005e-6
   let stop = $start + 39.9e-6
   let last_out = -1
+  let peak = 9
+  let start_out = -1
+  let end_out = -1
   meas tran last_out when band=0 cross=last from=$start to=$&stop
   meas tran peak max v(vout) from=$start to=$&stop
+  meas tran start_out find v(vout) at=$start
   meas tran end_out find v(vout) at=$&stop
   let settle = (last_out - $start)*1e6
-  if last_out < 0 or abs(end_out - 1.5) > 0.03
+  if end_out < 0
+    echo "startup: the no-load run ended before the window after $start s"
+    let peak = 9
+  end
+  if last_out < 0 and abs(start_out - 1.5) <= 0.03
+    let settle = 0
+  end
+  if abs(end_out - 1.5) > 0.03 or (last_out < 0 and abs(start_out - 1.5) > 0.03)
     echo "startup: not settled at no load by 40 us after the edge at $start s"
-    let settle = 40
+    let settle = 39.9
   end
   echo "settle_us = $&settle"
   echo "peak_v = $&peak"
 end
 
 * output 20 us after en falls, no load
+let off_out = 9
 meas tran off_out find v(vout) at=61u
 echo "off_v = $&off_out"
 .endc
