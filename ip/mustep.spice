@@ -4,7 +4,7 @@
 Xcore vin vss en vrefs vfb vsense vout g2 ibias mustep_core
 Xmp2 vin g2 vout mustep_mp2
 Xdiv vsense vfb vss mustep_divider
-Xss vin vss en vref vrefs mustep_softstart
+Xss vin vss en vref vrefs vout mustep_softstart
 Xcout vout vss mustep_cout
 
 * wire loads, estimates until the top level is drawn

@@ -1,5 +1,5 @@
-* Reference soft-start RC with its discharge switch
-.subckt mustep_softstart vin vss en vref vrefs
+* Reference soft-start RC and the discharge switches of vrefs and vout
+.subckt mustep_softstart vin vss en vref vrefs vout
 
 * Series resistor
 * 215.9 um: 50 kOhm unit, four give 200 kOhm
@@ -31,8 +31,13 @@ XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * 0.84 um: twice the NMOS, so en_b rises in a few ns
 XMinvp en_b en vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Discharge switch
+* Reference discharge
 * 3 / 0.5 um: about 1 kOhm on, so vrefs stays under 3 mV against the driven vref; 30 pA off at ff, 105 C
 XMdis vrefs en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Output discharge
+* 4 / 0.5 um: at ff, 105 C the pass devices leak about 75 uA into a discharged output, and
+* this holds vout under 50 mV; off it leaks picoamps and takes no bias current
+XMout vout en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends mustep_softstart
