@@ -69,4 +69,20 @@ XCb fb vsense sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * disable: pass devices off
 XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wake-up hold: g1 at vin until ncas is up
+* The folding sinks come up before ncas. When ncas follows, XM6 charges fb and Cb from g1 and
+* pulls g1 far below its operating level, which from a charged output lifts vout past 1.6 V.
+* copy of XMcn: carries XMcn's current once its gate is up
+XMrdn notready ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/1 against XMcp's 1.25/1: a third of the ncas current, so notready falls near the top of ncas
+XMrdp notready pbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size: resets the detector while en is low
+XMrdr notready en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size: drives only the hold gate
+XMrin ready notready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, as the NMOS
+XMrip ready notready vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* as XMoff: sources the 7.5 uA sink current and Cb's charge with g1 near vin
+XMhold g1 ready vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mustep_ea
