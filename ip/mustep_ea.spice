@@ -75,8 +75,8 @@ XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * pulls g1 far below its operating level, which from a charged output lifts vout past 1.6 V.
 * copy of XMcn: carries XMcn's current once its gate is up
 XMrdn notready ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.42/1 against XMcp's 1.25/1: a third of the ncas current, so notready falls near the top of ncas
-XMrdp notready pbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/3: a fifth of XMcn's current, so notready falls near the top of ncas, for 0.16 uA of IQ
+XMrdp notready pbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size: resets the detector while en is low
 XMrdr notready en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size: drives only the hold gate
