@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan read the specification and the plan and worked failing cases through them by hand calculation, with small nodal models of the loop. Nothing was simulated in the review itself. The first seven rows below are its findings. The last three come from a second review of the plan, also by reading. Where a fix changed after the review because of a simulation result, the row says so.
+Before any design work, reviewers who had no part in the plan read the specification and the plan and worked failing cases through them by hand calculation, with small nodal models of the loop. Nothing was simulated in the review itself. The first seven rows below are its findings. The next three come from a second review of the plan, also by reading. The last four come from the review of the first cut, which read the netlists and benches and confirmed each case with a short simulation of the schematic. Where a fix changed after the review because of a simulation result, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Exists now (LVS comes later)
    * - The phase-margin rows read the fast crossover at the vsense break and can miss a slow, poorly damped loop.
      - False pass on the pm rows
-     - At each load the stability bench also kicks the load by 50 uA with 5 ns edges, converts the ring-down's decay ratio to an equivalent phase margin, and prints the lower of the two as the row figure.
+     - At each load the stability bench also kicks the load with 5 ns edges, converts the ring-down's decay ratio to an equivalent phase margin, and prints the lower of the two as the row figure. The kick is 50 uA or a tenth of Mp1's current at that load, whichever is less (eleventh row).
      - Stability bench at every corner, and the unit tests of the loop-gain and ring-down measurement
      - Exists now
    * - Rows that must hold on the extracted core are judged on the schematic.
@@ -62,8 +62,28 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - The vcas diode hangs off vsense, and mustep_ea has no vout port.
      - Stability bench at every corner
      - Exists now
+   * - Start-up with no load overshoots to 1.868 V at ff, 1.95 V, 105 C. While disabled, pass-device leakage holds vout at 1.15 V, and on enable the folding sinks come up before ncas, so XM6 pulls g1 down through fb and Cb and Mp1 lifts the charged output.
+     - Breaks startup_peak
+     - A 4/0.5 um NMOS in the soft-start block discharges vout while en is low and is off with its gate at vss when enabled. The EA holds g1 at vin through XMhold until a copy of the ncas diode sees ncas up. peak_v at ff_hot went from 1.8675 to 1.4989 V and off_v from 1.157 to 0.048 V (startup bench, signoff sim on commits 48f8ac7 and 1f848a3).
+     - Startup bench, with no-load cases from the DC off state and after 60 us low, and off_v, at every corner. The planted fault that gates the discharge by en is caught by iq_noload.
+     - Exists now
+   * - The 50 uA kick moves Mp1 from 8.5 uA to about 60 uA at no load, so the ring-down read 62 degrees where the break reads 27.4 degrees at ff_hot. The no-load loop itself has too little margin, and a 0 to 20 mA step from no load undershoots by 198 mV at ff_hot.
+     - No binding row (the rows start at 0.1 mA), but a user sees ringing from idle
+     - The kick is at most a tenth of Mp1's current at each load, and both readings now agree (28.2 degrees by ring-down at ff_hot). Three attempts on the compensation (Cb of 2 pF, Mp1 on narrow fingers, unequal folded branches) each lost pm_switchover, pm_0p1ma or the 10 kHz supply rejection, so none was kept. The no-load margin stays on the pending list with its best figure, 27.4 degrees at ff_hot.
+     - Stability bench at 0 mA at every corner (pm_noload_deg, pm_ring_0ma_deg). The loadstep bench prints the step from no load (undershoot_0ma_mv, overshoot_0ma_mv).
+     - Open, on the pending list
+   * - pm_switchover read only 0.7 to 1.5 times the switchover current, where the ring-down margin was still falling. Nothing between 0.6 and 2 mA was judged.
+     - Could hide a miss near 1 mA
+     - The stability bench reads the margin at 0.7, 0.85, 1, 1.2, 1.5, 2 and 2.5 times the switchover current and at 1 mA, and pm_switch_deg is the least of them.
+     - Stability bench at every corner
+     - Exists now
+   * - The EA has no load-scaled bias. The block called mustep_dynbias is an Mp2 replica at g2, because the plan's device into the folding sinks latched.
+     - The current efficiency at light load that sets the reference design apart is missing
+     - No redesign in this round. The README says that the EA's bias is fixed (2 uA tail, 6.5 uA in each cascode branch), why, and what mustep_dynbias does instead. A load-scaled bias that avoids the latch is open work.
+     - README and this table; iq_noload at every corner
+     - Open work, no row
 
 Open points
 -----------
 
-At no load the loop break reads 27.4 to 35.1 degrees over the corners (pm_noload_deg of the stability bench, signoff sim at tt, ss_cold and ff_hot on commit 507f0ed), below the plan's budget of 55 degrees, while the ring-down after the 50 uA kick reads 62 degrees or more. The rows start at 0.1 mA, so no row judges 0 mA, but the margin there is still to be improved. The core is not drawn yet, so its LVS and the configuration that judges the extracted core are still to come.
+At no load the loop break reads 27.4 to 35.1 degrees over the corners (pm_noload_deg of the stability bench, signoff sim at tt, ss_cold and ff_hot on commit 507f0ed), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list. The core is not drawn yet, so its LVS and the configuration that judges the extracted core are still to come.
