@@ -11,8 +11,17 @@ JOBS ?= 1
 BENCHES ?= loadsweep iq loadstep loadsteps stability dropout psr startup noise
 BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbias blk_mp1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CONFIG := crossings/mustep_crossings.toml
+TABLE := python3 crossings/table.py
+# The table page changes between the two runs, so it is left out of the change test.
+define record_commit
+commit=$$(git rev-parse --short HEAD)
+changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/crossings.md')
+if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
+echo "$$commit" > $(1)
+endef
 
-.PHONY: sim blocks test cout clean tools
+.PHONY: sim blocks test crossings mismatch cout clean tools
 
 # Tool and kit guard
 tools:
@@ -69,6 +78,50 @@ test: | tools
 	echo "== open items (signoff/pending)"
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	exit $$status
+
+# Crossing corners and mismatch, outside CI
+# Every run goes ahead after a failure; the table step then names the failures and fails.
+# A missed row is a result, so it is written to the table and does not fail the target.
+crossings: | tools
+	@rm -rf build/crossings
+	mkdir -p build/crossings/logs
+	$(call record_commit,build/crossings/commit)
+	echo "signoff sim $(CROSSING_CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH" > build/crossings/command
+	corners=$$($(TABLE) list corners)
+	benches=$$($(TABLE) list benches)
+	for corner in $$corners; do
+		for bench in $$benches; do
+			log=build/crossings/logs/$$corner.$$bench
+			echo "== $$bench at $$corner"
+			if signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench > $$log.log 2>&1; then
+				status=0
+			else
+				status=$$?
+			fi
+			echo $$status > $$log.status
+			grep -E '^(row |$$bench )' $$log.log || true
+		done
+	done
+	$(TABLE) write
+
+mismatch: | tools
+	@rm -rf build/mismatch
+	mkdir -p build/mismatch/logs
+	$(call record_commit,build/mismatch/commit)
+	echo "signoff sim $(CROSSING_CONFIG) BENCH --corner tt -j $(JOBS) --out build/mismatch/BENCH" > build/mismatch/command
+	benches=$$($(TABLE) list mismatch)
+	for bench in $$benches; do
+		log=build/mismatch/logs/$$bench
+		echo "== $$bench, mismatch at tt"
+		if signoff sim $(CROSSING_CONFIG) $$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench > $$log.log 2>&1; then
+			status=0
+		else
+			status=$$?
+		fi
+		echo $$status > $$log.status
+		grep -E '^row ' $$log.log || true
+	done
+	$(TABLE) write
 
 # Generated views
 cout: | tools
