@@ -99,7 +99,7 @@ crossings: | tools
 				status=$$?
 			fi
 			echo $$status > $$log.status
-			grep -E '^(row |$$bench )' $$log.log || true
+			grep -E "^(row |$$bench )" $$log.log || true
 		done
 	done
 	$(TABLE) write

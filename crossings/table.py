@@ -122,9 +122,10 @@ def read_rows(out, about_names):
 
 
 def read_status(log_stem):
-    text = read_text(log_stem.with_suffix(".status")).strip()
+    path = log_stem.parent / f"{log_stem.name}.status"
+    text = read_text(path).strip()
     if not text.isdigit():
-        raise RunError(f"no exit status in {log_stem.with_suffix('.status')}")
+        raise RunError(f"no exit status in {path}")
     return int(text)
 
 
