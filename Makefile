@@ -21,6 +21,12 @@ if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
 echo "$$commit" > $(1)
 endef
 
+# One crossing or mismatch run, its output in LOG.log and its exit status in LOG.status
+define logged_sim
+if signoff sim $(CROSSING_CONFIG) $(2) > $(1).log 2>&1; then status=0; else status=$$?; fi
+echo $$status > $(1).status
+endef
+
 .PHONY: sim blocks test crossings mismatch cout clean tools
 
 # Tool and kit guard
@@ -93,12 +99,7 @@ crossings: | tools
 		for bench in $$benches; do
 			log=build/crossings/logs/$$corner.$$bench
 			echo "== $$bench at $$corner"
-			if signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench > $$log.log 2>&1; then
-				status=0
-			else
-				status=$$?
-			fi
-			echo $$status > $$log.status
+			$(call logged_sim,$$log,$$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench)
 			grep -E "^(row |$$bench )" $$log.log || true
 		done
 	done
@@ -113,12 +114,7 @@ mismatch: | tools
 	for bench in $$benches; do
 		log=build/mismatch/logs/$$bench
 		echo "== $$bench, mismatch at tt"
-		if signoff sim $(CROSSING_CONFIG) $$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench > $$log.log 2>&1; then
-			status=0
-		else
-			status=$$?
-		fi
-		echo $$status > $$log.status
+		$(call logged_sim,$$log,$$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench)
 		grep -E '^row ' $$log.log || true
 	done
 	$(TABLE) write
