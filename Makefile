@@ -13,12 +13,16 @@ BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CONFIG := crossings/mustep_crossings.toml
 TABLE := python3 crossings/table.py
+# A fresh run folder, with the commit and command that its table names
 # The table page changes between the two runs, so it is left out of the change test.
-define record_commit
+define start_runs
+rm -rf $(1)
+mkdir -p $(1)/logs
 commit=$$(git rev-parse --short HEAD)
 changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/crossings.md')
 if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
-echo "$$commit" > $(1)
+echo "$$commit" > $(1)/commit
+echo "signoff sim $(CROSSING_CONFIG) $(2)" > $(1)/command
 endef
 
 # One crossing or mismatch run, its output in LOG.log and its exit status in LOG.status
@@ -89,10 +93,7 @@ test: | tools
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # A missed row is a result, so it is written to the table and does not fail the target.
 crossings: | tools
-	@rm -rf build/crossings
-	mkdir -p build/crossings/logs
-	$(call record_commit,build/crossings/commit)
-	echo "signoff sim $(CROSSING_CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH" > build/crossings/command
+	@$(call start_runs,build/crossings,BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH)
 	corners=$$($(TABLE) list corners)
 	benches=$$($(TABLE) list benches)
 	for corner in $$corners; do
@@ -106,10 +107,7 @@ crossings: | tools
 	$(TABLE) write
 
 mismatch: | tools
-	@rm -rf build/mismatch
-	mkdir -p build/mismatch/logs
-	$(call record_commit,build/mismatch/commit)
-	echo "signoff sim $(CROSSING_CONFIG) BENCH --corner tt -j $(JOBS) --out build/mismatch/BENCH" > build/mismatch/command
+	@$(call start_runs,build/mismatch,BENCH --corner tt -j $(JOBS) --out build/mismatch/BENCH)
 	benches=$$($(TABLE) list mismatch)
 	for bench in $$benches; do
 		log=build/mismatch/logs/$$bench
