@@ -1,0 +1,549 @@
+# Mustep core layout: kit devices placed in rows, wires drawn on met1 to met3
+#
+# Every terminal is brought to a met2 strip or a met1 strap on its device. A met3 vertical
+# takes it to its net's met2 track in the channel between the PMOS and NMOS rows.
+
+drc off
+snap internal
+cellname delete mustep_core
+load mustep_core -silent
+box values 0 0 0 0
+
+set gds_out [expr {[info exists env(MUSTEP_GDS)] ? $env(MUSTEP_GDS) : "build/gds/mustep_core.gds"}]
+
+# Geometry helpers
+proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [format %.3fum [grid $x0]] [format %.3fum [grid $y0]] \
+        [format %.3fum [grid $x1]] [format %.3fum [grid $y1]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via12 {x y} {square via1 $x $y 0.32}
+proc via23 {x y} {square via2 $x $y 0.4}
+proc via34 {x y} {square via3 $x $y 0.4}
+
+# Kit device, centred on (x, y)
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set scale 200.0
+    set llx [expr {$x - ($x1 - $x0) / $scale / 2.0}]
+    set lly [expr {$y - ($y1 - $y0) / $scale / 2.0}]
+    move to [format %.3fum [grid $llx]] [format %.3fum [grid $lly]]
+    select clear
+}
+
+# MOSFET geometry measured on the kit's generator (sky130A.tcl)
+proc pitch_of {l} {expr {$l < 0.185 ? 0.48 : $l + 0.29}}
+
+set dev [dict create]
+
+proc mos {name type w l nf x y} {
+    global dev
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf \
+        guard 1 viagb 100 viagt 100
+    place $name $x $y
+    set pitch [pitch_of $l]
+    set half [expr {$nf * $pitch / 2.0}]
+    if {$type eq "p"} {
+        set pad 0.32; set bar 0.83; set hx [expr {$half + 0.835}]; set hy [expr {$w / 2.0 + 1.095}]
+    } else {
+        set pad 0.275; set bar 0.785; set hx [expr {$half + 0.78}]; set hy [expr {$w / 2.0 + 0.995}]
+    }
+    dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y pitch $pitch \
+        half $half pad $pad bar $bar hx $hx hy $hy]
+}
+
+proc d {name key} {global dev; dict get $dev $name $key}
+proc col_x {name i} {expr {[d $name x] + ($i - [d $name nf] / 2.0) * [d $name pitch]}}
+proc fin_x {name j} {expr {[d $name x] + ($j + 0.5 - [d $name nf] / 2.0) * [d $name pitch]}}
+
+# Size of a device before it is placed
+proc extent {type w l nf} {
+    set half [expr {$nf * [pitch_of $l] / 2.0}]
+    if {$type eq "p"} {
+        return [list [expr {$half + 0.835}] [expr {$w / 2.0 + 1.095}]]
+    }
+    return [list [expr {$half + 0.78}] [expr {$w / 2.0 + 0.995}]]
+}
+
+# Pins: a place on a device where a met3 vertical can land
+# kind m2 (strip), m1 (strap or bar), m3 or m4 (capacitor plates)
+set pins {}
+proc pin {group net kind x0 x1 y side} {
+    global pins
+    lappend pins [list $group $net $kind $x0 $x1 $y $side]
+}
+
+# Wiring of one transistor strip
+# cols: net of each diffusion column; gates: net of each finger, "-" for a dummy,
+# whose gate goes to the end column beside it. The row side is where the channel lies.
+proc wire_mos {name cols gates side bulk {copies {}}} {
+    set nf [d $name nf]
+    set w [d $name w]
+    set l [d $name l]
+    set y [d $name y]
+    set pitch [d $name pitch]
+    set hw [expr {$w / 2.0}]
+    set sgn [expr {$side eq "below" ? -1 : 1}]
+
+    # nets on the end columns alone leave sideways on met2; the rest get strips
+    set stacked {}
+    set ends {}
+    set nets {}
+    foreach n $cols {if {$n ni $nets} {lappend nets $n}}
+    foreach n $nets {
+        set idx [lsearch -all -exact $cols $n]
+        if {$idx eq "0" || $idx eq $nf || ($nf == 1)} {
+            lappend ends $n
+        } else {
+            lappend stacked $n
+        }
+    }
+    set count [llength $stacked]
+    # strips run over every column between the end stubs
+    set first [expr {[lindex $cols 0] in $ends ? 1 : 0}]
+    set last [expr {[lindex $cols end] in $ends ? $nf - 1 : $nf}]
+    set room [expr {$hw - 0.25}]
+    if {$count > 1} {
+        set step [expr {2.0 * $room / ($count - 1)}]
+        if {$step < 0.5} {error "$name: no room for $count strips"}
+        if {$step > 1.2} {set step 1.2}
+    } else {
+        set step 0
+    }
+    set k 0
+    foreach n $stacked {
+        # the strip nearest the channel comes first
+        set sy [expr {$y - $sgn * (($count - 1) / 2.0 - $k) * $step}]
+        set xs {}
+        foreach i [lsearch -all -exact $cols $n] {
+            set cx [col_x $name $i]
+            via12 $cx $sy
+            lappend xs $cx
+        }
+        set x0 [expr {[col_x $name $first] - 0.16}]
+        set x1 [expr {[col_x $name $last] + 0.16}]
+        rect m2 $x0 [expr {$sy - 0.16}] $x1 [expr {$sy + 0.16}]
+        set copy [expr {[dict exists $copies $n] ? [dict get $copies $n] : 1}]
+        set span [expr {($x1 - $x0) / $copy}]
+        for {set c 0} {$c < $copy} {incr c} {
+            set a [expr {$x0 + $c * $span + 0.2}]
+            set b [expr {$x0 + ($c + 1) * $span - 0.2}]
+            if {$b < $a} {set a [expr {($x0 + $x1) / 2.0}]; set b $a}
+            pin "$name/$n/$c" $n m2 $a $b $sy $side
+        }
+        incr k
+    }
+    foreach n $ends {
+        set i [lsearch -exact $cols $n]
+        if {$nf == 1 && $n eq [lindex $cols 1] && $n ne [lindex $cols 0]} {set i 1}
+        set cx [col_x $name $i]
+        via12 $cx $y
+        set edge [expr {$i == 0 ? [d $name x] - [d $name hx] : [d $name x] + [d $name hx]}]
+        set out [expr {$i == 0 ? -1 : 1}]
+        set a [expr {$edge - $out * 0.1}]
+        set b [expr {$edge + $out * 0.9}]
+        rect m2 $cx [expr {$y - 0.16}] [expr {$b + $out * 0.2}] [expr {$y + 0.16}]
+        pin "$name/$n/0" $n m2 [expr {min($a, $b)}] [expr {max($a, $b)}] $y $side
+        if {$n eq $bulk} {
+            # the bulk bar meets the stub just outside the ring
+            set by [expr {$y - $sgn * ($hw + [d $name bar])}]
+            set jx [expr {$edge + $out * 0.45}]
+            set bx [expr {[d $name x] + $out * ([d $name half] + 0.4)}]
+            rect m1 $bx [expr {$by - 0.115}] [expr {$jx - $out * 0.16}] [expr {$by + 0.115}]
+            via12 $jx $by
+            rect m2 [expr {$jx - 0.16}] $by [expr {$jx + 0.16}] $y
+            set bulk ""
+        }
+    }
+
+    # gate pads: one per finger on each side, or alternating for short gates
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set padw [expr {$l - 0.04 < 0.29 ? 0.29 : $l - 0.04}]
+    set gate {}
+    foreach g $gates {if {$g ne "-" && $g ni $gate} {lappend gate $g}}
+    if {[llength $gate] != 1} {error "$name: one gate net expected"}
+    set gate [lindex $gate 0]
+    foreach s {1 -1} {
+        set py [expr {$y + $s * ($hw + [d $name pad])}]
+        set real {}
+        for {set j 0} {$j < $nf} {incr j} {
+            if {$alternate && (($j % 2 == 0) != ($s == -1))} continue
+            set fx [fin_x $name $j]
+            if {[lindex $gates $j] eq "-"} {
+                # dummy: pad to the end column on the far side (its only side if alternating)
+                set far [expr {$s == $sgn || $alternate}]
+                if {$far} {
+                    set i [expr {$j == 0 ? 0 : $nf}]
+                    set cx [col_x $name $i]
+                    rect m1 [expr {$cx - 0.115}] [expr {$y + $s * $hw}] [expr {$cx + 0.115}] [expr {$py + $s * 0.115}]
+                    rect m1 $cx [expr {$py - 0.115}] $fx [expr {$py + 0.115}]
+                } else {
+                    rect m1 [expr {$fx - $padw / 2.0}] [expr {$py - $s * 0.115}] [expr {$fx + $padw / 2.0}] [expr {$py + $s * 0.185}]
+                }
+            } else {
+                lappend real $fx
+            }
+        }
+        if {[llength $real] == 0} continue
+        set x0 [expr {[tcl::mathfunc::min {*}$real] - $padw / 2.0}]
+        set x1 [expr {[tcl::mathfunc::max {*}$real] + $padw / 2.0}]
+        if {"-" ni $gates} {
+            # the strap runs over the end columns, which stop short of the pads
+            set x0 [expr {min($x0, [d $name x] - [d $name half] - 0.3)}]
+            set x1 [expr {max($x1, [d $name x] + [d $name half] + 0.3)}]
+        }
+        if {$x1 - $x0 < 0.4} {
+            # a lone pad is under met1's least area until its via lands
+            rect m1 $x0 [expr {$py - $s * 0.115}] $x1 [expr {$py + $s * 0.185}]
+        } else {
+            rect m1 $x0 [expr {$py - 0.115}] $x1 [expr {$py + 0.115}]
+        }
+        if {$alternate || $s == -$sgn} {
+            set a [expr {$x0 + 0.16}]
+            set b [expr {$x1 - 0.16}]
+            if {$b < $a} {set a [expr {($x0 + $x1) / 2.0}]; set b $a}
+            pin "$name/$gate/g" $gate m1 $a $b $py $side
+        }
+    }
+
+    # bulk on the guard ring's bar nearest the channel
+    if {$bulk ne ""} {
+        set by [expr {$y - $sgn * ($hw + [d $name bar])}]
+        set hb [expr {[d $name half] + 0.545 + 1.0}]
+        rect m1 [expr {[d $name x] - $hb - 0.2}] [expr {$by - 0.115}] [expr {[d $name x] + $hb + 0.2}] [expr {$by + 0.115}]
+        pin "$name/$bulk/0" $bulk m1 [expr {[d $name x] - $hb}] [expr {[d $name x] + $hb}] $by $side
+    }
+}
+
+# Guard rings of abutted strips share an edge; their met1 bars meet here
+proc join_bars {left right} {
+    foreach s {1 -1} {
+        set by [expr {[d $left y] + $s * ([d $left w] / 2.0 + [d $left bar])}]
+        set x0 [expr {[d $left x] + [d $left half] + 0.3}]
+        set x1 [expr {[d $right x] - [d $right half] - 0.3}]
+        rect m1 $x0 [expr {$by - 0.115}] $x1 [expr {$by + 0.115}]
+    }
+}
+
+# Centre of the next strip that shares its guard ring edge with the last one
+proc abut {last type w l nf} {
+    set half [expr {$nf * [pitch_of $l] / 2.0}]
+    return [expr {[d $last x] + [d $last half] + 1.14 + $half}]
+}
+
+# Rows are filled from the left; each device sits on its row's edge nearest the channel
+set gap 2.4
+proc row_start {x} {global cursor; set cursor $x}
+proc next_x {type w l nf} {
+    global cursor gap
+    lassign [extent $type $w $l $nf] hx hy
+    set x [expr {$cursor + $hx}]
+    set cursor [expr {$x + $hx + $gap}]
+    return $x
+}
+proc row_y {type w l nf base side} {
+    lassign [extent $type $w $l $nf] hx hy
+    if {$side eq "above"} {return [expr {$base + $hy}]}
+    return [expr {$base - $hy}]
+}
+proc put {name type w l nf base side} {
+    global cursor gap
+    lassign [extent $type $w $l $nf] hx hy
+    set x [expr {$cursor + $hx}]
+    set cursor [expr {$x + $hx + $gap}]
+    mos $name $type $w $l $nf $x [row_y $type $w $l $nf $base $side]
+    return $name
+}
+
+# Simple device: source left, drain right
+proc single {name type w l base side s g dn b} {
+    put $name $type $w $l 1 $base $side
+    wire_mos $name [list $s $dn] [list $g] $side $b
+}
+
+# Channel tracks, one per net
+set tracks {vss ibias enb ncas notready ready isense fa fb da ithr pcas pbias vcas g1 g2 en
+    tail vfb vrefs pa pb sense vsense vin vout}
+set track_pitch 0.7
+set channel_top [expr {[llength $tracks] * $track_pitch + 0.5}]
+proc track_y {net} {
+    global tracks track_pitch
+    set i [lsearch -exact $tracks $net]
+    if {$i < 0} {error "no track for $net"}
+    return [expr {0.5 + $i * $track_pitch}]
+}
+
+set base_b [expr {$channel_top + 2.0}]
+set base_c -2.0
+
+# Row B, PMOS beside the channel: Mp1 with Ms, sense cascode, input pair, threshold source
+set gap 7.0
+row_start 0
+set x [next_x p 4 0.35 26]
+mos mp1l p 4 0.35 26 $x [row_y p 4 0.35 26 $base_b above]
+set x [abut mp1l p 4 0.35 1]
+mos ms p 4 0.35 1 $x [d mp1l y]
+set x [abut ms p 4 0.35 26]
+mos mp1r p 4 0.35 26 $x [d mp1l y]
+join_bars mp1l ms
+join_bars ms mp1r
+set cols {vin}
+for {set i 1} {$i <= 26} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
+wire_mos mp1l $cols [concat - [lrepeat 25 g1]] above vin {vin 3 vout 3}
+wire_mos ms {vin sense} {g1} above ""
+set cols {}
+for {set i 0} {$i <= 25} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
+lappend cols vin
+wire_mos mp1r $cols [concat [lrepeat 25 g1] -] above vin {vin 3 vout 3}
+set cursor [expr {[d mp1r x] + [d mp1r hx] + $gap}]
+
+put xmsc p 5 0.25 4 $base_b above
+wire_mos xmsc {sense isense sense isense sense} [lrepeat 4 vcas] above vin
+
+# input pair, ABBA, its own well at tail
+set cols {tail}
+for {set i 1} {$i <= 11} {incr i} {lappend cols [expr {$i % 2 ? "tail" : "fa"}]}
+set x [next_x p 11 0.25 11]
+mos xa1 p 11 0.25 11 $x [row_y p 11 0.25 11 $base_b above]
+wire_mos xa1 $cols [concat - [lrepeat 10 vfb]] above tail
+set x [abut xa1 p 11 0.25 10]
+mos xb1 p 11 0.25 10 $x [d xa1 y]
+set colsb {}
+for {set i 0} {$i <= 10} {incr i} {lappend colsb [expr {$i % 2 ? "fb" : "tail"}]}
+wire_mos xb1 $colsb [lrepeat 10 vrefs] above ""
+set x [abut xb1 p 11 0.25 10]
+mos xb2 p 11 0.25 10 $x [d xa1 y]
+wire_mos xb2 $colsb [lrepeat 10 vrefs] above ""
+set x [abut xb2 p 11 0.25 11]
+mos xa2 p 11 0.25 11 $x [d xa1 y]
+set cols {}
+for {set i 0} {$i <= 10} {incr i} {lappend cols [expr {$i % 2 ? "fa" : "tail"}]}
+lappend cols tail
+wire_mos xa2 $cols [concat [lrepeat 10 vfb] -] above ""
+join_bars xa1 xb1
+join_bars xb1 xb2
+join_bars xb2 xa2
+set cursor [expr {[d xa2 x] + [d xa2 hx] + $gap}]
+
+# threshold source: 18 fingers of XMt, then its diode XMtd
+set cols {}
+for {set i 0} {$i <= 18} {incr i} {lappend cols [expr {$i % 2 ? "g2" : "vin"}]}
+lappend cols ithr
+put xmt p 1 1 19 $base_b above
+wire_mos xmt $cols [lrepeat 19 ithr] above vin
+single xmd p 0.5 0.15 $base_b above vin g2 g2 vin
+single xmoffs p 1 0.15 $base_b above vin en g2 vin
+set width_b $cursor
+
+# Row A, PMOS: mirror load, cascodes, bias and wake-up devices
+set base_a [expr {$base_b + 2 * [lindex [extent p 11 0.25 11] 1] + 3.0}]
+# small devices over Mp1, the mirror load over the input pair, the rest over the threshold source
+set gap 3.0
+row_start 0
+single xminvp p 0.42 0.15 $base_a above vin en enb vin
+single xmoffe p 1 0.15 $base_a above vin en g1 vin
+single xmhold p 1 0.15 $base_a above vin ready g1 vin
+single xmrip p 0.42 0.15 $base_a above vin notready ready vin
+single xmrdr p 0.42 0.15 $base_a above vin en notready vin
+single xmvc p 0.5 0.25 $base_a above vsense vcas vcas vin
+# mirror load, ABBAAB
+set pair_mid [expr {([d xa1 x] - [d xa1 hx] + [d xa2 x] + [d xa2 hx]) / 2.0}]
+set cursor [expr {$pair_mid - [lindex [extent p 6.5 6 6] 0]}]
+put xm78 p 6.5 6 6 $base_a above
+wire_mos xm78 {pa vin pb vin pa vin pb} [lrepeat 6 da] above vin
+set gap 2.2
+single xmrdp p 0.42 3 $base_a above vin pbias notready vin
+single xmbp p 2.5 1 $base_a above vin pbias pbias vin
+put xmtail p 2.5 1 2 $base_a above
+wire_mos xmtail {vin tail vin} {pbias pbias} above vin
+single xmcp p 1.25 1 $base_a above vin pbias ncas vin
+single xmpp p 0.42 8 $base_a above vin pcas pcas vin
+put xm9 p 5 0.5 4 $base_a above
+wire_mos xm9 {pa da pa da pa} [lrepeat 4 pcas] above vin
+put xm10 p 5 0.5 4 $base_a above
+wire_mos xm10 {pb g1 pb g1 pb} [lrepeat 4 pcas] above vin
+set width_a $cursor
+puts "row widths: B $width_b A $width_a"
+
+# Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror
+set gap 8.0
+row_start 0
+put xm34 n 5.75 8 10 $base_c below
+wire_mos xm34 {vss vss fa vss fb vss fb vss fa vss vss} [concat - [lrepeat 8 ibias] -] below vss
+put xm5 n 5 0.5 2 $base_c below
+wire_mos xm5 {fa da fa} {ncas ncas} below ""
+put xm6 n 5 0.5 2 $base_c below
+wire_mos xm6 {fb g1 fb} {ncas ncas} below ""
+# sense mirror, ABBA
+put xmn12 n 2 1 4 $base_c below
+wire_mos xmn12 {isense vss g2 vss isense} [lrepeat 4 isense] below vss
+set width_c $cursor
+
+# Row D, NMOS: bias references and logic
+set base_d [expr {$base_c - 2 * [lindex [extent n 5.75 8 10] 1] - 3.0}]
+set gap 2.4
+row_start 0
+single xmb n 2 4 $base_d below vss ibias ibias vss
+single xmbn1 n 2 4 $base_d below vss ibias pbias vss
+single xmpn n 1 4 $base_d below vss ibias pcas vss
+single xmthr n 1 4 $base_d below vss ibias ithr vss
+single xmvn n 1 4 $base_d below vss ibias vcas vss
+single xmcn n 0.42 8 $base_d below vss ncas ncas vss
+single xmrdn n 0.42 8 $base_d below vss ncas notready vss
+single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
+single xminvn n 0.42 0.15 $base_d below vss en enb vss
+single xmrin n 0.42 0.15 $base_d below vss notready ready vss
+set width_d $cursor
+puts "row widths: C $width_c D $width_d"
+
+# MIM capacitors above row A: Cb, then the four Cm units
+set base_m [expr {$base_a + 2 * [lindex [extent p 6.5 6 6] 1] + 3.0}]
+set cursor 0
+proc mim {name size top bottom} {
+    global cursor base_m
+    set hx [expr {$size / 2.0 + 0.93}]
+    set hy [expr {$size / 2.0 + 0.2}]
+    set x [expr {$cursor + $hx}]
+    set y [expr {$base_m + $hy + 1.5}]
+    set cursor [expr {$x + $hx + 2.0}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    place $name $x $y
+    # bottom plate: met3 straight down from its edge
+    set mx [expr {$x - $size / 2.0 - 0.73}]
+    pin "$name/$bottom/0" $bottom m3 [expr {$mx + 0.4}] [expr {$mx + $size / 2.0 - 0.5}] [expr {$y - $hy + 0.1}] above
+    # top plate: met4 out past the bottom plate, then down
+    set tx0 [expr {$x + 0.5}]
+    set tx1 [expr {$x + $size / 2.0 - 1.5}]
+    set ty [expr {$y - $hy - 1.2}]
+    rect m4 $tx0 [expr {$ty - 0.2}] $tx1 [expr {$y - $size / 2.0 + 0.5}]
+    pin "$name/$top/0" $top m4 [expr {$tx0 + 0.2}] [expr {$tx1 - 0.2}] $ty above
+}
+mim xcb 22 fb vsense
+mim xcm1 25.5 g2 vsense
+mim xcm2 25.5 g2 vsense
+mim xcm3 25.5 g2 vsense
+mim xcm4 25.5 g2 vsense
+puts "cap row width $cursor"
+
+# Routing: each pin group gets a met3 vertical to its track
+set verticals {}
+proc clash {x y0 y1 net} {
+    global verticals
+    foreach v $verticals {
+        lassign $v vx vy0 vy1 - vnet
+        if {$vnet eq $net} continue
+        if {abs($vx - $x) < 0.7 && $y0 < $vy1 + 0.4 && $y1 > $vy0 - 0.4} {return 1}
+    }
+    return 0
+}
+
+set groups [dict create]
+foreach p $pins {
+    dict lappend groups [lindex $p 0] $p
+}
+# narrow groups choose first
+set order {}
+set split [dict create]
+dict for {g plist} $groups {
+    set a -1e9; set b 1e9
+    foreach p $plist {
+        lassign $p - - - x0 x1
+        if {$x0 > $a} {set a $x0}
+        if {$x1 < $b} {set b $x1}
+    }
+    if {$b < $a} {
+        # pins with no common x get a vertical each
+        set k 0
+        foreach p $plist {
+            lassign $p - - - x0 x1
+            dict set split "$g#$k" [list $p]
+            lappend order [list [expr {$x1 - $x0}] "$g#$k" $x0 $x1]
+            incr k
+        }
+        continue
+    }
+    lappend order [list [expr {$b - $a}] $g $a $b]
+}
+set groups [dict merge $groups $split]
+set order [lsort -real -index 0 $order]
+
+set track_ends [dict create]
+foreach item $order {
+    lassign $item - g a b
+    set plist [dict get $groups $g]
+    set net [lindex $plist 0 1]
+    set side [lindex $plist 0 6]
+    set ty [track_y $net]
+    set ys [list $ty]
+    foreach p $plist {lappend ys [lindex $p 5]}
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set mid [expr {($a + $b) / 2.0}]
+    set found ""
+    for {set k 0} {$k < 400} {incr k} {
+        set off [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+        set x [grid [expr {$mid + $off}]]
+        if {$x < $a - 1e-6 || $x > $b + 1e-6} {
+            if {abs($off) > ($b - $a) / 2.0 + 0.1} break
+            continue
+        }
+        if {![clash $x $y0 $y1 $net]} {set found $x; break}
+    }
+    if {$found eq ""} {
+        foreach v $verticals {
+            if {[lindex $v 0] > $a - 1.5 && [lindex $v 0] < $b + 1.5} {puts "near: $v"}
+        }
+        error "no room for a vertical of $g between $a and $b, $y0 to $y1"
+    }
+    set x $found
+    lappend verticals [list $x $y0 $y1 $g $net]
+    rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+    via23 $x $ty
+    foreach p $plist {
+        lassign $p - - kind - - py
+        switch $kind {
+            m1 {via12 $x $py; via23 $x $py}
+            m2 {via23 $x $py}
+            m4 {via34 $x $py}
+        }
+    }
+    dict lappend track_ends $net $x
+}
+
+dict for {net xs} $track_ends {
+    set ty [track_y $net]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+}
+
+# Ports on the tracks, in the schematic's order
+set n 1
+foreach port {vin vss en vrefs vfb vsense vout g2 ibias} {
+    set xs [dict get $track_ends $port]
+    set x [tcl::mathfunc::min {*}$xs]
+    set ty [track_y $port]
+    box values [format %.3fum [grid [expr {$x - 0.2}]]] [format %.3fum [grid [expr {$ty - 0.2}]]] \
+        [format %.3fum [grid [expr {$x + 0.2}]]] [format %.3fum [grid [expr {$ty + 0.2}]]]
+    label $port center met2
+    port make $n
+    incr n
+}
+
+select top cell
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+puts "mustep_core: [llength $verticals] verticals, GDS in $gds_out"
+quit -noprompt
