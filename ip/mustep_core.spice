@@ -6,8 +6,4 @@ Xdyn vin g2 mustep_dynbias
 Xsense vin vss en isense ithr vsense g2 mustep_sense
 Xmp1 vin g1 vout vcas isense mustep_mp1
 
-* wire loads, estimates until the core is drawn
-Cw_g1 g1 vss 20f
-Cw_vcas vcas vss 10f
-Cw_isense isense vss 10f
 .ends mustep_core

@@ -154,7 +154,8 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
         set out [expr {$i == 0 ? -1 : 1}]
         set a [expr {$edge - $out * 0.1}]
         set b [expr {$edge + $out * 0.9}]
-        rect m2 $cx [expr {$y - 0.16}] [expr {$b + $out * 0.2}] [expr {$y + 0.16}]
+        # as tall as a via2, so a via landing beside the bulk jog leaves no notch
+        rect m2 $cx [expr {$y - 0.2}] [expr {$b + $out * 0.2}] [expr {$y + 0.2}]
         pin "$name/$n/0" $n m2 [expr {min($a, $b)}] [expr {max($a, $b)}] $y $side
         if {$n eq $bulk} {
             # the bulk bar meets the stub just outside the ring
@@ -163,6 +164,7 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
             set bx [expr {[d $name x] + $out * ([d $name half] + 0.4)}]
             rect m1 $bx [expr {$by - 0.115}] [expr {$jx - $out * 0.16}] [expr {$by + 0.115}]
             via12 $jx $by
+            # one block from the jog to the stub's end leaves no notch beside the via
             rect m2 [expr {$jx - 0.16}] $by [expr {$jx + 0.16}] $y
             set bulk ""
         }
@@ -214,7 +216,9 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
             set a [expr {$x0 + 0.16}]
             set b [expr {$x1 - 0.16}]
             if {$b < $a} {set a [expr {($x0 + $x1) / 2.0}]; set b $a}
-            pin "$name/$gate/g" $gate m1 $a $b $py $side
+            # on an NMOS the via sits a little out, clear of the diffusion contacts
+            set vy [expr {[d $name type] eq "n" ? $py + $s * 0.04 : $py}]
+            pin "$name/$gate/g" $gate m1 $a $b $vy $side
         }
     }
 
@@ -427,7 +431,7 @@ proc mim {name size top bottom} {
     # top plate: met4 out past the bottom plate, then down
     set tx0 [expr {$x + 0.5}]
     set tx1 [expr {$x + $size / 2.0 - 1.5}]
-    set ty [expr {$y - $hy - 1.2}]
+    set ty [expr {$y - $hy - 1.6}]
     rect m4 $tx0 [expr {$ty - 0.2}] $tx1 [expr {$y - $size / 2.0 + 0.5}]
     pin "$name/$top/0" $top m4 [expr {$tx0 + 0.2}] [expr {$tx1 - 0.2}] $ty above
 }
@@ -444,7 +448,8 @@ proc clash {x y0 y1 net} {
     global verticals
     foreach v $verticals {
         lassign $v vx vy0 vy1 - vnet
-        if {$vnet eq $net} continue
+        # one net's verticals may only lie on one line
+        if {$vnet eq $net && abs($vx - $x) < 0.001} continue
         if {abs($vx - $x) < 0.7 && $y0 < $vy1 + 0.4 && $y1 > $vy0 - 0.4} {return 1}
     }
     return 0
