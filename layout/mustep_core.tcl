@@ -153,19 +153,15 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
         set edge [expr {$i == 0 ? [d $name x] - [d $name hx] : [d $name x] + [d $name hx]}]
         set out [expr {$i == 0 ? -1 : 1}]
         set a [expr {$edge - $out * 0.1}]
-        set b [expr {$edge + $out * 0.9}]
-        # as tall as a via2, so a via landing beside the bulk jog leaves no notch
-        rect m2 $cx [expr {$y - 0.2}] [expr {$b + $out * 0.2}] [expr {$y + 0.2}]
+        set b [expr {$edge + $out * 0.8}]
+        rect m2 $cx [expr {$y - 0.16}] [expr {$b + $out * 0.2}] [expr {$y + 0.16}]
         pin "$name/$n/0" $n m2 [expr {min($a, $b)}] [expr {max($a, $b)}] $y $side
         if {$n eq $bulk} {
-            # the bulk bar meets the stub just outside the ring
+            # the bulk bar runs out under the stub, so one vertical takes both
             set by [expr {$y - $sgn * ($hw + [d $name bar])}]
-            set jx [expr {$edge + $out * 0.45}]
             set bx [expr {[d $name x] + $out * ([d $name half] + 0.4)}]
-            rect m1 $bx [expr {$by - 0.115}] [expr {$jx - $out * 0.16}] [expr {$by + 0.115}]
-            via12 $jx $by
-            # one block from the jog to the stub's end leaves no notch beside the via
-            rect m2 [expr {$jx - 0.16}] $by [expr {$jx + 0.16}] $y
+            rect m1 $bx [expr {$by - 0.115}] [expr {$b + $out * 0.2}] [expr {$by + 0.115}]
+            pin "$name/$n/0" $n m1 [expr {min($a, $b)}] [expr {max($a, $b)}] $by $side
             set bulk ""
         }
     }
@@ -354,7 +350,7 @@ set width_b $cursor
 # Row A, PMOS: mirror load, cascodes, bias and wake-up devices
 set base_a [expr {$base_b + 2 * [lindex [extent p 11 0.25 11] 1] + 3.0}]
 # small devices over Mp1, the mirror load over the input pair, the rest over the threshold source
-set gap 3.0
+set gap 3.6
 row_start 0
 single xminvp p 0.42 0.15 $base_a above vin en enb vin
 single xmoffe p 1 0.15 $base_a above vin en g1 vin
@@ -485,36 +481,48 @@ dict for {g plist} $groups {
 set groups [dict merge $groups $split]
 set order [lsort -real -index 0 $order]
 
+# Greedy placement of the verticals; a group that finds no room goes first on the next pass
+proc allocate {order} {
+    global groups verticals
+    set verticals {}
+    set placed {}
+    foreach item $order {
+        lassign $item - g a b
+        set plist [dict get $groups $g]
+        set net [lindex $plist 0 1]
+        set ys [list [track_y $net]]
+        foreach p $plist {lappend ys [lindex $p 5]}
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        set mid [expr {($a + $b) / 2.0}]
+        set found ""
+        for {set k 0} {$k < 400} {incr k} {
+            set off [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+            if {abs($off) > ($b - $a) / 2.0 + 0.1} break
+            set x [grid [expr {$mid + $off}]]
+            if {$x < $a - 1e-6 || $x > $b + 1e-6} continue
+            if {![clash $x $y0 $y1 $net]} {set found $x; break}
+        }
+        if {$found eq ""} {return [list fail $item]}
+        lappend verticals [list $found $y0 $y1 $g $net]
+        lappend placed [list $g $found $y0 $y1]
+    }
+    return [list ok $placed]
+}
+
+for {set pass 0} {$pass < 50} {incr pass} {
+    lassign [allocate $order] status result
+    if {$status eq "ok"} break
+    set order [linsert [lsearch -all -inline -not -exact $order $result] 0 $result]
+}
+if {$status ne "ok"} {error "no room for a vertical of [lindex $result 1]"}
+
 set track_ends [dict create]
-foreach item $order {
-    lassign $item - g a b
+foreach item $result {
+    lassign $item g x y0 y1
     set plist [dict get $groups $g]
     set net [lindex $plist 0 1]
-    set side [lindex $plist 0 6]
     set ty [track_y $net]
-    set ys [list $ty]
-    foreach p $plist {lappend ys [lindex $p 5]}
-    set y0 [tcl::mathfunc::min {*}$ys]
-    set y1 [tcl::mathfunc::max {*}$ys]
-    set mid [expr {($a + $b) / 2.0}]
-    set found ""
-    for {set k 0} {$k < 400} {incr k} {
-        set off [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
-        set x [grid [expr {$mid + $off}]]
-        if {$x < $a - 1e-6 || $x > $b + 1e-6} {
-            if {abs($off) > ($b - $a) / 2.0 + 0.1} break
-            continue
-        }
-        if {![clash $x $y0 $y1 $net]} {set found $x; break}
-    }
-    if {$found eq ""} {
-        foreach v $verticals {
-            if {[lindex $v 0] > $a - 1.5 && [lindex $v 0] < $b + 1.5} {puts "near: $v"}
-        }
-        error "no room for a vertical of $g between $a and $b, $y0 to $y1"
-    }
-    set x $found
-    lappend verticals [list $x $y0 $y1 $g $net]
     rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
     via23 $x $ty
     foreach p $plist {
@@ -550,5 +558,5 @@ foreach port {vin vss en vrefs vfb vsense vout g2 ibias} {
 select top cell
 file mkdir [file dirname $gds_out]
 gds write $gds_out
-puts "mustep_core: [llength $verticals] verticals, GDS in $gds_out"
+puts "mustep_core: [llength $verticals] verticals after [expr {$pass + 1}] passes, GDS in $gds_out"
 quit -noprompt
