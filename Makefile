@@ -12,7 +12,7 @@ BENCHES ?= loadsweep iq loadstep loadsteps stability dropout psr startup noise
 BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbias blk_mp1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim blocks test cout clean tools
+.PHONY: sim blocks test cout layout clean tools
 
 # Tool and kit guard
 tools:
@@ -20,6 +20,7 @@ tools:
 	@[ -d "$$PDK_ROOT/sky130A" ] || { echo "make: $$PDK_ROOT/sky130A does not exist" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 
 # Benches one at a time
 # Every bench runs even after one fails, and the list of failures ends the run.
@@ -48,7 +49,8 @@ blocks: | tools
 
 # CI
 # Only PASS and OPEN verdicts count, so a run cut short without a verdict line fails.
-test: | tools
+# The core's GDS is not committed, so the layout is built first.
+test: layout | tools
 	@status=0
 	mkdir -p build/test
 	echo "== unit tests"
@@ -73,6 +75,14 @@ test: | tools
 # Generated views
 cout: | tools
 	python3 ip/gen_cout.py
+
+# Magic exits 0 after a script error, so the GDS itself is the proof of a run
+layout: | tools
+	@mkdir -p build/gds
+	rm -f build/gds/mustep_core.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mustep_core.tcl < /dev/null > build/magic.log 2>&1 || true
+	tail -n 1 build/magic.log
+	[ -s build/gds/mustep_core.gds ] || { echo "make: layout/mustep_core.tcl wrote no GDS, see build/magic.log" >&2; exit 1; }
 
 clean:
 	rm -rf build
