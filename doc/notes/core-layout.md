@@ -1,0 +1,22 @@
+# Core layout: shorts and spacing errors met on the first cut
+
+The core is drawn by `layout/mustep_core.tcl`. Each transistor group is one kit generator call, its source and drain columns are joined by met2 strips across the fingers, and every terminal reaches its net's met2 track in the channel between the PMOS and NMOS rows through one met3 vertical. The first cuts failed LVS twice and DRC in four places.
+
+## XMt shorted to vin and g2
+
+The threshold source is one strip of 19 fingers with XMtd's drain (ithr) alone on the last column, brought out sideways on met2. The vin and g2 strips were first drawn over the whole diffusion, so they ran over that column's via and joined ithr, g2 and vin. The strips now stop at the last column that carries their own net.
+
+## notready shorted to vin
+
+The bulk bar of a single-finger device was first joined to its source stub by a met2 block outside the guard ring. In row A, where the devices sit 2.2 um apart, that block reached the drain stub of the device to its left (XMrdp's notready beside XMbp's vin). The bar now runs out under the source stub on met1 and the stub's own vertical drops a via on both, so nothing is drawn between the devices.
+
+## DRC
+
+| Rule | Cause | Fix |
+|---|---|---|
+| m1.2 | the gate via on an NMOS pad sat 0.115 um from the diffusion contacts' met1 | the via moves 0.04 um out from the diffusion |
+| capm.11, capm.2b | the via3 under the top-plate lead was 1.2 um from the MIM and 1.0 um from the bottom plate | the via lands 1.6 um below the plate |
+| m2.2 | two stubs of neighbouring devices met corner to corner | stubs reach 0.8 um past the guard ring, so 0.2 um stays between them |
+| m3.2 | two verticals of one net 0.5 um apart | verticals of one net share a line or keep the full spacing |
+
+The placement of the verticals is greedy. A group that finds no free line is moved to the front and the whole placement runs again, which took two passes on the current cut.
