@@ -37,8 +37,12 @@ def main(gds=GDS, png=PNG):
         props.dither_pattern = stipple
         props.name = name
         view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
+    box = view.cellview(index).cell.dbbox().enlarged(2, 2)
+    width = 900
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
