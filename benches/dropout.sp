@@ -18,14 +18,15 @@ Iload vout 0 dc 20m
 
 .control
 let supply = @vsup[dc]
-save v(vin) v(vout) v(xdut.xcore.xea.tail)
+* the core is simulated as its flat extraction, where the EA's tail is xea_tail
+save v(vin) v(vout) v(xdut.xcore.xea_tail)
 dc vsup 1.45 $&supply 1m
 * the sweep ends at the corner's supply
 let last = length(v(vout)) - 1
 let nominal = v(vout)[last]
 let limit = 0.99*nominal
 let headroom = v(vin) - v(vout)
-let tail_sd = v(vin) - v(xdut.xcore.xea.tail)
+let tail_sd = v(vin) - v(xdut.xcore.xea_tail)
 meas dc drop find headroom when v(vout)=$&limit cross=last
 meas dc tail find tail_sd when v(vout)=$&limit cross=last
 let dropout = drop*1e3
