@@ -35,7 +35,7 @@ The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/mustep.toml -j 7` on commit f1f54f5 (2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). All of them are from the schematic with estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, although several rows of the specification ask for that.
+Every figure below comes from one run, `signoff run signoff/mustep.toml -j 7` on commit f1f54f5 (2026-12-24), at the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). All of them are from the schematic with estimated wire loads, from before the core was drawn. The figures of the extracted core are under Layout below.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -60,16 +60,53 @@ Each phase-margin figure is the lower of two readings: the margin of the loop ga
 
 The rows not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model rows have no bench yet, so the run's verdict is SIGNOFF OPEN.
 
+## Layout
+
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 92.7 um (13,234 um²) and holds 174 transistor fingers and five MIM capacitors.
+
+![Mustep core layout](doc/img/mustep_core_layout.png)
+
+The PMOS devices sit in two rows above a routing channel and the NMOS devices in two rows below it, with Cb and the four Cm units along the top. Every terminal is strapped on its device (met1 for gates, met2 strips across the source and drain columns) and reaches its net's met2 track in the channel through one met3 vertical. The channel's tracks carry the port labels.
+
+| Group | Arrangement |
+|---|---|
+| Mp1 and Ms | Ms sits at the centre of the array in its own diffusion, between two halves of 25 Mp1 fingers, with a dummy tied to vin at each end |
+| XM1, XM2 | four 10-finger units in the order ABBA, each in its own diffusion, in one n-well tied to tail, a dummy tied to tail at each end |
+| XM3, XM4 | one diffusion, finger pairs AABBBBAA, a dummy tied to vss at each end |
+| XM7, XM8 | one diffusion, fingers ABBAAB |
+| XMn1, XMn2 | one diffusion, fingers ABBA |
+| XMt, XMtd | one diffusion, the diode's finger beside the 18 source fingers |
+
+The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.33 pF of wiring capacitance over all nets, 83 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, on commit 64db879 (dropout on the extraction on ede89f1, where the bench probes the tail by its flat name).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Undershoot | 200 mV | 114.0 / 106.1 | 115.7 / 108.9 | 127.3 / 118.4 |
+| Overshoot | 200 mV | 94.3 / 87.7 | 74.9 / 68.6 | 119.0 / 112.3 |
+| Phase margin at 0.1 mA | 45 deg | 65.0 / 62.7 | 67.8 / 65.5 | 62.9 / 60.7 |
+| Phase margin at 2 mA | 45 deg | 57.6 / 58.0 | 60.8 / 61.2 | 52.4 / 53.0 |
+| Phase margin at 20 mA | 45 deg | 76.4 / 76.4 | 76.4 / 76.4 | 69.7 / 69.8 |
+| Phase margin near the switchover | 45 deg | 51.8 / 53.0 | 53.9 / 55.3 | 48.9 / 49.7 |
+| Dropout at 20 mA | 200 mV | 176.0 / 176.0 | 171.3 / 172.0 | 183.9 / 183.6 |
+| Supply rejection at 10 kHz | 30 dB | 52.5 / 53.8 | 47.8 / 48.6 | 31.9 / 31.9 |
+| Supply rejection at 1 MHz (stretch) | 20 dB | 12.4 / 13.7 | 9.9 / 10.8 | 15.4 / 17.3 |
+| Start-up settling | 20 us | 8.37 / 8.39 | 10.26 / 10.27 | 6.96 / 6.97 |
+| Start-up peak | 1.6 V | 1.501 / 1.501 | 1.501 / 1.501 | 1.499 / 1.499 |
+
+Every row holds on the extraction. The wiring costs 6 to 9 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit.
+
+`signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core inside the regulator.
+
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, Magic, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
 
 ```
 make          # every row bench at tt, one at a time, with its figures
 make test     # what CI runs: unit tests, signoff run on each configuration, the pending list
 ```
 
-`make blocks` runs the block benches, and `make cout` writes the output capacitor's netlist again from its generator. `.ci/run` installs what is missing and then runs `make test`.
+`make layout` writes the core's GDS to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the layout picture from the GDS. `.ci/run` installs what is missing and then runs `make test`.
 
 ## Layout of the repository
 
@@ -77,8 +114,9 @@ make test     # what CI runs: unit tests, signoff run on each configuration, the
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
 | `benches/` | one ngspice deck per group of rows, and `stability_post.py`, which reads the stability deck's loop and ring-down data |
-| `benches/blocks/` | block benches, each loaded by its next stage; no row reads them |
+| `benches/blocks/` | block benches, each loaded by its next stage; only the core's configuration reads one (`core.sp`) |
+| `layout/` | the core's Magic layout script and the script that draws its picture |
 | `mustep/` | Python measurement code (loop gain by double injection, phase margin, ring-down damping) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs that the project wrote |
-| `signoff/` | the sign-off configuration, the locked limits it includes, and the pending list |
+| `signoff/` | the sign-off configurations (the regulator's rows, and the drawn core), the locked limits, and the pending list |
 | `doc/` | the project's review table and short notes on design failures met on the way |
