@@ -1,7 +1,4 @@
-# Mustep core layout: kit devices placed in rows, wires drawn on met1 to met3
-#
-# Every terminal is brought to a met2 strip or a met1 strap on its device. A met3 vertical
-# takes it to its net's met2 track in the channel between the PMOS and NMOS rows.
+# Mustep core: kit devices in rows, every net on a met2 track in the channel between them
 
 drc off
 snap internal
@@ -9,7 +6,7 @@ cellname delete mustep_core
 load mustep_core -silent
 box values 0 0 0 0
 
-set gds_out [expr {[info exists env(MUSTEP_GDS)] ? $env(MUSTEP_GDS) : "build/gds/mustep_core.gds"}]
+set gds_out build/gds/mustep_core.gds
 
 # Geometry helpers
 proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
@@ -126,11 +123,8 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
     foreach n $stacked {
         # the strip nearest the channel comes first
         set sy [expr {$y - $sgn * (($count - 1) / 2.0 - $k) * $step}]
-        set xs {}
         foreach i [lsearch -all -exact $cols $n] {
-            set cx [col_x $name $i]
-            via12 $cx $sy
-            lappend xs $cx
+            via12 [col_x $name $i] $sy
         }
         set x0 [expr {[col_x $name $first] - 0.16}]
         set x1 [expr {[col_x $name $last] + 0.16}]
@@ -345,7 +339,6 @@ put xmt p 1 1 19 $base_b above
 wire_mos xmt $cols [lrepeat 19 ithr] above vin
 single xmd p 0.5 0.15 $base_b above vin g2 g2 vin
 single xmoffs p 1 0.15 $base_b above vin en g2 vin
-set width_b $cursor
 
 # Row A, PMOS: mirror load, cascodes, bias and wake-up devices
 set base_a [expr {$base_b + 2 * [lindex [extent p 11 0.25 11] 1] + 3.0}]
@@ -374,8 +367,6 @@ put xm9 p 5 0.5 4 $base_a above
 wire_mos xm9 {pa da pa da pa} [lrepeat 4 pcas] above vin
 put xm10 p 5 0.5 4 $base_a above
 wire_mos xm10 {pb g1 pb g1 pb} [lrepeat 4 pcas] above vin
-set width_a $cursor
-puts "row widths: B $width_b A $width_a"
 
 # Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror
 set gap 8.0
@@ -389,7 +380,6 @@ wire_mos xm6 {fb g1 fb} {ncas ncas} below ""
 # sense mirror, ABBA
 put xmn12 n 2 1 4 $base_c below
 wire_mos xmn12 {isense vss g2 vss isense} [lrepeat 4 isense] below vss
-set width_c $cursor
 
 # Row D, NMOS: bias references and logic
 set base_d [expr {$base_c - 2 * [lindex [extent n 5.75 8 10] 1] - 3.0}]
@@ -405,8 +395,6 @@ single xmrdn n 0.42 8 $base_d below vss ncas notready vss
 single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
 single xminvn n 0.42 0.15 $base_d below vss en enb vss
 single xmrin n 0.42 0.15 $base_d below vss notready ready vss
-set width_d $cursor
-puts "row widths: C $width_c D $width_d"
 
 # MIM capacitors above row A: Cb, then the four Cm units
 set base_m [expr {$base_a + 2 * [lindex [extent p 6.5 6 6] 1] + 3.0}]
@@ -436,7 +424,6 @@ mim xcm1 25.5 g2 vsense
 mim xcm2 25.5 g2 vsense
 mim xcm3 25.5 g2 vsense
 mim xcm4 25.5 g2 vsense
-puts "cap row width $cursor"
 
 # Routing: each pin group gets a met3 vertical to its track
 set verticals {}
