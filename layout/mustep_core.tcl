@@ -270,13 +270,21 @@ proc single {name type w l base side s g dn b} {
 # Channel tracks, one per net
 set tracks {vss ibias enb ncas notready ready isense fa fb da ithr pcas pbias vcas g1 g2 en
     tail vfb vrefs pa pb sense vsense vin vout}
-set track_pitch 0.7
-set channel_top [expr {[llength $tracks] * $track_pitch + 0.5}]
+# vin and vout carry Mp1's current, up to 1.4 mA at full load
+set track_width [dict create vin 1.2 vout 1.2]
+set track_pos [dict create]
+set top 0.0
+foreach net $tracks {
+    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 0.4}]
+    dict set track_width $net $width
+    dict set track_pos $net [expr {$top + 0.3 + $width / 2.0}]
+    set top [expr {$top + 0.3 + $width}]
+}
+set channel_top [expr {$top + 0.5}]
 proc track_y {net} {
-    global tracks track_pitch
-    set i [lsearch -exact $tracks $net]
-    if {$i < 0} {error "no track for $net"}
-    return [expr {0.5 + $i * $track_pitch}]
+    global track_pos
+    if {![dict exists $track_pos $net]} {error "no track for $net"}
+    return [dict get $track_pos $net]
 }
 
 set base_b [expr {$channel_top + 2.0}]
@@ -525,8 +533,9 @@ foreach item $result {
 
 dict for {net xs} $track_ends {
     set ty [track_y $net]
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    set h [expr {[dict get $track_width $net] / 2.0}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $h}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $h}]
 }
 
 # Ports on the tracks, in the schematic's order
