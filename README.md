@@ -62,7 +62,7 @@ The rows not met yet, and the parts of the specification not built yet, are list
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 92.7 um (13,234 um²) and holds 174 transistor fingers and five MIM capacitors.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 94.3 um (13,463 um²) and holds 174 transistor fingers and five MIM capacitors.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 
@@ -77,23 +77,23 @@ The PMOS devices sit in two rows above a routing channel and the NMOS devices in
 | XMn1, XMn2 | one diffusion, fingers ABBA |
 | XMt, XMtd | one diffusion, the diode's finger beside the 18 source fingers |
 
-The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.33 pF of wiring capacitance over all nets, 83 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, on commit 64db879 (dropout on the extraction on ede89f1, where the bench probes the tail by its flat name).
+The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.35 pF of wiring capacitance over all nets, 87 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, the extracted figures on commit 944c1c7 and the schematic ones on commit 64db879 (dropout on the schematic with the bench's earlier probe of the tail, by its hierarchical name).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Undershoot | 200 mV | 114.0 / 106.1 | 115.7 / 108.9 | 127.3 / 118.4 |
-| Overshoot | 200 mV | 94.3 / 87.7 | 74.9 / 68.6 | 119.0 / 112.3 |
-| Phase margin at 0.1 mA | 45 deg | 65.0 / 62.7 | 67.8 / 65.5 | 62.9 / 60.7 |
-| Phase margin at 2 mA | 45 deg | 57.6 / 58.0 | 60.8 / 61.2 | 52.4 / 53.0 |
+| Undershoot | 200 mV | 114.3 / 106.1 | 115.9 / 108.9 | 127.9 / 118.4 |
+| Overshoot | 200 mV | 94.5 / 87.7 | 75.1 / 68.6 | 119.3 / 112.3 |
+| Phase margin at 0.1 mA | 45 deg | 65.1 / 62.7 | 67.8 / 65.5 | 62.9 / 60.7 |
+| Phase margin at 2 mA | 45 deg | 57.5 / 58.0 | 60.8 / 61.2 | 52.4 / 53.0 |
 | Phase margin at 20 mA | 45 deg | 76.4 / 76.4 | 76.4 / 76.4 | 69.7 / 69.8 |
-| Phase margin near the switchover | 45 deg | 51.8 / 53.0 | 53.9 / 55.3 | 48.9 / 49.7 |
+| Phase margin near the switchover | 45 deg | 51.8 / 53.0 | 53.8 / 55.3 | 48.8 / 49.7 |
 | Dropout at 20 mA | 200 mV | 176.0 / 176.0 | 171.3 / 172.0 | 183.9 / 183.6 |
-| Supply rejection at 10 kHz | 30 dB | 52.5 / 53.8 | 47.8 / 48.6 | 31.9 / 31.9 |
-| Supply rejection at 1 MHz (stretch) | 20 dB | 12.4 / 13.7 | 9.9 / 10.8 | 15.4 / 17.3 |
+| Supply rejection at 10 kHz | 30 dB | 52.5 / 53.8 | 47.7 / 48.6 | 31.9 / 31.9 |
+| Supply rejection at 1 MHz (stretch) | 20 dB | 12.4 / 13.7 | 9.8 / 10.8 | 15.4 / 17.3 |
 | Start-up settling | 20 us | 8.37 / 8.39 | 10.26 / 10.27 | 6.96 / 6.97 |
 | Start-up peak | 1.6 V | 1.501 / 1.501 | 1.501 / 1.501 | 1.499 / 1.499 |
 
-Every row holds on the extraction. The wiring costs 6 to 9 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit. A whole `signoff run signoff/mustep.toml -j 2` on commit 0a13591, with the extracted core, met every binding row (output error 1.21% at worst, ss_cold sample 11, and 27.4 uA of quiescent current at tt) and ended OPEN on the two model rows.
+Every row holds on the extraction. The wiring costs 6 to 10 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit. A whole `signoff run signoff/mustep.toml -j 2` on commit 0a13591 (the core before its vin and vout tracks were widened, 1.6% less wiring capacitance) met every binding row (output error 1.21% at worst, ss_cold sample 11, and 27.4 uA of quiescent current at tt) and ended OPEN on the two model rows.
 
 `signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core inside the regulator.
 
