@@ -93,7 +93,7 @@ The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.35 pF of
 | Start-up settling | 20 us | 8.37 / 8.39 | 10.26 / 10.27 | 6.96 / 6.97 |
 | Start-up peak | 1.6 V | 1.501 / 1.501 | 1.501 / 1.501 | 1.499 / 1.499 |
 
-Every row holds on the extraction. The wiring costs 6 to 10 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit. A whole `signoff run signoff/mustep.toml -j 2` on commit 0a13591 (the core before its vin and vout tracks were widened, 1.6% less wiring capacitance) met every binding row (output error 1.21% at worst, ss_cold sample 11, and 27.4 uA of quiescent current at tt) and ended OPEN on the two model rows.
+Every row holds on the extraction. The wiring costs 6 to 10 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit. A whole `signoff run signoff/mustep.toml -j 2` on commit 7a32c9c, with the extracted core, met every binding row (output error 1.41% at worst, ss_cold sample 8, and 27.4 uA of quiescent current at tt) and ended OPEN on the two model rows.
 
 `signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core inside the regulator.
 
