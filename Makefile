@@ -31,7 +31,7 @@ if signoff sim $(CROSSING_CONFIG) $(2) > $(1).log 2>&1; then status=0; else stat
 echo $$status > $(1).status
 endef
 
-.PHONY: sim blocks test crossings mismatch cout clean tools
+.PHONY: sim blocks test crossings mismatch cout layout clean tools
 
 # Tool and kit guard
 tools:
@@ -39,6 +39,7 @@ tools:
 	@[ -d "$$PDK_ROOT/sky130A" ] || { echo "make: $$PDK_ROOT/sky130A does not exist" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 
 # Benches one at a time
 # Every bench runs even after one fails, and the list of failures ends the run.
@@ -67,7 +68,8 @@ blocks: | tools
 
 # CI
 # Only PASS and OPEN verdicts count, so a run cut short without a verdict line fails.
-test: | tools
+# The core's GDS is not committed, so the layout is built first.
+test: layout | tools
 	@status=0
 	mkdir -p build/test
 	echo "== unit tests"
@@ -120,6 +122,14 @@ mismatch: | tools
 # Generated views
 cout: | tools
 	python3 ip/gen_cout.py
+
+# Magic exits 0 after a script error, so the GDS itself is the proof of a run
+layout: | tools
+	@mkdir -p build/gds
+	rm -f build/gds/mustep_core.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mustep_core.tcl < /dev/null > build/magic.log 2>&1 || true
+	tail -n 1 build/magic.log
+	[ -s build/gds/mustep_core.gds ] || { echo "make: layout/mustep_core.tcl wrote no GDS, see build/magic.log" >&2; exit 1; }
 
 clean:
 	rm -rf build
