@@ -45,8 +45,8 @@ Before any design work, reviewers who had no part in the plan read the specifica
    * - Md at Mp1/500 is 0.3 um wide, under the kit's least width of 0.42 um, so ngspice finds no model.
      - Blocks the first schematic run
      - None needed now. The Mp2 replica that took Md's place is 0.5 um wide at L = 0.15 um.
-     - The dynbias block bench and every top-level bench simulate it. The core's LVS follows.
-     - Exists now (LVS comes later)
+     - The dynbias block bench and every top-level bench simulate it, and the core's LVS matches it.
+     - Exists now
    * - The phase-margin rows read the fast crossover at the vsense break and can miss a slow, poorly damped loop.
      - False pass on the pm rows
      - At each load the stability bench also kicks the load with 5 ns edges, converts the ring-down's decay ratio to an equivalent phase margin, and prints the lower of the two as the row figure. The kick is 50 uA or a tenth of Mp1's current at that load, whichever is less (eleventh row).
@@ -54,9 +54,9 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - Exists now
    * - Rows that must hold on the extracted core are judged on the schematic.
      - Layout parasitics are not judged
-     - There is no layout yet. A configuration of kind analog for mustep_core will place the extracted core inside mustep in its benches. Until then it is listed as an open item.
-     - That configuration's rows at tt, ss_cold and ff_hot
-     - Comes later
+     - The core is drawn in Magic, and every row of the regulator is simulated with the extracted core (capacitance only) inside it. A configuration of kind analog judges the core's DRC, LVS and extraction. Every binding row held on the extraction (signoff run on commit 7a32c9c), and the tightest, the margin near the switchover at ff_hot, reads 48.8 degrees there against 49.7 on the schematic without wire loads (signoff sim stability at ff_hot with --schematic on commit 64db879).
+     - Both sign-off configurations, at tt, ss_cold and ff_hot
+     - Exists now
    * - The vcas bias diode hung off vout, so the vsense break left that feedback path closed.
      - Margins read with one loop still closed
      - The vcas diode hangs off vsense, and mustep_ea has no vout port.
@@ -86,4 +86,4 @@ Before any design work, reviewers who had no part in the plan read the specifica
 Open points
 -----------
 
-At no load the loop break reads 27.4 to 35.1 degrees over the corners (pm_noload_deg of the stability bench, signoff sim at tt, ss_cold and ff_hot on commit 507f0ed), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list. The core is not drawn yet, so its LVS and the configuration that judges the extracted core are still to come.
+At no load the loop break reads 27.6 to 34.8 degrees over the corners with the core extracted (pm_noload_deg of the stability bench, signoff run on commit 7a32c9c), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list.
