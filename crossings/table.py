@@ -133,11 +133,10 @@ def check_run(status, rows):
     """A run counts when signoff sim exits 0, or exits 1 with every row either met or missed."""
     if status == 0:
         return
-    verdicts = [row["Status"] for row in rows]
-    if status == 1 and verdicts and all(v.startswith(("met", "missed")) for v in verdicts):
-        if any(v.startswith("missed") for v in verdicts):
-            return
     unread = [f"{row['name']} {row['Status']}" for row in rows if not row["Status"].startswith(("met", "missed"))]
+    missed = any(row["Status"].startswith("missed") for row in rows)
+    if status == 1 and missed and not unread:
+        return
     raise RunError(f"signoff sim exited {status}" + (f" ({'; '.join(unread)})" if unread else ""))
 
 
@@ -193,7 +192,7 @@ def crossing_section(corners, own, rows_config, failures, misses):
     lines += [
         "",
         f"The run is `make crossings` on commit {commit}, which runs `{command}` for every bench and corner, "
-        "on the schematic with estimated wire loads. The tt column is there for comparison.",
+        "on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.",
         "",
     ]
 

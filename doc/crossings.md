@@ -15,7 +15,7 @@ The locked corners pair slow devices with cold, low supply and high resistance a
 | ff_hot_high_rc | ff | 1.95 | 105 | high | high |
 | ss_hot_high_supply | ss | 1.95 | 105 | nominal | nominal |
 
-The run is `make crossings` on commit 7940955, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, on the schematic with estimated wire loads. The tt column is there for comparison.
+The run is `make crossings` on commit 7940955, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
 
 ### Rows
 
