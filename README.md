@@ -66,7 +66,7 @@ The rows not met yet, and the parts of the specification not built yet, are list
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 94.3 um (13,463 um²) and holds 174 transistor fingers and five MIM capacitors.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 94.3 um (13,463 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml` on commit be3dc1c) and holds 174 transistor fingers and five MIM capacitors.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 
@@ -81,7 +81,7 @@ The PMOS devices sit in two rows above a routing channel and the NMOS devices in
 | XMn1, XMn2 | one diffusion, fingers ABBA |
 | XMt, XMtd | one diffusion, the diode's finger beside the 18 source fingers |
 
-The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.35 pF of wiring capacitance over all nets, 87 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, the extracted figures on commit 944c1c7 and the schematic ones on commit 64db879 (dropout on the schematic with the bench's earlier probe of the tail, by its hierarchical name).
+The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.35 pF of wiring capacitance over all nets (mustep_core.wiring_fF of the same run), 87 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, the extracted figures on commit 944c1c7 and the schematic ones on commit 64db879 (dropout on the schematic with the bench's earlier probe of the tail, by its hierarchical name).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
