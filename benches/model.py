@@ -1,0 +1,466 @@
+"""Mustep model bench: block runs at this corner, the model built from them, and the regulator's own loop."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+# One BLAS thread: the matrices are tiny, and signoff runs benches side by side.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from mustep import model  # noqa: E402
+from mustep.loopgain import MeasurementError, crossover, loop_gain  # noqa: E402
+from mustep.spice import Runner, SimulationError, echoed, read_netlist_capacitors  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+VOUT = model.VOUT
+LOADS = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3]
+LOOP_LOADS = {"0p1ma": (0.1e-3, "0.1m"), "2ma": (2e-3, "2m"), "20ma": (20e-3, "20m")}
+LINE = (1.75, 1.95)
+FREQ = np.logspace(1, 9, 161)
+
+# extracted and top-level nets that the model keeps; every other net is AC ground to it
+MODEL_NETS = {"g1": "g1", "g2": "g2", "vout": "out", "vsense": "vs", "vfb": "vfb"}
+
+PASS_COLUMNS = ["g1_re", "g1_im", "g2_re", "g2_im", "out_re", "out_im", "vs_re", "vs_im"]
+EA_COLUMNS = ["vfb_re", "vfb_im", "vs_re", "vs_im", "g1_re", "g1_im"]
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    print(f"{name} = {value:.5g}")
+
+
+def admittances(runner, prefix, ports, columns):
+    """Y[row, port] of a block, one table a driven port."""
+    table = {}
+    freq = None
+    for port in ports:
+        data = runner.table(f"{prefix}_{port}.txt", ["frequency"] + columns)
+        if freq is None:
+            freq = data[0]
+        elif not np.array_equal(freq, data[0]):
+            raise SimulationError(f"{prefix}_{port}.txt has other frequencies")
+        for k in range(0, len(columns), 2):
+            row = columns[k][: -len("_re")]
+            table[row, port] = data[1 + k] + 1j * data[2 + k]
+    return freq, table
+
+
+def rename_outputs(runner, prefix, ports, tag):
+    for port in ports:
+        source = runner.folder / f"{prefix}_{port}.txt"
+        if not source.is_file():
+            raise SimulationError(f"{source} was not written")
+        source.rename(runner.folder / f"{prefix}_{tag}_{port}.txt")
+
+
+# Blocks
+
+def divider_block(runner):
+    log = runner.run(DECKS / "divider.sp", "divider", vout=VOUT)
+    ratio, current = echoed(log, "divider", ["ratio", "current"])[0]
+    freq, ratio_re, ratio_im, vs_re, vs_im = runner.table(
+        "divider_open.txt", ["frequency", "ratio_re", "ratio_im", "vs_re", "vs_im"])
+    _, z_re, z_im = runner.table("divider_source.txt", ["frequency", "z_re", "z_im"])
+    y_source = 1 / (z_re + 1j * z_im)
+    y_open = vs_re + 1j * vs_im
+    divider = model.Divider(
+        ratio=ratio,
+        g_source=model.conductance(freq, y_source),
+        c_source=model.capacitance(freq, y_source),
+        g_load=model.conductance(freq, y_open),
+        c_load=model.capacitance(freq, y_open),
+    )
+    noise = runner.table("divider_noise.txt", ["frequency", "density"])
+    return divider, current, noise
+
+
+def stage_sweeps(runner, supplies):
+    lines = []
+    for k, supply in enumerate(supplies):
+        lines += [
+            f"alter vin dc = {supply}",
+            f"alter venable dc = {supply}",
+            f"dc vgate 0 {supply} 1m",
+            "let stage_a = i(vout)",
+            "let mp2_a = @m.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]",
+            "let g2_v = v(g2)",
+            f"wrdata pass_dc_{k}.txt stage_a mp2_a g2_v",
+            "destroy all",
+        ]
+    runner.run(DECKS / "pass_dc.sp", "pass_dc", supply=supplies[0], vout=VOUT, sweeps="\n".join(lines))
+    curves = {}
+    for k, supply in enumerate(supplies):
+        gate, stage, mp2, g2 = runner.table(f"pass_dc_{k}.txt", ["v-sweep", "stage_a", "mp2_a", "g2_v"])
+        curves[supply] = (gate, stage, mp2, g2)
+    return curves
+
+
+def stage_block(runner, supply, gate, g2, tag):
+    ports = ["vgate", "vg2", "vout", "vsense", "vreplica", "vin"]
+    runner.run(DECKS / "pass_ac.sp", f"pass_ac_{tag}", supply=supply, vout=VOUT,
+               gate=f"{gate:.6f}", g2=f"{g2:.6f}")
+    rename_outputs(runner, "pass_y", ports, tag)
+    freq, y = admittances(runner, f"pass_y_{tag}", ports, PASS_COLUMNS)
+
+    # The replica's gate source stands for vsense, so its column joins vsense's.
+    stage = model.OutputStage(
+        gm_p1=model.conductance(freq, y["out", "vgate"]),
+        c_g1=model.capacitance(freq, y["g1", "vgate"]),
+        c_gd1=-model.capacitance(freq, y["g1", "vout"]),
+        gm_ni=-model.conductance(freq, y["g2", "vgate"]),
+        sense_pole=model.pole_from_phase(freq, y["g2", "vgate"]),
+        g_g2=model.conductance(freq, y["g2", "vg2"]),
+        c_g2=model.capacitance(freq, y["g2", "vg2"]),
+        c_gd2=-model.capacitance(freq, y["g2", "vout"]),
+        cm=-model.capacitance(freq, y["g2", "vsense"]),
+        g_cascode=-model.conductance(freq, y["g2", "vreplica"]),
+        gm_p2=model.conductance(freq, y["out", "vg2"]),
+        g_o=model.conductance(freq, y["out", "vout"]),
+        c_o=model.capacitance(freq, y["out", "vout"]),
+    )
+    supply_columns = {node: y[node, "vin"] for node in ("g1", "g2", "out")}
+    return stage, freq, supply_columns
+
+
+def ea_block(runner, supply, gate, vfb, tag):
+    ports = ["vfeedback", "vsense", "vgate", "vin"]
+    kinds = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
+    prints = "\n".join(
+        f"print @m.xea.{name}.msky130_fd_pr__{kind}_01v8[gm]" for name, kind in kinds.items())
+    log = runner.run(DECKS / "ea_ac.sp", f"ea_ac_{tag}", supply=supply, vout=VOUT,
+                     gate=f"{gate:.6f}", vfb=f"{vfb:.9f}", devices=prints)
+    rename_outputs(runner, "ea_y", ports, tag)
+    freq, y = admittances(runner, f"ea_y_{tag}", ports, EA_COLUMNS)
+
+    s = 2j * math.pi * freq
+    gm = -model.conductance(freq, y["g1", "vfeedback"])
+    buffer_pole = model.pole_from_phase(freq, y["g1", "vsense"] / s)
+    mirror = y["g1", "vfeedback"] / (-gm * model.one_pole(s, buffer_pole))
+    ea = model.ErrorAmplifier(
+        gm=gm,
+        mirror_pole=model.mirror_pole(freq, mirror, fmax=3e7),
+        buffer_pole=buffer_pole,
+        cb=-model.capacitance(freq, y["g1", "vsense"]),
+        g_out=model.conductance(freq, y["g1", "vgate"]),
+        c_out=model.capacitance(freq, y["g1", "vgate"]),
+        c_in=model.capacitance(freq, y["vfb", "vfeedback"]),
+        g_vsense=model.conductance(freq, y["vs", "vsense"]),
+    )
+
+    gms = {}
+    for name, kind in kinds.items():
+        key = f"@m.xea.{name}.msky130_fd_pr__{kind}_01v8[gm]"
+        values = [line.split("=")[-1] for line in log.splitlines() if line.startswith(key)]
+        if len(values) != 1:
+            raise SimulationError(f"ea_ac_{tag}: {key} printed {len(values)} times")
+        gms[name] = float(values[0])
+    return ea, gms, {node: y[node, "vin"] for node in ("g1",)}
+
+
+# Netlist reading
+
+def ea_sizes(netlist):
+    """Width and length (um) of the EA's devices in the netlist that the run simulates."""
+    sizes = {}
+    inside = False
+    for line in Path(netlist).read_text().lower().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "mustep_ea"
+            continue
+        if fields[0] == ".ends":
+            inside = False
+            continue
+        if inside and fields[0] in ("xm1", "xm2", "xm3", "xm4", "xm7", "xm8"):
+            params = dict(field.split("=", 1) for field in fields if "=" in field)
+            sizes[fields[0]] = (float(params["w"]), float(params["l"]))
+    if len(sizes) != 6:
+        raise SimulationError(f"{netlist}: EA devices found: {sorted(sizes)}")
+    return sizes
+
+
+def kit_constants(header):
+    """Matching constants of the kit, from the model files that the run's header includes."""
+    wanted = {
+        "nfet": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+        "pfet": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+        "resistor": "sw_mm_sky130_fd_pr__res_high_po",
+    }
+    found = {}
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".include":
+            continue
+        path = Path(fields[1])
+        if path.name != "models_global.spice":
+            continue
+        for text in path.read_text().splitlines():
+            parts = text.replace("+", " ").split()
+            if len(parts) >= 3 and parts[1] == "=":
+                for key, name in wanted.items():
+                    if parts[0] == name:
+                        found[key] = float(parts[2])
+    if set(found) != set(wanted):
+        raise SimulationError(f"{header}: matching constants found: {sorted(found)}")
+    return found
+
+
+def divider_units(netlist):
+    """Units from vsense to vfb and from vfb to ground, and the unit's width and length (um)."""
+    edges = []
+    sizes = set()
+    inside = False
+    for line in Path(netlist).read_text().lower().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "mustep_divider"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("xr"):
+            params = dict(field.split("=", 1) for field in fields if "=" in field)
+            sizes.add((float(params["w"]), float(params["l"])))
+            edges.append((fields[1], fields[2]))
+    if len(sizes) != 1:
+        raise SimulationError(f"{netlist}: divider unit sizes {sorted(sizes)}")
+
+    used = set()
+
+    def units(start, end):
+        count, node = 0, start
+        while node != end:
+            step = [k for k, edge in enumerate(edges) if node in edge and k not in used]
+            if len(step) != 1:
+                raise SimulationError(f"{netlist}: divider is not one chain at {node}")
+            used.add(step[0])
+            a, b = edges[step[0]]
+            node = b if a == node else a
+            count += 1
+        return count
+
+    return units("vsense", "vfb"), units("vfb", "vss"), sizes.pop()
+
+
+def wiring(netlist, top):
+    """Extracted core wiring and the top level's wire-load estimates, on the model's nodes."""
+    capacitors = model.Capacitors()
+    for a, b, value in read_netlist_capacitors(netlist, "mustep_core") + \
+            read_netlist_capacitors(top, "mustep", prefix="cw_"):
+        a, b = MODEL_NETS.get(a), MODEL_NETS.get(b)
+        if a and b and a != b:
+            key = tuple(sorted((a, b)))
+            capacitors.coupling[key] = capacitors.coupling.get(key, 0) + value
+        elif a or b:
+            node = a or b
+            capacitors.to_ground[node] = capacitors.to_ground.get(node, 0) + value
+    return capacitors
+
+
+# Regulator
+
+def regulator(runner, supply):
+    loads = " ".join(text for _, text in LOOP_LOADS.values())
+    log = runner.run(DECKS / "regulator.sp", "regulator", root=ROOT, supply=supply, loads=loads)
+    operating = echoed(log, "operating", ["load", "vout", "g1", "g2"])
+    line = echoed(log, "line", ["load", "supply", "vout"])
+    loops = {}
+    for tag, (_, text) in LOOP_LOADS.items():
+        freq, tv_re, tv_im, ti_re, ti_im = runner.table(
+            f"regulator_loop_{text}.txt", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+        loops[tag] = (freq, loop_gain(tv_re + 1j * tv_im, ti_re + 1j * ti_im))
+    freq, re, im = runner.table("regulator_rejection.txt", ["frequency", "rejection_re", "rejection_im"])
+    rejection = (freq, re + 1j * im)
+    noise = runner.table("regulator_noise.txt", ["frequency", "density"])
+    return operating, line, loops, rejection, noise
+
+
+def main():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        runner = Runner(folder, header, netlist, spiceinit=ROOT / ".spiceinit")
+        report(runner, vdd, header, netlist, folder)
+    except (SimulationError, MeasurementError, model.ModelError, OSError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def report(runner, vdd, header, netlist, folder):
+    supplies = sorted({LINE[0], vdd, LINE[1]})
+
+    # divider and the stage's DC curves
+    divider, divider_current, divider_noise = divider_block(runner)
+    curves = stage_sweeps(runner, supplies)
+
+    # gate and g2 for every load at every supply, then the EA's balance there
+    operating = {}
+    for supply in supplies:
+        gate_axis, stage, mp2, g2 = curves[supply]
+        gates = [model.gate_for_current(gate_axis, stage, load + divider_current) for load in LOADS]
+        text = " ".join(f"{gate:.6f}" for gate in gates)
+        log = runner.run(DECKS / "ea_balance.sp", f"ea_balance_{supply:g}", supply=supply, vout=VOUT,
+                         gates=text)
+        balance = echoed(log, "balance", ["gate", "vfb"])
+        if balance.shape[0] != len(LOADS):
+            raise SimulationError(f"ea_balance_{supply:g}: {balance.shape[0]} balances for {len(LOADS)} loads")
+        for load, gate, vfb in zip(LOADS, gates, balance[:, 1]):
+            operating[supply, load] = (gate, float(np.interp(gate, gate_axis, g2)), vfb)
+
+    # DC figures
+    vout = {key: model.output_voltage(value[2], divider.ratio) for key, value in operating.items()}
+    systematic = max((vout[vdd, load] - VOUT) / VOUT * 100 for load in LOADS)
+    systematic_low = min((vout[vdd, load] - VOUT) / VOUT * 100 for load in LOADS)
+    if abs(systematic_low) > abs(systematic):
+        systematic = systematic_low
+    load_regulation = (vout[vdd, LOADS[-1]] - vout[vdd, LOADS[0]]) * 1e3
+    line_light = (vout[LINE[1], LOADS[0]] - vout[LINE[0], LOADS[0]]) / (LINE[1] - LINE[0]) * 1e3
+    line_full = (vout[LINE[1], LOADS[-1]] - vout[LINE[0], LOADS[-1]]) / (LINE[1] - LINE[0]) * 1e3
+
+    gate_axis, stage, mp2, _ = curves[vdd]
+    switch = model.switchover(stage - divider_current, mp2)
+
+    # small-signal blocks at each loop load
+    capacitors = wiring(netlist, ROOT / "ip" / "mustep.spice")
+    log = runner.run(DECKS / "cout.sp", "cout", vout=VOUT)
+    freq, out_re, out_im = runner.table("cout_y.txt", ["frequency", "out_re", "out_im"])
+    capacitors.to_ground["out"] = capacitors.to_ground.get("out", 0) + \
+        model.capacitance(freq, out_re + 1j * out_im)
+    capacitors.g_out = model.conductance(freq, out_re + 1j * out_im)
+
+    loops = {}
+    for tag, (load, _) in LOOP_LOADS.items():
+        gate, g2, vfb = operating[vdd, load]
+        stage_params, stage_freq, stage_supply = stage_block(runner, vdd, gate, g2, tag)
+        ea, gms, ea_supply = ea_block(runner, vdd, gate, vfb, tag)
+        loops[tag] = model.Loop(ea=ea, stage=stage_params, divider=divider, capacitors=capacitors)
+        if tag == "20ma":
+            supply_columns = stage_supply
+            supply_columns["g1"] = supply_columns["g1"] + ea_supply["g1"]
+            ea_gms = gms
+
+    # transistors
+    measured_operating, measured_line, measured_loops, rejection, regulator_noise = regulator(runner, vdd)
+
+    # loop figures
+    for tag in LOOP_LOADS:
+        freq, response = measured_loops[tag]
+        ugf_measured, pm_measured = crossover(freq, response)
+        ugf_model, pm_model = model.unity_gain(loops[tag], freq)
+        ugf_textbook, pm_textbook = model.textbook_crossover(loops[tag], freq)
+        np.savetxt(folder / f"model_loop_{tag}.txt",
+                   np.column_stack([freq, model.loop_response(loops[tag], freq).real,
+                                    model.loop_response(loops[tag], freq).imag]),
+                   header="frequency t_re t_im", comments="")
+        figure(f"ugf_model_{tag}_mhz", ugf_model / 1e6)
+        figure(f"ugf_transistors_{tag}_mhz", ugf_measured / 1e6)
+        figure(f"ugf_textbook_{tag}_mhz", ugf_textbook / 1e6)
+        figure(f"pm_model_{tag}_deg", pm_model)
+        figure(f"pm_transistors_{tag}_deg", pm_measured)
+        figure(f"pm_textbook_{tag}_deg", pm_textbook)
+        if tag in ("0p1ma", "20ma"):
+            figure(f"ugf_error_{tag}_pct", 100 * abs(ugf_model - ugf_measured) / ugf_measured)
+
+    # DC error shares
+    sizes = ea_sizes(netlist)
+    constants = kit_constants(header)
+    kinds = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
+    devices = {name: model.Device(name, kind, *sizes[name], ea_gms[name]) for name, kind in kinds.items()}
+    offset = model.ea_offset_sigma(
+        (devices["xm1"], devices["xm2"]), (devices["xm3"], devices["xm4"]), (devices["xm7"], devices["xm8"]),
+        {"nfet": constants["nfet"], "pfet": constants["pfet"]})
+    upper, lower, (width, length) = divider_units(netlist)
+    unit_sigma = model.sigma_vth(constants["resistor"], width, length)
+    ratio_sigma = model.divider_ratio_sigma(divider.ratio, upper, lower, unit_sigma)
+    shares = model.error_shares(offset, ratio_sigma, systematic)
+    figure("offset_sigma_mv", offset * 1e3)
+    figure("error_ea_3sigma_pct", shares["ea"])
+    figure("error_divider_3sigma_pct", shares["divider"])
+    figure("error_random_3sigma_pct", shares["random"])
+    figure("error_systematic_pct", systematic)
+    figure("error_model_pct", shares["total"])
+
+    # regulation, model and transistors
+    figure("load_regulation_model_mv", load_regulation)
+    figure("line_regulation_model_0p1ma_mv_per_v", line_light)
+    figure("line_regulation_model_20ma_mv_per_v", line_full)
+    by_load = {round(row[0] * 1e6): row[1] for row in measured_operating}
+    figure("load_regulation_transistors_mv", (by_load[20000] - by_load[100]) * 1e3)
+    for text, tag in ((100, "0p1ma"), (20000, "20ma")):
+        rows = [row for row in measured_line if round(row[0] * 1e6) == text]
+        by_supply = {round(row[1], 3): row[2] for row in rows}
+        figure(f"line_regulation_transistors_{tag}_mv_per_v",
+               (by_supply[LINE[1]] - by_supply[LINE[0]]) / (LINE[1] - LINE[0]) * 1e3)
+    figure("switchover_model_ma", switch * 1e3)
+
+    # supply rejection at full load
+    loop = loops["20ma"]
+    supply = model.Supply(
+        conductance={node: model.conductance(stage_freq, value) for node, value in supply_columns.items()},
+        capacitance={node: model.capacitance(stage_freq, value) for node, value in supply_columns.items()},
+    )
+    freq, measured = rejection
+    modelled = model.supply_gain(loop, freq, supply)
+    np.savetxt(folder / "model_rejection.txt",
+               np.column_stack([freq, -20 * np.log10(np.abs(modelled)), -20 * np.log10(np.abs(measured))]),
+               header="frequency model_db transistors_db", comments="")
+    for at, tag in ((1e4, "10k"), (1e6, "1m")):
+        figure(f"psr_model_{tag}_db", float(np.interp(at, freq, -20 * np.log10(np.abs(modelled)))))
+        figure(f"psr_transistors_{tag}_db", float(np.interp(at, freq, -20 * np.log10(np.abs(measured)))))
+
+    # output noise at full load
+    freq, measured_density = regulator_noise
+    ea_freq, ea_density = ea_noise(runner, vdd, operating[vdd, LOADS[-1]])
+    reference = reference_noise(runner, vdd)
+    input_gain = np.abs(model.input_noise_gain(loop, freq))
+    divider_gain = np.abs(model.divider_noise_gain(loop, freq))
+    shares = {
+        "ea": input_gain * np.interp(freq, ea_freq, ea_density),
+        "reference": input_gain * np.interp(freq, reference[0], reference[1]),
+        "divider": divider_gain * np.interp(freq, divider_noise[0], divider_noise[1]),
+    }
+    density = np.sqrt(sum(value**2 for value in shares.values()))
+    np.savetxt(folder / "model_noise.txt", np.column_stack([freq, density, measured_density]),
+               header="frequency model transistors", comments="")
+    figure("noise_model_uvrms", model.integrated(freq, density) * 1e6)
+    figure("noise_transistors_uvrms", model.integrated(freq, measured_density) * 1e6)
+    for name, value in shares.items():
+        figure(f"noise_{name}_uvrms", model.integrated(freq, value) * 1e6)
+
+
+def ea_noise(runner, supply, point):
+    gate, _, vfb = point
+    log = runner.run(DECKS / "ea_noise.sp", "ea_noise_20ma", supply=supply, vout=VOUT, vfb=f"{vfb:.9f}")
+    free = echoed(log, "free", ["gate"])[0, 0]
+    if abs(free - gate) > 0.1:
+        raise SimulationError(f"ea_noise: g1 settles at {free:.3f} V, not at {gate:.3f} V")
+    (runner.folder / "ea_noise.txt").rename(runner.folder / "ea_noise_20ma.txt")
+    return runner.table("ea_noise_20ma.txt", ["frequency", "density"])
+
+
+def reference_noise(runner, supply):
+    runner.run(DECKS / "reference.sp", "reference", supply=supply, vout=VOUT)
+    return runner.table("reference_noise.txt", ["frequency", "density"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

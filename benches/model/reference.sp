@@ -1,0 +1,18 @@
+Mustep model: reference noise at vrefs
+* reference source as the benches feed it
+Vin vin 0 @supply@
+Venable en 0 @supply@
+Vref refsrc 0 dc 0.6 ac 1
+Rref refsrc vref 10k
+Vout vout 0 @vout@
+Xss vin 0 en vref vrefs vout mustep_softstart
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vrefs) vref dec 20 1k 100meg
+setplot noise1
+let density = onoise_spectrum
+wrdata reference_noise.txt density
+.endc
+.end

@@ -1,0 +1,84 @@
+Mustep model: the regulator on its transistors, for comparison
+.include @root@/ip/mustep.spice
+
+* supplies and references, as the stability bench
+Vsup sup 0 dc @supply@ ac 0
+Rsup sup vin 0.2
+Vref refsrc 0 0.6
+Rref refsrc vref 10k
+Ven ensrc 0 @supply@
+Ren ensrc en 1k
+Iib 0 ibias 1u
+Rib ibias 0 100meg
+
+* regulator, loop broken between vout and vsense
+XDUT vin 0 en vref ibias vout vsense mustep
+Vx vout junction dc 0 ac 0
+Vy junction vsense dc 0
+Iinj 0 junction dc 0 ac 0
+Vload vout load 0
+Iload load 0 dc 0.1m
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* loop gain by double injection at each load
+foreach load @loads@
+  alter iload dc = $load
+  op
+  let output = v(vout)
+  let gate = v(xdut.xcore.g1)
+  let gate2 = v(xdut.g2)
+  echo "operating load = $load vout = $&output g1 = $&gate g2 = $&gate2"
+  destroy all
+
+  alter vx acmag = 1
+  ac dec 20 10 1g
+  set vplot = $curplot
+  let tv = -v(vout)/v(vsense)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  alter vx acmag = 0
+
+  alter iinj acmag = 1
+  ac dec 20 10 1g
+  let ti = -i(vx)/i(vy)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  let tv_re = {$vplot}.tv_re
+  let tv_im = {$vplot}.tv_im
+  wrdata regulator_loop_{$load}.txt tv_re tv_im ti_re ti_im
+  alter iinj acmag = 0
+  destroy all
+end
+
+* line: the output at the lowest and highest supply
+foreach load 0.1m 20m
+  alter iload dc = $load
+  foreach supply 1.75 1.95
+    alter vsup dc = $supply
+    alter ven dc = $supply
+    op
+    let output = v(vout)
+    echo "line load = $load supply = $supply vout = $&output"
+    destroy all
+  end
+end
+
+* rejection and noise at full load
+alter vsup dc = @supply@
+alter ven dc = @supply@
+alter iload dc = 20m
+alter vsup acmag = 1
+ac dec 20 1k 100meg
+let rejection_re = real(v(vout)/v(vin))
+let rejection_im = imag(v(vout)/v(vin))
+wrdata regulator_rejection.txt rejection_re rejection_im
+destroy all
+noise v(vout) vsup dec 20 1k 100meg
+setplot noise1
+let density = onoise_spectrum
+wrdata regulator_noise.txt density
+.endc
+.end
