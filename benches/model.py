@@ -328,10 +328,7 @@ def report(runner, vdd, header, netlist, folder):
 
     # DC figures
     vout = {key: model.output_voltage(value[2], divider.ratio) for key, value in operating.items()}
-    systematic = max((vout[vdd, load] - VOUT) / VOUT * 100 for load in LOADS)
-    systematic_low = min((vout[vdd, load] - VOUT) / VOUT * 100 for load in LOADS)
-    if abs(systematic_low) > abs(systematic):
-        systematic = systematic_low
+    systematic = model.worst_error([vout[vdd, load] for load in LOADS])
     load_regulation = (vout[vdd, LOADS[-1]] - vout[vdd, LOADS[0]]) * 1e3
     line_light = (vout[LINE[1], LOADS[0]] - vout[LINE[0], LOADS[0]]) / (LINE[1] - LINE[0]) * 1e3
     line_full = (vout[LINE[1], LOADS[-1]] - vout[LINE[0], LOADS[-1]]) / (LINE[1] - LINE[0]) * 1e3

@@ -312,8 +312,11 @@ def textbook_loop(loop):
     s = control.tf("s")
     c_ground = loop.capacitors.to_ground
 
-    buffer = 1 / (1 + s / ea.buffer_pole)
-    mirror = (1 + 1 / (1 + s / ea.mirror_pole)) / 2
+    def lag(pole):
+        return 1 if math.isinf(pole) else 1 / (1 + s / pole)
+
+    buffer = lag(ea.buffer_pole)
+    mirror = (1 + lag(ea.mirror_pole)) / 2
     drive = divider.ratio * ea.gm * mirror * buffer + s * ea.cb * buffer
     y1 = ea.g_out + s * (ea.c_out + stage.c_g1 + c_ground.get("g1", 0))
     y2 = stage.g_g2 + s * (stage.c_g2 + c_ground.get("g2", 0))
@@ -321,7 +324,7 @@ def textbook_loop(loop):
     yo = stage.g_o + loop.capacitors.g_out + vsense_load + s * (stage.c_o + c_ground.get("out", 0))
     p1 = stage.gm_p1 - s * stage.c_gd1
     p2 = stage.gm_p2 - s * stage.c_gd2
-    ni = stage.gm_ni / (1 + s / stage.sense_pole)
+    ni = stage.gm_ni * lag(stage.sense_pole)
 
     # g2 in terms of g1, vout and vsense, then vout against vsense
     a = p1 * y2 + p2 * ni
@@ -358,6 +361,14 @@ def gate_for_current(gate, current, target):
 def output_voltage(balance_vfb, ratio):
     """Output at which the EA balances: vfb where the EA holds g1, over the divider ratio."""
     return balance_vfb / ratio
+
+
+def worst_error(outputs, target=VOUT):
+    """Error (%) of the output farthest from target, with its sign."""
+    errors = [(value - target) / target * 100 for value in outputs]
+    if not errors:
+        raise ModelError("no output to judge")
+    return max(errors, key=abs)
 
 
 def sigma_vth(slope, width, length):
