@@ -17,7 +17,9 @@ XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 pwl(0 0.1m 40u 0.1m 41u 20m 70u 20m 71u 0.1m)
 
 .control
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) @iload[current]
 tran 2n 100u 0 20n
 meas tran before_rise avg v(vout) from=38u to=40u
 meas tran low min v(vout) from=40u to=55u
@@ -27,6 +29,9 @@ let undershoot = (before_rise - low)*1e3
 let overshoot = (high - before_fall)*1e3
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
+let vout = v(vout)
+let iload = @iload[current]
+wrdata loadstep.txt vout iload
 
 * the same step from no load, which has no row
 alter @iload[pwl] = [ 0 0 40u 0 41u 20m 70u 20m 71u 0 ]

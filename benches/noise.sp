@@ -17,7 +17,11 @@ XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 dc 20m
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(vout) vsup dec 20 10k 10meg 1
+setplot noise1
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let total = onoise_total*1e6
 echo "noise_uvrms = $&total"

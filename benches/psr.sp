@@ -17,9 +17,12 @@ XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 dc 20m
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout)
 ac dec 20 100 100meg
 let rejection = -db(v(vout)/v(vin))
+wrdata psr.txt rejection
 meas ac psr_10k_db find rejection at=10k
 meas ac psr_1m_db find rejection at=1meg
 meas ac psr_worst_db min rejection

@@ -18,7 +18,9 @@ XDUT vin 0 en vref ibias vout vout mustep
 Rload vout 0 75
 
 .control
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(en)
 
 * en crosses half the supply 5 ns into each 10 ns edge, so every window starts 5 ns after
 * its edge and lasts 39.9 us. A failed meas keeps the value set just before it, so a window
@@ -29,6 +31,9 @@ save v(vout)
 foreach load 75 15k
   alter rload = $load
   tran 5n 40u 0 20n
+  let vout = v(vout)
+  let en = v(en)
+  wrdata startup_{$load}.txt vout en
   let band = abs(v(vout) - 1.5) - 0.03
   let last_out = -1
   let peak = 9
