@@ -31,7 +31,7 @@ if signoff sim $(CROSSING_CONFIG) $(2) > $(1).log 2>&1; then status=0; else stat
 echo $$status > $(1).status
 endef
 
-.PHONY: sim blocks test crossings mismatch cout layout clean tools
+.PHONY: sim blocks test crossings mismatch datasheet cout layout clean tools
 
 # Tool and kit guard
 tools:
@@ -118,6 +118,34 @@ mismatch: | tools
 		grep -E '^row ' $$log.log || true
 	done
 	$(TABLE) write
+
+# Datasheet plots from the extracted core
+# Every run goes ahead after a failure, and the plots are drawn only from a full set.
+# Plots from an earlier run do not count as changes, so doc/img is left out of the change test.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := loadstep stability psr noise startup
+
+datasheet: layout | tools
+	@rm -rf build/datasheet
+	mkdir -p build/datasheet/logs
+	commit=$$(git rev-parse --short HEAD)
+	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/img')
+	if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
+	echo "$$commit" > build/datasheet/commit
+	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
+	failed=""
+	for corner in $(DATASHEET_CORNERS); do
+		for bench in $(DATASHEET_BENCHES); do
+			log=build/datasheet/logs/$$corner.$$bench.log
+			echo "== $$bench at $$corner"
+			if ! signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/datasheet/$$corner/$$bench > $$log 2>&1; then
+				failed="$$failed $$bench@$$corner"
+			fi
+			grep -E "^(row |$$bench )" $$log || true
+		done
+	done
+	if [ -n "$$failed" ]; then echo "make: failed:$$failed, logs in build/datasheet/logs" >&2; exit 1; fi
+	python3 doc/plots.py
 
 # Generated views
 cout: | tools
