@@ -269,7 +269,8 @@ PLOTS = [
 def write_index(names, run):
     lines = [
         f"Written by doc/plots.py (make datasheet) from the runs in {RUNS}.",
-        "The core is simulated as its extracted layout.",
+        "The core is simulated as its extracted layout (capacitance only). Mp2, the divider,",
+        "the soft-start block and the output capacitor are simulated from their schematics.",
         "",
     ]
     for name, bench in names:
