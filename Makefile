@@ -119,26 +119,28 @@ mismatch: | tools
 	done
 	$(TABLE) write
 
-# Datasheet plots from the extracted core
-# Every run goes ahead after a failure, and the plots are drawn only from a full set.
-# Plots from an earlier run do not count as changes, so doc/img is left out of the change test.
+# Datasheet figures and plots from the extracted core
+# Every run goes ahead after a failure, and the table and plots are drawn only from a full set.
+# Generated pages from an earlier run do not count as changes, so they are left out of the change test.
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_BENCHES := loadstep stability psr noise startup
+DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise model
 
 datasheet: layout | tools
 	@rm -rf build/datasheet
 	mkdir -p build/datasheet/logs
 	commit=$$(git rev-parse --short HEAD)
-	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/img')
+	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/img' ':!doc/datasheet_figures.rst')
 	if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
 	echo "$$commit" > build/datasheet/commit
 	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
 	failed=""
 	for corner in $(DATASHEET_CORNERS); do
-		for bench in $(DATASHEET_BENCHES); do
+		for bench in $(DATASHEET_BENCHES) loadsweep; do
 			log=build/datasheet/logs/$$corner.$$bench.log
+			samples="--samples 0 -j 1"
+			if [ $$bench = loadsweep ]; then samples="--samples 30 -j 2"; fi
 			echo "== $$bench at $$corner"
-			if ! signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/datasheet/$$corner/$$bench > $$log 2>&1; then
+			if ! signoff sim $(CONFIG) $$bench --corner $$corner $$samples --out build/datasheet/$$corner/$$bench > $$log 2>&1; then
 				failed="$$failed $$bench@$$corner"
 			fi
 			grep -E "^(row |$$bench )" $$log || true
@@ -146,6 +148,7 @@ datasheet: layout | tools
 	done
 	if [ -n "$$failed" ]; then echo "make: failed:$$failed, logs in build/datasheet/logs" >&2; exit 1; fi
 	python3 doc/plots.py
+	python3 doc/figures.py
 
 # Generated views
 cout: | tools

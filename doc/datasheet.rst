@@ -1,0 +1,146 @@
+======================================
+Mustep: 1.5 V capacitor-less LDO, 20 mA
+======================================
+
+Mustep is a low-dropout regulator for SKY130 that turns a 1.75 to 1.95 V rail into 1.5 V at up to 20 mA.
+Its only output capacitor is 100 pF of on-chip MIM capacitance, so it needs no pin for an external one.
+
+How it works
+============
+
+The pass device is split in two. At light load a small PMOS, Mp1 (200 um), carries the whole current, so
+the gate g1 that the error amplifier drives is small and the two-stage loop stays fast and stable. A sense
+device Ms, one finger of Mp1, carries 1/50 of Mp1's current into a 1:1 NMOS mirror. While that current is
+below a 9 uA threshold, the threshold source holds g2 at vin and the large device Mp2 (1000 um) is off.
+Above the threshold, at about 0.4 mA of load, the mirror pulls g2 down and Mp2 takes over most of the load.
+A small replica of Mp2, wired as a diode on g2, turns the enable stage into a current mirror, so Mp2
+carries a fixed multiple of the sense current above the threshold and g2 stays a low-impedance node. At
+20 mA, Mp1 carries 1.2 to 1.4 mA and Mp2 the rest.
+
+The error amplifier is a folded cascode with a PMOS input pair. Its compensation capacitor Cb (1 pF) runs
+from vsense into the output-side NMOS cascode, which acts as the current buffer of cascode (Ahuja)
+compensation. With Mp2 on, the loop has a third stage, and the nested Miller capacitor Cm (5 pF) from g2 to
+vsense sets the crossover, near 100 MHz at 20 mA. Both capacitors and the divider return to the vsense pin,
+so a break between vout and vsense opens every loop. The reference enters through a 200 kOhm and 10 pF
+soft-start filter, and the output is discharged while en is low.
+
+.. code-block:: text
+
+    vref --> soft-start --vrefs--> +-------------+  g1   +---------+
+                                   | folded-     |------>| Mp1, Ms |--isense--+
+    vsense --> divider --vfb-----> | cascode EA  |       +----+----+          v
+                                   | Cb to vsense|            |     +---------------+ g2 +-----+
+    ibias ------------------------>+-------------+            |     | sense mirror, |--->| Mp2 |--+
+                                                              |     | threshold, Cm |    +-----+  |
+    en ------------ every block                               |     | Mp2 replica   |             |
+                                                              |     +---------------+             |
+                                                              +----------- vout <-----------------+
+                                                                          Cout 100 pF to vss
+
+Pins
+====
+
+======  =========  =========================================================
+Pin     Direction  Description
+======  =========  =========================================================
+vin     supply     1.75 to 1.95 V
+vss     supply     ground
+en      input      enable, active high, 1.8 V logic
+vref    input      0.6 V reference
+ibias   input      1 uA bias current, sourced into the pin
+vout    output     1.5 V, 0 to 20 mA
+vsense  input      divider top and compensation return, tied to vout at the load
+======  =========  =========================================================
+
+Operating conditions
+====================
+
+====================  ================  =====================================================
+Parameter             Range             Note
+====================  ================  =====================================================
+Supply vin            1.75 to 1.95 V
+Temperature           -40 to 105 C
+Load                  0 to 20 mA        load steps of 1 us edges
+Reference vref        0.6 V             fed through 10 kOhm in every bench
+Bias ibias            1 uA              from a source with 100 MOhm of output resistance
+Output capacitor      100 pF            on chip, part of the IP
+====================  ================  =====================================================
+
+Electrical characteristics
+==========================
+
+Every figure below comes from one ``make datasheet`` run, named under the table, at three corners: tt
+(1.8 V, 27 C), ss_cold (ss devices, 1.75 V, -40 C, high R and C) and ff_hot (ff devices, 1.95 V, 105 C,
+low R and C). Min and max are taken over those corners, and typ is the tt figure. Each figure says what it
+comes from. "Extracted" means the regulator with its drawn core extracted (capacitance only), while Mp2,
+the divider, the soft-start block and Cout are simulated from their schematics with estimated wire loads.
+"Model" means the Python model in mustep/model.py, built from block runs at the same corner.
+
+.. include:: datasheet_figures.rst
+
+Model and transistors
+=====================
+
+The model (mustep/model.py, bench ``model``) takes every parameter from block runs at the corner: the
+error amplifier, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the
+soft-start filter, each biased where the regulator puts it. It reads the drawn core's wiring capacitance
+from the extracted netlist. The loop is the nodal equations of those blocks at g1, g2, vfb, vout and vsense,
+broken at vsense by the same double injection as the stability bench. A second, textbook form collapses the
+blocks to one gm and one capacitance a node and gives the loop as one transfer function, which is the
+three-stage loop of the reference paper (CMOS low-dropout voltage regulator with adaptive pass-transistor
+control, section 3) with Mp1 kept in parallel and Cm in place of its Miller capacitor. With Mp2's path at
+zero it is the paper's two-stage loop with Cb and its current buffer.
+
+The DC part finds the Mp1 gate for each load from the output stage's own curve, the error amplifier's
+balance at that gate, and so the output through the divider. The random error is the error amplifier's
+offset (each device's threshold mismatch from the kit's matching constant, scaled by its gm over the input
+pair's) and the divider's ratio mismatch, as separate 3-sigma shares. The noise is the error amplifier's,
+the reference filter's and the divider's .noise densities, carried to the output by the closed loop, so it
+is an estimate from .noise in the same way as the noise bench.
+
+The figures of both, side by side, are in the table above (rows marked model and their transistor
+counterparts). At the locked corners the model's unity-gain frequency is within 7% of the transistors' at
+0.1 mA and within 5% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path.
+
+The model is also what the long records use: supply rejection and noise spectra at the crossing corners,
+and regulation over temperature, are on the page Long records from the model.
+
+Curves
+======
+
+Each plot names its run in its footer. doc/img/plots.txt lists the runs, and doc/plots.py draws them.
+
+.. figure:: img/mustep_loadstep.png
+
+   Load step from 0.1 to 20 mA and back, 1 us edges, at the three corners (extracted).
+
+.. figure:: img/mustep_loopgain.png
+
+   Loop gain at the vsense break at 0.1, 2 and 20 mA and at the switchover load (extracted).
+
+.. figure:: img/mustep_psr.png
+
+   Supply rejection at 20 mA (extracted).
+
+.. figure:: img/mustep_noise.png
+
+   Output noise density at 20 mA, from .noise (extracted).
+
+.. figure:: img/mustep_startup.png
+
+   Start-up from enable with no load (extracted).
+
+.. figure:: img/mustep_core_layout.png
+
+   The drawn core: error amplifier, dynamic bias, sense stage, and Mp1 with Ms (layout/plot.py).
+
+Limits not met
+==============
+
+Two stretch rows of the specification are not met. The output noise from 10 kHz to 10 MHz is above
+500 uVrms at every corner, and the supply rejection at 1 MHz is below 20 dB at every corner. The error
+amplifier's folding sinks carry 7.5 uA against 1 uA in each input device, so their noise dominates, and at
+1 MHz the loop gain left over the 100 pF output is small. The attempts at each are recorded in the note
+Stretch rows: attempts. With no load, which no row judges, the loop's phase margin is below 45 degrees, and
+the switchover sits near 0.4 mA rather than in the 0.5 to 2 mA window of the plan. signoff/pending lists
+every open item with its figure.

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's table of figures, doc/datasheet_figures.rst, from the make datasheet runs."""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+RUNS = Path("build/datasheet")
+LIMITS = Path("signoff/mustep.limits.toml")
+OUTPUT = Path("doc/datasheet_figures.rst")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# label, bench, figure, unit, source
+# A figure that the model prints beside its transistor counterpart follows it in the table.
+TABLE = [
+    ("Output error, 0.1 to 20 mA, worst of 30 mismatch samples", "loadsweep", "error_pct", "%", "extracted"),
+    ("Quiescent current, no load, ibias included", "iq", "iq_ua", "uA", "extracted"),
+    ("Dropout at 20 mA", "dropout", "dropout_mv", "mV", "extracted"),
+    ("Load regulation, 0.1 to 20 mA", "model", "load_regulation_transistors_mv", "mV", "extracted"),
+    ("Load regulation, 0.1 to 20 mA", "model", "load_regulation_model_mv", "mV", "model"),
+    ("Line regulation at 0.1 mA, 1.75 to 1.95 V", "model", "line_regulation_transistors_0p1ma_mv_per_v",
+     "mV/V", "extracted"),
+    ("Line regulation at 0.1 mA, 1.75 to 1.95 V", "model", "line_regulation_model_0p1ma_mv_per_v", "mV/V",
+     "model"),
+    ("Line regulation at 20 mA, 1.75 to 1.95 V", "model", "line_regulation_transistors_20ma_mv_per_v",
+     "mV/V", "extracted"),
+    ("Line regulation at 20 mA, 1.75 to 1.95 V", "model", "line_regulation_model_20ma_mv_per_v", "mV/V",
+     "model"),
+    ("Settled error at each level of the stepped load", "loadsteps", "settled_error_pct", "%", "extracted"),
+    ("Ripple at the end of every dwell", "loadsteps", "ripple_mv", "mV", "extracted"),
+    ("Undershoot, 0.1 to 20 mA in 1 us", "loadstep", "undershoot_mv", "mV", "extracted"),
+    ("Overshoot, 20 to 0.1 mA in 1 us", "loadstep", "overshoot_mv", "mV", "extracted"),
+    ("Undershoot, 0 to 20 mA in 1 us", "loadstep", "undershoot_0ma_mv", "mV", "extracted"),
+    ("Overshoot, 20 to 0 mA in 1 us", "loadstep", "overshoot_0ma_mv", "mV", "extracted"),
+    ("Switchover load (Mp2 carries 10%)", "stability", "switch_ma", "mA", "extracted"),
+    ("Switchover load (Mp2 carries 10%)", "model", "switchover_model_ma", "mA", "model"),
+    ("Mp1 current at 20 mA", "stability", "mp1_20ma_ma", "mA", "extracted"),
+    ("Phase margin at 0.1 mA", "stability", "pm_0p1ma_deg", "deg", "extracted"),
+    ("Phase margin at 0.1 mA", "model", "pm_model_0p1ma_deg", "deg", "model"),
+    ("Phase margin at 2 mA", "stability", "pm_2ma_deg", "deg", "extracted"),
+    ("Phase margin at 2 mA", "model", "pm_model_2ma_deg", "deg", "model"),
+    ("Phase margin at 20 mA", "stability", "pm_20ma_deg", "deg", "extracted"),
+    ("Phase margin at 20 mA", "model", "pm_model_20ma_deg", "deg", "model"),
+    ("Phase margin, 0.7 to 2.5 x switchover and 1 mA", "stability", "pm_switch_deg", "deg", "extracted"),
+    ("Phase margin with no load", "stability", "pm_noload_deg", "deg", "extracted"),
+    ("Unity-gain frequency at 0.1 mA", "model", "ugf_transistors_0p1ma_mhz", "MHz", "extracted"),
+    ("Unity-gain frequency at 0.1 mA", "model", "ugf_model_0p1ma_mhz", "MHz", "model"),
+    ("Unity-gain frequency at 2 mA", "model", "ugf_transistors_2ma_mhz", "MHz", "extracted"),
+    ("Unity-gain frequency at 2 mA", "model", "ugf_model_2ma_mhz", "MHz", "model"),
+    ("Unity-gain frequency at 20 mA", "model", "ugf_transistors_20ma_mhz", "MHz", "extracted"),
+    ("Unity-gain frequency at 20 mA", "model", "ugf_model_20ma_mhz", "MHz", "model"),
+    ("Model against transistors, unity-gain frequency at 0.1 mA", "model", "ugf_error_0p1ma_pct", "%",
+     "model"),
+    ("Model against transistors, unity-gain frequency at 20 mA", "model", "ugf_error_20ma_pct", "%", "model"),
+    ("Supply rejection at 10 kHz, 20 mA", "psr", "psr_10k_db", "dB", "extracted"),
+    ("Supply rejection at 10 kHz, 20 mA", "model", "psr_model_10k_db", "dB", "model"),
+    ("Supply rejection at 1 MHz, 20 mA", "psr", "psr_1m_db", "dB", "extracted"),
+    ("Supply rejection at 1 MHz, 20 mA", "model", "psr_model_1m_db", "dB", "model"),
+    ("Output noise, 10 kHz to 10 MHz, 20 mA", "noise", "noise_uvrms", "uVrms", "extracted, .noise"),
+    ("Output noise, 10 kHz to 10 MHz, 20 mA", "model", "noise_model_uvrms", "uVrms", "model, .noise"),
+    ("Output noise, error amplifier share", "model", "noise_ea_uvrms", "uVrms", "model, .noise"),
+    ("Output noise, reference filter share", "model", "noise_reference_uvrms", "uVrms", "model, .noise"),
+    ("Output noise, divider share", "model", "noise_divider_uvrms", "uVrms", "model, .noise"),
+    ("Output error, systematic", "model", "error_systematic_pct", "%", "model"),
+    ("Output error, EA offset share, 3 sigma", "model", "error_ea_3sigma_pct", "%", "model"),
+    ("Output error, divider share, 3 sigma", "model", "error_divider_3sigma_pct", "%", "model"),
+    ("Output error, systematic plus 3 sigma", "model", "error_model_pct", "%", "model"),
+    ("Start-up, enable to within 2%", "startup", "settle_us", "us", "extracted"),
+    ("Start-up peak", "startup", "peak_v", "V", "extracted"),
+    ("Output 20 us after enable falls", "startup", "off_v", "V", "extracted"),
+]
+
+
+class InputError(Exception):
+    pass
+
+
+def read_figures(path):
+    """Every 'name = number' line of a run log, first value of each name."""
+    figures = {}
+    pattern = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = pattern.match(line)
+        if match and match.group(1) not in figures:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def corner_values(bench, figure, corner):
+    """The figure in every run of the bench at the corner (one a mismatch sample)."""
+    base = RUNS / corner / bench / "spec" / bench
+    folders = sorted(base.glob(f"{corner}_sample_*")) or [base / corner]
+    values = []
+    for folder in folders:
+        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+        if not logs:
+            raise InputError(f"{folder} holds no run log; make datasheet writes it")
+        found = {}
+        for log in logs:
+            for name, value in read_figures(log).items():
+                found.setdefault(name, value)
+        if figure not in found:
+            raise InputError(f"{folder}: no '{figure} = number' line")
+        values.append(found[figure])
+    return values
+
+
+def worst(values, figure, limits):
+    """The sample that is worst against the figure's limit, or the largest with no limit."""
+    limit = limits.get(figure, {})
+    return min(values) if "min" in limit and "max" not in limit else max(values, key=abs)
+
+
+def limit_text(limit):
+    parts = []
+    if "min" in limit:
+        parts.append(f"at least {limit['min']:g}")
+    if "max" in limit:
+        parts.append(f"at most {limit['max']:g}")
+    text = " and ".join(parts)
+    return text + (" (stretch)" if limit.get("stretch") else "")
+
+
+def main():
+    try:
+        limits = {}
+        with LIMITS.open("rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                bench, figure = row["figure"].split(".")
+                limits[figure] = row
+        commit = (RUNS / "commit").read_text().strip()
+        command = (RUNS / "command").read_text().strip()
+
+        rows = []
+        for label, bench, figure, unit, source in TABLE:
+            by_corner = {corner: worst(corner_values(bench, figure, corner), figure, limits)
+                         for corner in CORNERS}
+            values = list(by_corner.values())
+            row_limit = limit_text(limits[figure]) if figure in limits else ""
+            rows.append((label, f"{min(values):.4g}", f"{by_corner['tt']:.4g}", f"{max(values):.4g}",
+                         unit, row_limit, source, f"{bench}.{figure}"))
+    except (OSError, InputError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+
+    lines = [
+        ".. Written by doc/figures.py from the make datasheet runs; edit the script, not this file.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 34 8 8 8 6 14 10 12",
+        "",
+    ]
+    header = ("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "From", "Figure")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    lines += [
+        "",
+        f"Run: ``make datasheet`` on commit {commit}, each bench by ``{command}``; the mismatch samples of",
+        "loadsweep by the same command with ``--samples 30 -j 2``. Min and max are over tt, ss_cold and ff_hot,",
+        "typ is tt, and a mismatch figure is the worst of its samples at each corner.",
+        "",
+    ]
+    OUTPUT.write_text("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
