@@ -118,6 +118,10 @@ Each plot names its run in its footer. doc/img/plots.txt lists the runs, and doc
 
    Loop gain at the vsense break at 0.1, 2 and 20 mA and at the switchover load (extracted).
 
+.. figure:: img/mustep_model_loop.png
+
+   Loop gain at tt, the extracted regulator against the model (bench model).
+
 .. figure:: img/mustep_psr.png
 
    Supply rejection at 20 mA (extracted).

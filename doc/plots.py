@@ -30,6 +30,7 @@ CORNER_COLOURS = {"tt": "black", "ss_cold": "#1f66c0", "ff_hot": "#d03020"}
 CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 LOOP_LOADS = [("0p1ma", "0.1 mA"), ("2ma", "2 mA"), ("20ma", "20 mA"), ("sw3", "switchover")]
 LOOP_COLOURS = ["#1f66c0", "#2a9d3f", "#d03020", "#8a4fc0"]
+MODEL_LOADS = [("0p1ma", "0.1m"), ("2ma", "2m"), ("20ma", "20m")]
 
 # 640 x 400 pixels
 SIZE = (6.4, 4.0)
@@ -87,7 +88,7 @@ def read_run():
 # Inputs, all read before anything is drawn
 
 def read_inputs():
-    data = {"loadstep": {}, "loop": {}, "switch_ma": {}, "psr": {}, "noise": {}, "startup": {}}
+    data = {"loadstep": {}, "loop": {}, "switch_ma": {}, "psr": {}, "noise": {}, "startup": {}, "model": {}}
     for corner in CORNERS:
         data["loadstep"][corner] = columns(corner, "loadstep", "loadstep.txt", ["time", "vout", "iload"], 100e-6)
         data["psr"][corner] = columns(corner, "psr", "psr.txt", ["frequency", "rejection"], 100e6)
@@ -104,6 +105,17 @@ def read_inputs():
             if not np.all(np.isfinite(gain)) or np.any(gain == 0):
                 raise InputError(f"{run_file(corner, 'stability', name)}: loop gain is zero or not finite")
             data["loop"][corner, tag] = (freq, gain)
+    for tag, load in MODEL_LOADS:
+        freq, t_re, t_im = columns("tt", "model", f"model_loop_{tag}.txt", ["frequency", "t_re", "t_im"], 1e9)
+        measured = columns("tt", "model", f"regulator_loop_{load}.txt",
+                           ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"], 1e9)
+        if not np.array_equal(freq, measured[0]):
+            raise InputError(f"model_loop_{tag}.txt and regulator_loop_{load}.txt differ in frequency")
+        with np.errstate(all="ignore"):
+            gain = loop_gain(measured[1] + 1j * measured[2], measured[3] + 1j * measured[4])
+        if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+            raise InputError(f"regulator_loop_{load}.txt: loop gain is zero or not finite")
+        data["model"][tag] = (freq, t_re + 1j * t_im, gain)
     return data
 
 
@@ -118,15 +130,15 @@ def new_figure(rows=1, heights=None):
     return figure, list(axes[:, 0])
 
 
-def source_line(run, bench):
+def source_line(run, bench, corners=CORNERS):
     command = run["command"].replace("BENCH", bench)
-    corners = ", ".join(CORNERS)
+    corners = ", ".join(corners)
     return f"Run: {command}, CORNER = {corners}; commit {run['commit']} (make datasheet)"
 
 
-def finish(figure, axes, title, run, bench, name):
+def finish(figure, axes, title, run, bench, name, corners=CORNERS):
     figure.suptitle(title, fontsize=9.5)
-    figure.text(0.01, 0.01, textwrap.fill(source_line(run, bench), 150), fontsize=5.5, color="0.35",
+    figure.text(0.01, 0.01, textwrap.fill(source_line(run, bench, corners), 150), fontsize=5.5, color="0.35",
                 va="bottom")
     for axis in axes:
         axis.grid(True, which="major", color="0.85", linewidth=0.6)
@@ -255,14 +267,39 @@ def plot_startup(data, run):
                   run, "startup", "mustep_startup.png")
 
 
+def plot_model_loop(data, run):
+    figure, (magnitude, phase) = new_figure(2, [1, 1])
+    for (tag, load), colour in zip(MODEL_LOADS, LOOP_COLOURS):
+        freq, modelled, measured = data["model"][tag]
+        label = load.replace("m", " mA")
+        for T, style, name in ((measured, "-", f"{label}, transistors"), (modelled, "--", f"{label}, model")):
+            wrapped, jumps = wrapped_phase(T)
+            magnitude.semilogx(freq, 20 * np.log10(np.abs(T)), color=colour, linestyle=style, linewidth=1,
+                               label=name)
+            phase.semilogx(np.insert(freq, jumps, np.nan), wrapped, color=colour, linestyle=style, linewidth=1)
+    magnitude.axhline(0, color="0.4", linewidth=0.6)
+    magnitude.set_ylabel("|T| (dB)", fontsize=8)
+    phase.set_ylabel("phase of T (°)", fontsize=8)
+    phase.set_ylim(-180, 180)
+    phase.set_yticks([-180, -90, 0, 90, 180])
+    phase.set_xlabel("frequency (Hz)", fontsize=8)
+    phase.set_xlim(10, 1e9)
+    corner_legend(magnitude, loc="lower left", ncols=2)
+    name = finish(figure, [magnitude, phase],
+                  "Loop gain at the vsense break at tt: extracted regulator solid, model dashed",
+                  run, "model", "mustep_model_loop.png", ["tt"])
+    return name
+
+
 # Index of the plots
 
 PLOTS = [
-    (plot_loadstep, "loadstep"),
-    (plot_loopgain, "stability"),
-    (plot_psr, "psr"),
-    (plot_noise, "noise"),
-    (plot_startup, "startup"),
+    (plot_loadstep, "loadstep", CORNERS),
+    (plot_loopgain, "stability", CORNERS),
+    (plot_psr, "psr", CORNERS),
+    (plot_noise, "noise", CORNERS),
+    (plot_startup, "startup", CORNERS),
+    (plot_model_loop, "model", ["tt"]),
 ]
 
 
@@ -273,11 +310,11 @@ def write_index(names, run):
         "the soft-start block and the output capacitor are simulated from their schematics.",
         "",
     ]
-    for name, bench in names:
+    for name, bench, corners in names:
         lines += [
             name,
             f"  command: {run['command'].replace('BENCH', bench)}",
-            f"  corners: {' '.join(CORNERS)}",
+            f"  corners: {' '.join(corners)}",
             f"  commit:  {run['commit']}",
             "",
         ]
@@ -294,9 +331,9 @@ def main():
         return 1
 
     IMAGES.mkdir(parents=True, exist_ok=True)
-    names = [(plot(data, run), bench) for plot, bench in PLOTS]
+    names = [(plot(data, run), bench, corners) for plot, bench, corners in PLOTS]
     write_index(names, run)
-    for name, _ in names:
+    for name, _, _ in names:
         print(f"plots: {IMAGES / name}, {(IMAGES / name).stat().st_size // 1024} kB")
     return 0
 
