@@ -31,7 +31,7 @@ if signoff sim $(CROSSING_CONFIG) $(2) > $(1).log 2>&1; then status=0; else stat
 echo $$status > $(1).status
 endef
 
-.PHONY: sim blocks test crossings mismatch datasheet cout layout clean tools
+.PHONY: sim blocks test crossings mismatch datasheet records cout layout clean tools
 
 # Tool and kit guard
 tools:
@@ -146,6 +146,34 @@ datasheet: layout | tools
 	done
 	if [ -n "$$failed" ]; then echo "make: failed:$$failed, logs in build/datasheet/logs" >&2; exit 1; fi
 	python3 doc/plots.py
+
+# Model records, outside CI
+# The crossing corners run on the schematic core and the temperatures on the extracted one.
+# Every run goes ahead after a failure; the table step then names the failures and fails.
+# The page and plots from an earlier run do not count as changes.
+records: layout | tools
+	@rm -rf build/records
+	mkdir -p build/records/logs
+	commit=$$(git rev-parse --short HEAD)
+	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/records.md' ':!doc/img/records_*')
+	if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
+	echo "$$commit" > build/records/commit
+	corners=$$(python3 records/table.py list corners)
+	temperatures=$$(python3 records/table.py list temperatures)
+	echo "signoff sim $(CROSSING_CONFIG) model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER" > build/records/crossings.command
+	echo "signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --at temp=$$temperatures --out build/records/temperature" > build/records/temperature.command
+	for corner in $$corners; do
+		log=build/records/logs/$$corner
+		echo "== model at $$corner, schematic core"
+		$(call logged_sim,$$log,model --corner $$corner --samples 0 -j 1 --out build/records/crossings/$$corner)
+		grep -E '^(row |model )' $$log.log || true
+	done
+	log=build/records/logs/temperature
+	echo "== model at tt, $$temperatures C, extracted core"
+	if signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --at temp=$$temperatures --out build/records/temperature > $$log.log 2>&1; then status=0; else status=$$?; fi
+	echo $$status > $$log.status
+	grep -E '^(row |model )' $$log.log || true
+	python3 records/table.py write
 
 # Generated views
 cout: | tools
