@@ -78,11 +78,17 @@ class RecordError(Exception):
 
 # Reading
 
+def shown(path):
+    """A path as the page and messages give it, from the project's root."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def read_text(path):
     try:
         return Path(path).read_text()
     except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+        raise RecordError(f"cannot read {shown(path)}: {error.strerror}") from None
 
 
 def read_figures(path, names):
@@ -96,15 +102,17 @@ def read_figures(path, names):
         try:
             value = float(text)
         except ValueError:
-            raise RecordError(f"{path}: {name} reads '{text}', not a number") from None
+            raise RecordError(f"{shown(path)}: {name} reads '{text}', not a number") from None
         if not math.isfinite(value):
-            raise RecordError(f"{path}: {name} is {value}")
+            raise RecordError(f"{shown(path)}: {name} is {value}")
         if name in found:
-            raise RecordError(f"{path}: {name} is printed twice")
+            raise RecordError(f"{shown(path)}: {name} is printed twice")
         found[name] = value
     missing = [name for name in names if name not in found]
+    if missing and not found:
+        raise RecordError(f"{shown(path)}: none of the figures is printed")
     if missing:
-        raise RecordError(f"{path}: {', '.join(missing)} not printed")
+        raise RecordError(f"{shown(path)}: {', '.join(missing)} not printed")
     return found
 
 
@@ -112,29 +120,29 @@ def read_spectrum(path, columns):
     """Columns of a spectrum file, with its header line checked and the frequency rising."""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if not lines or lines[0].split() != columns:
-        raise RecordError(f"{path}: header is not '{' '.join(columns)}'")
+        raise RecordError(f"{shown(path)}: header is not '{' '.join(columns)}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise RecordError(f"{path}, line {number}: '{line}' is not numbers") from None
+            raise RecordError(f"{shown(path)}, line {number}: '{line}' is not numbers") from None
         if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}, line {number}: '{line}' does not hold {len(columns)} finite values")
+            raise RecordError(f"{shown(path)}, line {number}: '{line}' does not hold {len(columns)} finite values")
         rows.append(values)
     if len(rows) < 2:
-        raise RecordError(f"{path}: fewer than two frequencies")
+        raise RecordError(f"{shown(path)}: fewer than two frequencies")
     data = np.array(rows).T
     if np.any(np.diff(data[0]) <= 0):
-        raise RecordError(f"{path}: frequencies do not rise")
+        raise RecordError(f"{shown(path)}: frequencies do not rise")
     return data
 
 
 def read_status(path):
     text = read_text(path).strip()
     if not text.isdigit():
-        raise RecordError(f"{path}: no exit status")
+        raise RecordError(f"{shown(path)}: no exit status")
     return int(text)
 
 
@@ -142,12 +150,12 @@ def read_rows(path):
     """Status of each row in the table that signoff sim leaves."""
     lines = read_text(path).splitlines()
     if len(lines) < 2 or [cell.strip() for cell in lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
-        raise RecordError(f"{path}: unexpected table header")
+        raise RecordError(f"{shown(path)}: unexpected table header")
     statuses = []
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != len(TABLE_COLUMNS):
-            raise RecordError(f"{path}: unreadable table line '{line}'")
+            raise RecordError(f"{shown(path)}: unreadable table line '{line}'")
         statuses.append(cells[TABLE_COLUMNS.index("Status")])
     return statuses
 
@@ -258,19 +266,33 @@ def limit_words(row):
     return f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
 
 
-def misses(limits, figures, where):
-    found = []
+def misses(limits, records):
+    """Table lines for every row missed by a figure, one for each row and source.
+
+    records holds (record, figures by run) pairs, where record names all of the runs ("crossing corner").
+    """
+    lines = []
     for row_name, names in JUDGED.items():
         row = limits[row_name]
         for name in names:
-            for key, values in figures.items():
-                value = values[name]
-                if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-                    kind = "stretch row" if row.get("stretch") else "row"
-                    source = "model" if "model" in name or name.startswith("ugf_error") else "transistors"
-                    found.append(f"{row_name} ({kind}, {limit_words(row)} {row['unit']}): "
-                                 f"{number(value)} {row['unit']} from the {source} {where(key)}")
-    return found
+            places, worst = [], None
+            for record, figures in records:
+                missed = [key for key, values in figures.items()
+                          if ("min" in row and values[name] < row["min"]) or ("max" in row and values[name] > row["max"])]
+                if missed and len(missed) == len(figures):
+                    places.append(f"every {record}")
+                else:
+                    places += [f"{key}" for key in missed]
+                for key in missed:
+                    value = figures[key][name]
+                    if worst is None or ("min" in row and value < worst[0]) or ("max" in row and value > worst[0]):
+                        worst = (value, key)
+            if worst:
+                source = "model against transistors" if name.startswith("ugf_error") else \
+                    "model" if "_model_" in name else "transistors"
+                lines.append([row_name, f"{limit_words(row)} {row['unit']}", "stretch" if row.get("stretch") else "binding",
+                              source, ", ".join(places), f"{number(worst[0])} {row['unit']} at {worst[1]}"])
+    return lines
 
 
 # Plots
@@ -294,7 +316,7 @@ def plot_spectra(runs, names, key, ylabel, title, image, commit, command, scale=
     handles += [Line2D([], [], color="0.4", linewidth=1.1, label="model"),
                 Line2D([], [], color="0.4", linewidth=1.1, linestyle="--", label="transistors")]
     axis.legend(handles=handles, fontsize=6.5, frameon=False, ncols=2,
-                loc="upper right" if log else "lower left")
+                loc="lower left")
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel(ylabel, fontsize=8)
     axis.set_xlim(1e3, 1e8)
@@ -383,8 +405,10 @@ def write(args):
                       "records_noise.png", commit, crossing_command, scale=1e9, log=True)),
     ]
 
-    found = misses(limits, {name: run["figures"] for name, run in crossing.items()}, lambda key: f"at {key}")
-    found += misses(limits, temperature, lambda key: f"at tt, {key} C")
+    found = misses(limits, [
+        ("crossing corner", {name: run["figures"] for name, run in crossing.items()}),
+        ("temperature", {f"{key} C": values for key, values in temperature.items()}),
+    ])
 
     lines = [
         "<!-- Written by records/table.py from build/records (make records); edit the script, not this page. -->",
@@ -439,12 +463,15 @@ def write(args):
 
     lines += ["## Misses and failed runs", ""]
     lines += [
-        "Each figure below is held to the limit of the specification's row that it stands in for. "
-        "The rows themselves are judged by the row benches on the extracted core, and two of them "
-        "(noise and psr_1mhz) are stretch rows that the design does not meet today.",
+        "Each figure of these runs is held to the limit of the specification's row that it stands in for, "
+        "although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch "
+        "rows, unmet by the design today. A model_ugf miss means that the model's loop strays from the "
+        "transistors' at that corner, and the run's regulator.log gives the operating points there.",
         "",
     ]
-    lines += [f"- missed: {miss}" for miss in found] + [f"- failed: {failure}" for failure in failures]
+    if found:
+        lines += table(["Row", "Limit", "Kind", "From", "Missed at", "Worst"], found) + [""]
+    lines += [f"- failed: {failure}" for failure in failures]
     if not found and not failures:
         lines.append("Every run finished and every figure met its row's limit.")
     (ROOT / args.output).write_text("\n".join(lines).rstrip() + "\n")
@@ -475,7 +502,11 @@ def main():
     list_parser.add_argument("what", choices=["corners", "temperatures"])
     list_parser.set_defaults(run=list_runs)
     args = parser.parse_args()
-    return args.run(args)
+    try:
+        return args.run(args)
+    except RecordError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
