@@ -465,8 +465,12 @@ def write(args):
     lines += [
         "Each figure of these runs is held to the limit of the specification's row that it stands in for, "
         "although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch "
-        "rows, unmet by the design today. A model_ugf miss means that the model's loop strays from the "
-        "transistors' at that corner, and the run's regulator.log gives the operating points there.",
+        "rows, unmet by the design today. A model_ugf miss means that the model's and the transistors' unity "
+        "crossings lie apart at that corner. Where the loop gain runs close to unity over a wide band, a "
+        "fraction of a dB moves the crossing far, so the loop curves (model_loop_TAG.txt and "
+        "regulator_loop_LOAD.txt in the run folder) and the run's regulator.log, which gives the operating "
+        "points, are the place to look. The note 'Model crossover where the loop gain is flat' reads one "
+        "such case.",
         "",
     ]
     if found:
