@@ -15,13 +15,17 @@ CROSSING_CONFIG := crossings/mustep_crossings.toml
 TABLE := python3 crossings/table.py
 # A fresh run folder, with the commit and command that its table names
 # The table page changes between the two runs, so it is left out of the change test.
-define start_runs
+define fresh_runs
 rm -rf $(1)
 mkdir -p $(1)/logs
 commit=$$(git rev-parse --short HEAD)
-changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/crossings.md')
+changes=$$(git status --porcelain --untracked-files=no -- . $(2))
 if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
 echo "$$commit" > $(1)/commit
+endef
+
+define start_runs
+$(call fresh_runs,$(1),':!doc/crossings.md')
 echo "signoff sim $(CROSSING_CONFIG) $(2)" > $(1)/command
 endef
 
@@ -126,12 +130,7 @@ DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise model
 
 datasheet: layout | tools
-	@rm -rf build/datasheet
-	mkdir -p build/datasheet/logs
-	commit=$$(git rev-parse --short HEAD)
-	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/img' ':!doc/datasheet_figures.rst')
-	if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
-	echo "$$commit" > build/datasheet/commit
+	@$(call fresh_runs,build/datasheet,':!doc/img' ':!doc/datasheet_figures.rst')
 	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
 	failed=""
 	for corner in $(DATASHEET_CORNERS); do
@@ -155,12 +154,7 @@ datasheet: layout | tools
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # The page and plots from an earlier run do not count as changes.
 records: layout | tools
-	@rm -rf build/records
-	mkdir -p build/records/logs
-	commit=$$(git rev-parse --short HEAD)
-	changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/records.md' ':!doc/img/records_*')
-	if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
-	echo "$$commit" > build/records/commit
+	@$(call fresh_runs,build/records,':!doc/records.md' ':!doc/img/records_*')
 	corners=$$(python3 records/table.py list corners)
 	temperatures=$$(python3 records/table.py list temperatures)
 	echo "signoff sim $(CROSSING_CONFIG) model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER" > build/records/crossings.command

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from mustep import model  # noqa: E402
 from mustep.loopgain import MeasurementError, crossover, loop_gain  # noqa: E402
-from mustep.spice import Runner, SimulationError, echoed, read_netlist_capacitors  # noqa: E402
+from mustep.spice import Runner, SimulationError, echoed, read_netlist_capacitors, subckt_lines  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 VOUT = model.VOUT
@@ -167,23 +167,15 @@ def ea_block(runner, supply, gate, vfb, tag):
 
 # Netlist reading
 
+def instance_sizes(fields):
+    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    return float(params["w"]), float(params["l"])
+
+
 def ea_sizes(netlist):
     """Width and length (um) of the EA's devices in the netlist that the run simulates."""
-    sizes = {}
-    inside = False
-    for line in Path(netlist).read_text().lower().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "mustep_ea"
-            continue
-        if fields[0] == ".ends":
-            inside = False
-            continue
-        if inside and fields[0] in ("xm1", "xm2", "xm3", "xm4", "xm7", "xm8"):
-            params = dict(field.split("=", 1) for field in fields if "=" in field)
-            sizes[fields[0]] = (float(params["w"]), float(params["l"]))
+    sizes = {fields[0]: instance_sizes(fields) for fields in subckt_lines(netlist, "mustep_ea")
+             if fields[0] in ("xm1", "xm2", "xm3", "xm4", "xm7", "xm8")}
     if len(sizes) != 6:
         raise SimulationError(f"{netlist}: EA devices found: {sorted(sizes)}")
     return sizes
@@ -217,27 +209,15 @@ def kit_constants(header):
 
 def divider_units(netlist):
     """Units from vsense to vfb and from vfb to ground, and the unit's width and length (um)."""
-    edges = []
-    sizes = set()
-    inside = False
-    for line in Path(netlist).read_text().lower().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "mustep_divider"
-        elif fields[0] == ".ends":
-            inside = False
-        elif inside and fields[0].startswith("xr"):
-            params = dict(field.split("=", 1) for field in fields if "=" in field)
-            sizes.add((float(params["w"]), float(params["l"])))
-            edges.append((fields[1], fields[2]))
+    units = [fields for fields in subckt_lines(netlist, "mustep_divider") if fields[0].startswith("xr")]
+    edges = [(fields[1], fields[2]) for fields in units]
+    sizes = {instance_sizes(fields) for fields in units}
     if len(sizes) != 1:
         raise SimulationError(f"{netlist}: divider unit sizes {sorted(sizes)}")
 
     used = set()
 
-    def units(start, end):
+    def chain(start, end):
         count, node = 0, start
         while node != end:
             step = [k for k, edge in enumerate(edges) if node in edge and k not in used]
@@ -249,7 +229,7 @@ def divider_units(netlist):
             count += 1
         return count
 
-    return units("vsense", "vfb"), units("vfb", "vss"), sizes.pop()
+    return chain("vsense", "vfb"), chain("vfb", "vss"), sizes.pop()
 
 
 def wiring(netlist, top):

@@ -187,6 +187,16 @@ def wrapped_phase(T):
     return np.insert(phase, jumps, np.nan), jumps
 
 
+def loop_axes(magnitude, phase):
+    magnitude.axhline(0, color="0.4", linewidth=0.6)
+    magnitude.set_ylabel("|T| (dB)", fontsize=8)
+    phase.set_ylabel("phase of T (°)", fontsize=8)
+    phase.set_ylim(-180, 180)
+    phase.set_yticks([-180, -90, 0, 90, 180])
+    phase.set_xlabel("frequency (Hz)", fontsize=8)
+    phase.set_xlim(10, 1e9)
+
+
 def plot_loopgain(data, run):
     figure, (magnitude, phase) = new_figure(2, [1, 1])
     # tt last, so it is drawn over the lighter corners
@@ -205,13 +215,7 @@ def plot_loopgain(data, run):
                 label = f"switchover, {data['switch_ma']['tt']:.2f} mA"
             magnitude.semilogx(freq, 20 * np.log10(np.abs(T)), label=label if tt else None, **style)
             phase.semilogx(np.insert(freq, jumps, np.nan), wrapped, **style)
-    magnitude.axhline(0, color="0.4", linewidth=0.6)
-    magnitude.set_ylabel("|T| (dB)", fontsize=8)
-    phase.set_ylabel("phase of T (°)", fontsize=8)
-    phase.set_ylim(-180, 180)
-    phase.set_yticks([-180, -90, 0, 90, 180])
-    phase.set_xlabel("frequency (Hz)", fontsize=8)
-    phase.set_xlim(10, 1e9)
+    loop_axes(magnitude, phase)
     corner_legend(magnitude, loc="lower left")
     for corner in CORNERS:
         phase.plot([], [], color="0.3", linestyle=CORNER_STYLES[corner], label=corner)
@@ -277,13 +281,7 @@ def plot_model_loop(data, run):
             magnitude.semilogx(freq, 20 * np.log10(np.abs(T)), color=colour, linestyle=style, linewidth=1,
                                label=name)
             phase.semilogx(np.insert(freq, jumps, np.nan), wrapped, color=colour, linestyle=style, linewidth=1)
-    magnitude.axhline(0, color="0.4", linewidth=0.6)
-    magnitude.set_ylabel("|T| (dB)", fontsize=8)
-    phase.set_ylabel("phase of T (°)", fontsize=8)
-    phase.set_ylim(-180, 180)
-    phase.set_yticks([-180, -90, 0, 90, 180])
-    phase.set_xlabel("frequency (Hz)", fontsize=8)
-    phase.set_xlim(10, 1e9)
+    loop_axes(magnitude, phase)
     corner_legend(magnitude, loc="lower left", ncols=2)
     name = finish(figure, [magnitude, phase],
                   "Loop gain at the vsense break at tt: extracted regulator solid, model dashed",

@@ -115,9 +115,8 @@ def _number(text):
     return value
 
 
-def read_netlist_capacitors(path, subckt, prefix="c"):
-    """Capacitors (node, node, farads) of one subcircuit, those whose names start with prefix."""
-    found = []
+def subckt_lines(path, subckt):
+    """Fields of every line of one subcircuit of a netlist, lower case."""
     inside = False
     for line in Path(path).read_text().lower().splitlines():
         fields = line.split()
@@ -127,8 +126,16 @@ def read_netlist_capacitors(path, subckt, prefix="c"):
             inside = len(fields) > 1 and fields[1] == subckt
         elif fields[0] == ".ends":
             inside = False
-        elif inside and fields[0].startswith(prefix) and fields[0].startswith("c"):
+        elif inside:
+            yield fields
+
+
+def read_netlist_capacitors(path, subckt, prefix="c"):
+    """Capacitors (node, node, farads) of one subcircuit, those whose names start with prefix."""
+    found = []
+    for fields in subckt_lines(path, subckt):
+        if fields[0].startswith(prefix) and fields[0].startswith("c"):
             if len(fields) < 4:
-                raise SimulationError(f"{path}: capacitor line '{line}'")
+                raise SimulationError(f"{path}: capacitor line '{' '.join(fields)}'")
             found.append((fields[1], fields[2], _number(fields[3])))
     return found
