@@ -130,11 +130,19 @@ def stage_block(runner, supply, gate, g2, tag):
     return stage, freq, supply_columns
 
 
-def ea_block(runner, supply, gate, vfb, tag):
+KINDS = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
+
+
+def ea_block(runner, supply, gate, vfb, tag, sources):
+    """EA parameters, and each offset device's gm, drain current and source voltage at the balance."""
     ports = ["vfeedback", "vsense", "vgate", "vin"]
-    kinds = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
-    prints = "\n".join(
-        f"print @m.xea.{name}.msky130_fd_pr__{kind}_01v8[gm]" for name, kind in kinds.items())
+    probes = {}
+    for name, kind in KINDS.items():
+        probes[name, "gm"] = f"@m.xea.{name}.msky130_fd_pr__{kind}_01v8[gm]"
+        probes[name, "id"] = f"@m.xea.{name}.msky130_fd_pr__{kind}_01v8[id]"
+        if sources[name] not in ("vss", "vin", "tail"):
+            probes[name, "source"] = f"v(xea.{sources[name]})"
+    prints = "\n".join(f"print {probe}" for probe in probes.values())
     log = runner.run(DECKS / "ea_ac.sp", f"ea_ac_{tag}", supply=supply, vout=VOUT,
                      gate=f"{gate:.6f}", vfb=f"{vfb:.9f}", devices=prints)
     rename_outputs(runner, "ea_y", ports, tag)
@@ -155,14 +163,13 @@ def ea_block(runner, supply, gate, vfb, tag):
         g_vsense=model.conductance(freq, y["vs", "vsense"]),
     )
 
-    gms = {}
-    for name, kind in kinds.items():
-        key = f"@m.xea.{name}.msky130_fd_pr__{kind}_01v8[gm]"
-        values = [line.split("=")[-1] for line in log.splitlines() if line.startswith(key)]
-        if len(values) != 1:
-            raise SimulationError(f"ea_ac_{tag}: {key} printed {len(values)} times")
-        gms[name] = float(values[0])
-    return ea, gms, {node: y[node, "vin"] for node in ("g1",)}
+    values = {}
+    for key, probe in probes.items():
+        found = [line.split("=")[-1] for line in log.splitlines() if line.startswith(probe + " ")]
+        if len(found) != 1:
+            raise SimulationError(f"ea_ac_{tag}: {probe} printed {len(found)} times")
+        values[key] = float(found[0])
+    return ea, values, {node: y[node, "vin"] for node in ("g1",)}
 
 
 # Netlist reading
@@ -173,12 +180,20 @@ def instance_sizes(fields):
 
 
 def ea_sizes(netlist):
-    """Width and length (um) of the EA's devices in the netlist that the run simulates."""
-    sizes = {fields[0]: instance_sizes(fields) for fields in subckt_lines(netlist, "mustep_ea")
-             if fields[0] in ("xm1", "xm2", "xm3", "xm4", "xm7", "xm8")}
-    if len(sizes) != 6:
-        raise SimulationError(f"{netlist}: EA devices found: {sorted(sizes)}")
-    return sizes
+    """Width, length (um) and source net of the EA's offset devices, and any resistor under a source.
+
+    A resistor counts as degeneration when it runs from a device's own source net to vss.
+    """
+    lines = list(subckt_lines(netlist, "mustep_ea"))
+    devices = {fields[0]: (*instance_sizes(fields), fields[3]) for fields in lines if fields[0] in KINDS}
+    if len(devices) != len(KINDS):
+        raise SimulationError(f"{netlist}: EA devices found: {sorted(devices)}")
+    resistors = {}
+    for fields in lines:
+        if fields[0].startswith("xr") and "vss" in fields[1:3]:
+            node = fields[2] if fields[1] == "vss" else fields[1]
+            resistors[node] = instance_sizes(fields)
+    return devices, resistors
 
 
 def kit_constants(header):
@@ -324,16 +339,18 @@ def report(runner, vdd, header, netlist, folder):
         model.capacitance(freq, out_re + 1j * out_im)
     capacitors.g_out = model.conductance(freq, out_re + 1j * out_im)
 
+    sizes, resistors = ea_sizes(netlist)
+    sources = {name: source for name, (_, _, source) in sizes.items()}
     loops = {}
     for tag, (load, _) in LOOP_LOADS.items():
         gate, g2, vfb = operating[vdd, load]
         stage_params, stage_freq, stage_supply = stage_block(runner, vdd, gate, g2, tag)
-        ea, gms, ea_supply = ea_block(runner, vdd, gate, vfb, tag)
+        ea, values, ea_supply = ea_block(runner, vdd, gate, vfb, tag, sources)
         loops[tag] = model.Loop(ea=ea, stage=stage_params, divider=divider, capacitors=capacitors)
         if tag == "20ma":
             supply_columns = stage_supply
             supply_columns["g1"] = supply_columns["g1"] + ea_supply["g1"]
-            ea_gms = gms
+            ea_values = values
 
     # transistors
     measured_operating, measured_line, measured_loops, rejection, regulator_noise = regulator(runner, vdd)
@@ -358,10 +375,15 @@ def report(runner, vdd, header, netlist, folder):
             figure(f"ugf_error_{tag}_pct", 100 * abs(ugf_model - ugf_measured) / ugf_measured)
 
     # DC error shares
-    sizes = ea_sizes(netlist)
     constants = kit_constants(header)
-    kinds = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
-    devices = {name: model.Device(name, kind, *sizes[name], ea_gms[name]) for name, kind in kinds.items()}
+    devices = {}
+    for name, kind in KINDS.items():
+        width, length, source = sizes[name]
+        device = model.Device(name, kind, width, length, ea_values[name, "gm"], current=abs(ea_values[name, "id"]))
+        if source in resistors:
+            device.degeneration = abs(ea_values[name, "source"] / ea_values[name, "id"])
+            device.resistor_sigma = model.sigma_vth(constants["resistor"], *resistors[source])
+        devices[name] = device
     offset = model.ea_offset_sigma(
         (devices["xm1"], devices["xm2"]), (devices["xm3"], devices["xm4"]), (devices["xm7"], devices["xm8"]),
         {"nfet": constants["nfet"], "pfet": constants["pfet"]})

@@ -383,12 +383,27 @@ class Device:
     width: float         # um
     length: float        # um
     gm: float            # S
+    current: float = 0.0         # drain current (A)
+    degeneration: float = 0.0    # source resistor (Ohm)
+    resistor_sigma: float = 0.0  # relative sigma of that resistor
+
+
+def current_error(device, vth_slope):
+    """Sigma of the drain current (A) from the device's threshold and its source resistor.
+
+    A source resistor R divides both by 1 + gm R: the threshold error reaches the current
+    through gm / (1 + gm R), and the resistor's own error through I gm R / (1 + gm R).
+    """
+    loop = 1 + device.gm * device.degeneration
+    from_threshold = device.gm / loop * sigma_vth(vth_slope, device.width, device.length)
+    from_resistor = device.current * device.gm * device.degeneration / loop * device.resistor_sigma
+    return math.hypot(from_threshold, from_resistor)
 
 
 def ea_offset_sigma(pair, sinks, loads, slopes):
     """Input-referred offset sigma of the folded cascode (V).
 
-    Each device's threshold error reaches the input through its gm over the pair's gm.
+    Each device's current error reaches the input through the pair's gm.
     pair, sinks and loads are each two Devices; slopes maps "nfet"/"pfet" to the kit's
     threshold matching constant (V um).
     """
@@ -397,8 +412,7 @@ def ea_offset_sigma(pair, sinks, loads, slopes):
         raise ModelError("input pair has no transconductance")
     variance = 0.0
     for device in (*pair, *sinks, *loads):
-        share = device.gm / gm_in * sigma_vth(slopes[device.kind], device.width, device.length)
-        variance += share**2
+        variance += (current_error(device, slopes[device.kind]) / gm_in) ** 2
     return math.sqrt(variance)
 
 

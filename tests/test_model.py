@@ -168,6 +168,20 @@ def test_offset_sigma_known_shares():
         model.ea_offset_sigma(dead, sinks, loads, slopes)
 
 
+def test_offset_sigma_with_degenerated_sinks():
+    slopes = {"nfet": 4e-3, "pfet": 6e-3}
+    pair = (model.Device("m1", "pfet", 4, 1, 1e-5), model.Device("m2", "pfet", 4, 1, 1e-5))
+    loads = (model.Device("m7", "pfet", 9, 1, 0.0), model.Device("m8", "pfet", 9, 1, 0.0))
+    # gm R = 1 halves the threshold share; 1% of resistor sigma at 10 uA adds 10 uA * 1% / 2 = 50 nA
+    sink = model.Device("m3", "nfet", 1, 1, 2e-5, current=10e-6, degeneration=5e4, resistor_sigma=0.01)
+    per_sink = math.hypot(2e-5 / 2 * 4e-3, 10e-6 * 0.01 / 2) / 1e-5
+    expected = math.sqrt(2 * 3e-3**2 + 2 * per_sink**2)
+    assert model.ea_offset_sigma(pair, (sink, sink), loads, slopes) == pytest.approx(expected)
+    bare = model.Device("m3", "nfet", 1, 1, 2e-5)
+    assert model.ea_offset_sigma(pair, (bare, bare), loads, slopes) > model.ea_offset_sigma(
+        pair, (sink, sink), loads, slopes)
+
+
 def test_divider_ratio_sigma():
     assert model.divider_ratio_sigma(0.4, 3, 2, 1e-3) == pytest.approx(0.6e-3 * math.sqrt(1 / 3 + 1 / 2))
 
