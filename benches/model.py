@@ -413,10 +413,7 @@ def report(runner, vdd, header, netlist, folder):
 
     # supply rejection at full load
     loop = loops["20ma"]
-    supply = model.Supply(
-        conductance={node: model.conductance(stage_freq, value) for node, value in supply_columns.items()},
-        capacitance={node: model.capacitance(stage_freq, value) for node, value in supply_columns.items()},
-    )
+    supply = model.Supply(stage_freq, supply_columns)
     freq, measured = rejection
     modelled = model.supply_gain(loop, freq, supply)
     np.savetxt(folder / "model_rejection.txt",

@@ -276,13 +276,21 @@ def divider_noise_gain(loop, freq):
 
 @dataclass
 class Supply:
-    """Current drawn from each node per volt on vin, as a conductance and a capacitance."""
+    """Current drawn from each node per volt on vin, as the block runs give it at each frequency.
 
-    conductance: dict    # node -> S
-    capacitance: dict    # node -> F
+    Taken as recorded rather than as a conductance and a capacitance, because a capacitor that
+    holds a bias gate (the threshold source's, for one) gives the column a pole of its own.
+    """
+
+    freq: np.ndarray     # Hz, ascending
+    columns_table: dict  # node -> complex admittance against freq (S)
 
     def columns(self, s):
-        return {node: self.conductance[node] + s * self.capacitance[node] for node in self.conductance}
+        f = s.imag / (2 * math.pi)
+        if not self.freq[0] <= f <= self.freq[-1]:
+            raise ModelError(f"{f:.3g} Hz is outside the supply record")
+        return {node: complex(np.interp(f, self.freq, value.real), np.interp(f, self.freq, value.imag))
+                for node, value in self.columns_table.items()}
 
 
 def supply_gain(loop, freq, supply):

@@ -245,3 +245,12 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_supply_columns_interpolate_and_refuse_outside():
+    freq = np.array([1e3, 1e4, 1e5])
+    supply = model.Supply(freq, {"out": np.array([1e-3, 2e-3, 3e-3]) + 1j * np.array([0.0, 1e-4, 2e-4])})
+    value = supply.columns(2j * math.pi * 5.5e3)["out"]
+    assert value == pytest.approx(1.5e-3 + 0.5e-4j)
+    with pytest.raises(model.ModelError):
+        supply.columns(2j * math.pi * 1e6)
