@@ -101,26 +101,37 @@ Every row holds on the extraction. The wiring costs 6 to 10 mV of undershoot and
 
 `signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core inside the regulator.
 
+## Model
+
+`mustep/model.py` is a small-signal and DC model of the regulator, and the bench `model` checks it against the transistors at every corner. The bench runs the blocks on their own at the corner, each biased where the regulator puts it: the error amplifier, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the soft-start filter. From those runs it takes every gm, conductance, capacitance, pole, offset sensitivity and noise density, and it reads the drawn core's wiring capacitance from the extracted netlist. The loop is the nodal equations of those blocks, broken at vsense by the same double injection as the stability bench. The same run measures the regulator's own loop with the extracted core at 0.1, 2 and 20 mA, and prints the unity-gain frequencies of both (`ugf_error_0p1ma_pct` and `ugf_error_20ma_pct` are the specification's model rows), the DC error shares, load and line regulation, the switchover, supply rejection and the noise estimate from .noise. A textbook form of the same loop, one transfer function in python-control, is printed beside it.
+
+The datasheet, doc/datasheet.rst, puts the model and the transistors side by side. The records too long for CI (supply rejection and noise spectra at the crossing corners, and regulation over temperature) are on the page doc/records.md, from `make records`.
+
+Mustep has no logic, so no logic bench, reset test or OpenROAD flow applies to it.
+
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy, scipy, python-control, matplotlib and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
 
 ```
-make          # every row bench at tt, one at a time, with its figures
-make test     # what CI runs: unit tests, signoff run on each configuration, the pending list
+make            # every row bench at tt, one at a time, with its figures
+make test       # what CI runs: unit tests, signoff run on each configuration, the pending list
+make datasheet  # every bench at the three corners, then the datasheet's table and plots
+make records    # the model at the crossing corners and over temperature, then doc/records.md
 ```
 
-`make layout` writes the core's GDS to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the layout picture from the GDS. `.ci/run` installs what is missing and then runs `make test`.
+`make layout` writes the core's GDS to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, `make crossings` and `make mismatch` write the page of crossing corners and mismatch, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the layout picture from the GDS. `.ci/run` installs what is missing and then runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
-| `benches/` | one ngspice deck per group of rows, and `stability_post.py`, which reads the stability deck's loop and ring-down data |
+| `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, and `model.py`, the model bench, with its block decks in `benches/model/` |
 | `benches/blocks/` | block benches, each loaded by its next stage; only the core's configuration reads one (`core.sp`) |
 | `layout/` | the core's Magic layout script and the script that draws its picture |
-| `mustep/` | Python measurement code (loop gain by double injection, phase margin, ring-down damping) |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs that the project wrote |
+| `mustep/` | the model (`model.py`), the measurement code (loop gain by double injection, phase margin, ring-down damping) and the model bench's deck runner |
+| `tests/` | unit tests of the model and the measurement code; `tests/cases/` holds inputs that the project wrote; `tests/faults/` the planted faults |
+| `crossings/`, `records/` | the configuration of the crossing corners, and the scripts that write the crossing and records pages |
 | `signoff/` | the sign-off configurations (the regulator's rows, and the drawn core), the locked limits, and the pending list |
-| `doc/` | the project's review table and short notes on design failures met on the way |
+| `doc/` | the datasheet and the scripts that draw its table and plots, the pages of crossing corners and long records, the review table, and short notes on design failures met on the way |
