@@ -333,7 +333,7 @@ def report(runner, vdd, header, netlist, folder):
 
     # small-signal blocks at each loop load
     capacitors = wiring(netlist, ROOT / "ip" / "mustep.spice")
-    log = runner.run(DECKS / "cout.sp", "cout", vout=VOUT)
+    runner.run(DECKS / "cout.sp", "cout", vout=VOUT)
     freq, out_re, out_im = runner.table("cout_y.txt", ["frequency", "out_re", "out_im"])
     capacitors.to_ground["out"] = capacitors.to_ground.get("out", 0) + \
         model.capacitance(freq, out_re + 1j * out_im)
@@ -348,8 +348,7 @@ def report(runner, vdd, header, netlist, folder):
         ea, values, ea_supply = ea_block(runner, vdd, gate, vfb, tag, sources)
         loops[tag] = model.Loop(ea=ea, stage=stage_params, divider=divider, capacitors=capacitors)
         if tag == "20ma":
-            supply_columns = stage_supply
-            supply_columns["g1"] = supply_columns["g1"] + ea_supply["g1"]
+            supply_columns = dict(stage_supply, g1=stage_supply["g1"] + ea_supply["g1"])
             ea_values = values
 
     # transistors
@@ -361,9 +360,8 @@ def report(runner, vdd, header, netlist, folder):
         ugf_measured, pm_measured = crossover(freq, response)
         ugf_model, pm_model = model.unity_gain(loops[tag], freq)
         ugf_textbook, pm_textbook = model.textbook_crossover(loops[tag], freq)
-        np.savetxt(folder / f"model_loop_{tag}.txt",
-                   np.column_stack([freq, model.loop_response(loops[tag], freq).real,
-                                    model.loop_response(loops[tag], freq).imag]),
+        response = model.loop_response(loops[tag], freq)
+        np.savetxt(folder / f"model_loop_{tag}.txt", np.column_stack([freq, response.real, response.imag]),
                    header="frequency t_re t_im", comments="")
         figure(f"ugf_model_{tag}_mhz", ugf_model / 1e6)
         figure(f"ugf_transistors_{tag}_mhz", ugf_measured / 1e6)
