@@ -30,7 +30,7 @@ XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=20 ad=63.8 as=63.
 * folding sinks, 7.5 uA each, 6.5 uA left for each cascode branch
 * 13.3 kOhm under each sink: their current noise reach g1 directly and set most of the output noise.
 * With 0.1 V across the resistor it falls to about half in power. Every other mirror off ibias gets
-* the same 0.1 V, so the ratios hold, and ncas rises with it so that the sinks keep their headroom.
+* the same 0.1 V, so the ratios hold.
 * 6.5 uA: the buffer pole gm/Cb stays near 2x the local loop's crossover just below the switchover
 * 23/8: 0.8 mV of input offset sigma from the pair of them; against the 2/4 reference
 * the longer L mirrors at 7.8x per 6x of W/L, so W is trimmed to 23 for 7.5 uA
@@ -56,8 +56,9 @@ XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.
 XMcp ncas pbias vin vin sky130_fd_pr__pfet_01v8 W=1.25 L=1 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 * 0.42/8: about 0.25 V above the cascode's own gate drive, for the sinks' headroom
 XMcn ncas ncas scn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 137 kOhm: lifts ncas by the sinks' 0.1 V
-XRcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=136
+* 68 kOhm: lifts ncas by half the sinks' 0.1 V, which keeps them 40 mV or more out of triode;
+* the full 0.1 V cost fb's headroom under g1 and 57 mV of undershoot at ss_cold
+XRcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=68
 * ncas filter, 1 pF of MIM
 * The bias chain's noise on ncas moves fb, and Cb turns it into current at g1. With the cap the
 * diode's 4 uS puts a pole near 0.6 MHz, below most of the noise band.
@@ -92,7 +93,7 @@ XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * pulls g1 far below its operating level, which from a charged output lifts vout past 1.6 V.
 * copy of XMcn: carries XMcn's current once its gate is up
 XMrdn notready ncas srdn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRrdn srdn vss vss sky130_fd_pr__res_high_po w=0.35 l=136
+XRrdn srdn vss vss sky130_fd_pr__res_high_po w=0.35 l=68
 * 0.42/3: a fifth of XMcn's current, so notready falls near the top of ncas, for 0.16 uA of IQ
 XMrdp notready pbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size: resets the detector while en is low
