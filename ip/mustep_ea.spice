@@ -56,8 +56,8 @@ XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.
 XMcp ncas pbias vin vin sky130_fd_pr__pfet_01v8 W=1.25 L=1 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 * 0.42/8: about 0.25 V above the cascode's own gate drive, for the sinks' headroom
 XMcn ncas ncas scn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 68 kOhm: lifts ncas by half the sinks' 0.1 V, which keeps them 40 mV or more out of triode;
-* the full 0.1 V cost fb's headroom under g1 and 57 mV of undershoot at ss_cold
+* 68 kOhm: lifts ncas by half the sinks' 0.1 V, which keeps them 40 mV or more out of triode.
+* The full 0.1 V took that much headroom from g1 and cost 57 mV of undershoot at ss_cold.
 XRcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=68
 * ncas filter, 1 pF of MIM
 * The bias chain's noise on ncas moves fb, and Cb turns it into current at g1. With the cap the
@@ -72,7 +72,9 @@ XMpp pcas pcas vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 p
 
 * threshold branch for the sense stage, 0.5 uA
 XMthr ithr ibias sthr vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRthr sthr vss vss sky130_fd_pr__res_high_po w=0.35 l=199
+* 230 kOhm rather than 200: with 0.1 V across it the 1/4 mirror lost its narrow-width shortfall, and
+* the threshold and the ss_cold dropout rose. This keeps its old current within 5%.
+XRthr sthr vss vss sky130_fd_pr__res_high_po w=0.35 l=229
 
 * replica cascode bias, 0.5 uA diode hung off vsense
 * vsense rather than vout, so a break at vsense opens this path too
