@@ -28,9 +28,9 @@ XM1 fa vfb tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=20 ad=63.8 as=63.8 
 XM2 fb vrefs tail tail sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=20 ad=63.8 as=63.8 pd=451.6 ps=451.6
 
 * folding sinks, 7.5 uA each, 6.5 uA left for each cascode branch
-* 13.3 kOhm under each sink: their current noise reach g1 directly and set most of the output noise.
-* With 0.1 V across the resistor it falls to about half in power. Every other mirror off ibias gets
-* the same 0.1 V, so the ratios hold.
+* 13.3 kOhm under each sink, because the sinks' current noise reaches g1 directly and sets most of the
+* output noise. With 0.1 V across it, a sink and its resistor make a third of the old noise power.
+* Every other mirror off ibias gets the same 0.1 V, so the ratios hold.
 * 6.5 uA: the buffer pole gm/Cb stays near 2x the local loop's crossover just below the switchover
 * 23/8: 0.8 mV of input offset sigma from the pair of them; against the 2/4 reference
 * the longer L mirrors at 7.8x per 6x of W/L, so W is trimmed to 23 for 7.5 uA
@@ -73,7 +73,7 @@ XMpp pcas pcas vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 p
 * threshold branch for the sense stage, 0.5 uA
 XMthr ithr ibias sthr vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 230 kOhm rather than 200: with 0.1 V across it the 1/4 mirror lost its narrow-width shortfall, and
-* the threshold and the ss_cold dropout rose. This keeps its old current within 5%.
+* the threshold and the ss_cold dropout rose. This keeps its old current within about 5%.
 XRthr sthr vss vss sky130_fd_pr__res_high_po w=0.35 l=229
 
 * replica cascode bias, 0.5 uA diode hung off vsense
