@@ -1,8 +1,8 @@
 # Stretch rows: output noise and supply rejection at 1 MHz
 
-Both stretch rows are now met on the schematic at tt, ss_cold and ff_hot, and every binding row still holds there. Supply rejection at 1 MHz took one change, a cap that turns the threshold source into a supply feed-forward onto g2. Output noise took three: a filter cap on ncas, source degeneration under every NMOS mirror off ibias, and a retune of two of those resistors to give back headroom and the old switchover current. The layout of the core was not redrawn, so the extracted figures of the sign-off run still describe the old circuit (see the last section).
+Both stretch rows are now met on the schematic at tt, ss_cold and ff_hot, and every binding row still holds there. Supply rejection at 1 MHz took one change, a cap that turns the threshold source into a supply feed-forward onto g2. Output noise took three: a filter cap on ncas, source degeneration under every NMOS mirror off ibias, and a retune of three of those resistors to give back headroom and the old switchover current. The layout of the core was not redrawn, so the extracted figures of the sign-off run still describe the old circuit (see the last section).
 
-Every figure below comes from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1 --schematic` on the commit named in its table. The dropout deck probes the extracted name of the EA's tail and fails on a schematic run, so we reran the deck that signoff wrote with that one probe renamed to `xea.tail`. The budgets used scratch decks built from the noise and psr run folders of commit 70a90cf.
+Unless a table says otherwise, every figure below comes from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1 --schematic` on the commit named in its table. The dropout deck probes the extracted name of the EA's tail and fails on a schematic run, so we reran the deck that signoff wrote with that one probe renamed to `xea.tail`. The budgets used scratch decks built from the noise and psr run folders of commit 70a90cf.
 
 ## Noise budget
 
