@@ -48,6 +48,10 @@ XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.
 XMcp ncas pbias vin vin sky130_fd_pr__pfet_01v8 W=1.25 L=1 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 * 0.42/8: about 0.25 V above the cascode's own gate drive, for the sinks' headroom
 XMcn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ncas filter, 1 pF of MIM
+* The bias chain's noise on ncas moves fb, and Cb turns it into current at g1. With the cap the
+* diode's 4 uS puts a pole near 0.6 MHz, below most of the noise band.
+XCnc ncas vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * PMOS cascode bias, 0.5 uA
 XMpn pcas ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

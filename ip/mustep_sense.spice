@@ -13,6 +13,12 @@ XMtd ithr ithr vin vin sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 * the two-stage loop also loses margin as Mp1's current rises toward 1 mA, because the buffer pole stays put
 XMt g2 ithr vin vin sky130_fd_pr__pfet_01v8 W=18 L=1 nf=18 ad=5.2 as=5.2 pd=46.4 ps=46.4
 
+* supply feed-forward onto g2, about 1.5 pF of MIM
+* Above a few hundred kHz the cap holds XMt's gate to vss, so a rise of vin adds gm(XMt)*vin of current
+* into g2 and turns Mp2 down against its own drain conductance. That cancels most of the open-loop
+* supply gain near 1 MHz, where the loop has little gain left. The DC threshold is unchanged.
+XCff ithr vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+
 * nested Miller capacitor, four units of about 1.3 pF
 * 5 pF: the phase margin just above the switchover falls with less
 XCm1 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5

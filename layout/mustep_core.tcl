@@ -404,7 +404,7 @@ single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
 single xminvn n 0.42 0.15 $base_d below vss en enb vss
 single xmrin n 0.42 0.15 $base_d below vss notready ready vss
 
-# MIM capacitors above row A: Cb, then the four Cm units
+# MIM capacitors above row A: Cb, the four Cm units, the feed-forward and ncas filter caps
 set base_m [expr {$base_a + 2 * [lindex [extent p 6.5 6 6] 1] + 3.0}]
 set cursor 0
 proc mim {name size top bottom} {
@@ -432,6 +432,8 @@ mim xcm1 25.5 g2 vsense
 mim xcm2 25.5 g2 vsense
 mim xcm3 25.5 g2 vsense
 mim xcm4 25.5 g2 vsense
+mim xcff 27 ithr vss
+mim xcnc 22 ncas vss
 
 # Routing: each pin group gets a met3 vertical to its track
 set verticals {}
