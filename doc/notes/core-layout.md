@@ -20,3 +20,23 @@ The bulk bar of a single-finger device was first joined to its source stub by a 
 | m3.2 | two verticals of one net 0.5 um apart | verticals of one net share a line or keep the full spacing |
 
 The placement of the verticals is greedy. A group that finds no free line is moved to the front and the whole placement runs again, which took two passes on the current cut.
+
+## Stretch-row capacitors
+
+The supply feed-forward cap XCff (ithr to vss, 27 x 27 um) and the ncas filter cap XCnc (ncas to vss, 22 x 22 um) are placed at the right end of the MIM row and drawn by the same procedure as Cb and the Cm units. Both have their bottom plate on vss, so the plate's capacitance to the substrate adds nothing to ithr or ncas. The MIM row is now the widest part of the core, which grew to 199.0 x 95.8 um (19,068 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 274815f, SIGNOFF PASS).
+
+Extracted figures of the regulator with this core, from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1` on commit 274815f. The pm_switchover column gives the least of its sweep points.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| psr_1m_db | at least 20 dB | 34.70 | 26.55 | 21.22 |
+| psr_10k_db | at least 30 dB | 52.53 | 47.77 | 31.95 |
+| noise_uvrms | at most 500 uV | 521.1 | 448.5 | 644.3 |
+| pm_0p1ma (deg) | at least 45 | 65.81 | 69.29 | 63.19 |
+| pm_2ma (deg) | at least 45 | 56.56 | 59.95 | 51.34 |
+| pm_20ma (deg) | at least 45 | 76.35 | 76.35 | 68.31 |
+| pm_switchover (deg) | at least 45 | 50.75 | 52.93 | 47.63 |
+| undershoot (mV) | at most 200 | 116.1 | 114.3 | 130.9 |
+| overshoot (mV) | at most 200 | 93.6 | 74.3 | 117.9 |
+
+Supply rejection at 1 MHz is met at every corner, about 1.5 dB below the schematic at tt and ff_hot. The noise row is still missed at tt and ff_hot, as on the schematic of this circuit, because the degeneration comes only with the next change.
