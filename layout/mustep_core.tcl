@@ -268,7 +268,7 @@ proc single {name type w l base side s g dn b} {
 }
 
 # Channel tracks, one per net
-set tracks {vss ibias enb ncas notready ready isense fa fb da ithr pcas pbias vcas g1 g2 en
+set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias enb ncas notready ready isense fa fb da ithr pcas pbias vcas g1 g2 en
     tail vfb vrefs pa pb sense vsense vin vout}
 # vin and vout carry Mp1's current, up to 1.4 mA at full load
 set track_width [dict create vin 1.2 vout 1.2]
@@ -379,8 +379,19 @@ wire_mos xm10 {pb g1 pb g1 pb} [lrepeat 4 pcas] above vin
 # Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror
 set gap 8.0
 row_start 0
-put xm34 n 5.75 8 10 $base_c below
-wire_mos xm34 {vss vss fa vss fb vss fb vss fa vss vss} [concat - [lrepeat 8 ibias] -] below vss
+# folding sinks, ABBA over three strips, since each sink has its own source
+set x [next_x n 5.75 8 3]
+mos xm3l n 5.75 8 3 $x [row_y n 5.75 8 3 $base_c below]
+wire_mos xm3l {s3 s3 fa s3} [concat - [lrepeat 2 ibias]] below vss
+set x [abut xm3l n 5.75 8 4]
+mos xm4 n 5.75 8 4 $x [d xm3l y]
+wire_mos xm4 {s4 fb s4 fb s4} [lrepeat 4 ibias] below ""
+set x [abut xm4 n 5.75 8 3]
+mos xm3r n 5.75 8 3 $x [d xm3l y]
+wire_mos xm3r {s3 fa s3 s3} [concat [lrepeat 2 ibias] -] below ""
+join_bars xm3l xm4
+join_bars xm4 xm3r
+set cursor [expr {[d xm3r x] + [d xm3r hx] + $gap}]
 put xm5 n 5 0.5 2 $base_c below
 wire_mos xm5 {fa da fa} {ncas ncas} below ""
 put xm6 n 5 0.5 2 $base_c below
@@ -389,20 +400,79 @@ wire_mos xm6 {fb g1 fb} {ncas ncas} below ""
 put xmn12 n 2 1 4 $base_c below
 wire_mos xmn12 {isense vss g2 vss isense} [lrepeat 4 isense] below vss
 
+# Degeneration resistors, bodies along the row
+# One generator call holds a matched set. Each body's far end goes to the guard ring on li,
+# and a dummy ("-") has both ends there. The end pads are short, so a met2 strip along the
+# body gives the vertical room to find a free line.
+proc res {name size l nets} {
+    global cursor gap base_e
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$size $name l $l nx [llength $nets]
+    select cell $name
+    clockwise 90
+    lassign [box values] x0 y0 x1 y1
+    set length [expr {($x1 - $x0) / 200.0}]
+    set height [expr {($y1 - $y0) / 200.0}]
+    set x [expr {$cursor + $length / 2.0}]
+    set y [expr {$base_e - $height / 2.0}]
+    set cursor [expr {$cursor + $length + $gap}]
+    place $name $x $y
+    set w [dict get {0p35 0.35 1p41 1.41} $size]
+    set pitch [expr {$w + 0.48}]
+    set left [expr {$x - $length / 2.0}]
+    set right [expr {$x + $length / 2.0}]
+    set count [llength $nets]
+    set span [expr {min(12.0, $length / 2.0 - 4.0)}]
+    set k 0
+    foreach net $nets {
+        set by [expr {$y + (($count - 1) / 2.0 - $k) * $pitch}]
+        rect li [expr {$right - 0.9}] [expr {$by - $w / 2.0}] [expr {$right - 0.2}] [expr {$by + $w / 2.0}]
+        if {$net eq "-"} {
+            rect li [expr {$left + 0.2}] [expr {$by - $w / 2.0}] [expr {$left + 0.9}] [expr {$by + $w / 2.0}]
+        } else {
+            via12 [expr {$left + 1.9}] $by
+            rect m2 [expr {$left + 1.74}] [expr {$by - 0.16}] [expr {$left + 1.9 + $span}] [expr {$by + 0.16}]
+            pin "$name/$net/0" $net m2 [expr {$left + 2.1}] [expr {$left + 1.7 + $span}] $by below
+        }
+        incr k
+    }
+    set top [expr {$y + ($count - 1) / 2.0 * $pitch}]
+    via12 [expr {$right - 1.9}] $top
+    rect m2 [expr {$right - 1.9 - $span}] [expr {$top - 0.16}] [expr {$right - 1.74}] [expr {$top + 0.16}]
+    pin "$name/vss/0" vss m2 [expr {$right - 1.7 - $span}] [expr {$right - 2.1}] $top below
+    return $height
+}
+
 # Row D, NMOS: bias references and logic
-set base_d [expr {$base_c - 2 * [lindex [extent n 5.75 8 10] 1] - 3.0}]
-set gap 2.4
+set base_d [expr {$base_c - 2 * [lindex [extent n 5.75 8 3] 1] - 3.0}]
+set gap 3.0
 row_start 0
-single xmb n 2 4 $base_d below vss ibias ibias vss
-single xmbn1 n 2 4 $base_d below vss ibias pbias vss
-single xmpn n 1 4 $base_d below vss ibias pcas vss
-single xmthr n 1 4 $base_d below vss ibias ithr vss
-single xmvn n 1 4 $base_d below vss ibias vcas vss
-single xmcn n 0.42 8 $base_d below vss ncas ncas vss
-single xmrdn n 0.42 8 $base_d below vss ncas notready vss
+single xmb n 2 4 $base_d below sb ibias ibias vss
+single xmbn1 n 2 4 $base_d below sbn1 ibias pbias vss
+single xmpn n 1 4 $base_d below spn ibias pcas vss
+single xmthr n 1 4 $base_d below sthr ibias ithr vss
+single xmvn n 1 4 $base_d below svn ibias vcas vss
+single xmcn n 0.42 8 $base_d below scn ncas ncas vss
+single xmrdn n 0.42 8 $base_d below srdn ncas notready vss
 single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
 single xminvn n 0.42 0.15 $base_d below vss en enb vss
 single xmrin n 0.42 0.15 $base_d below vss notready ready vss
+# the ncas pair fits beside the devices it serves
+set base_e [expr {$base_d - 0.5}]
+res xrcn 0p35 68 {scn srdn}
+
+# Row E, the other resistors under row D
+set base_e [expr {$base_d - 2 * [lindex [extent n 2 4 1] 1] - 3.0}]
+set gap 2.4
+row_start 0
+set height [res xr34 1p41 56.6 {- s3 s4 -}]
+res xrb 0p35 99.5 {sb sbn1}
+set base_e [expr {$base_e - $height - 2.4}]
+row_start 0
+set height [res xrpn 0p35 199 {spn svn}]
+set base_e [expr {$base_e - $height - 2.4}]
+row_start 0
+res xrthr 0p35 229 {sthr}
 
 # MIM capacitors above row A: Cb, the four Cm units, the feed-forward and ncas filter caps
 set base_m [expr {$base_a + 2 * [lindex [extent p 6.5 6 6] 1] + 3.0}]
