@@ -268,8 +268,8 @@ proc single {name type w l base side s g dn b} {
 }
 
 # Channel tracks, one per net
-set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias enb ncas notready ready isense fa fb da ithr pcas pbias vcas g1 g2 en
-    tail vfb vrefs pa pb sense vsense vin vout}
+set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias enb ncas notready ready isense fa fb da
+    ithr pcas pbias vcas g1 g2 en tail vfb vrefs pa pb sense vsense vin vout}
 # vin and vout carry Mp1's current, up to 1.4 mA at full load
 set track_width [dict create vin 1.2 vout 1.2]
 set track_pos [dict create]
