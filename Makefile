@@ -137,7 +137,7 @@ datasheet: layout | tools
 		for bench in $(DATASHEET_BENCHES) loadsweep; do
 			log=build/datasheet/logs/$$corner.$$bench.log
 			samples="--samples 0 -j 1"
-			if [ $$bench = loadsweep ]; then samples="--samples 30 -j 2"; fi
+			if [ $$bench = loadsweep ]; then samples="--samples 30 -j $(JOBS)"; fi
 			echo "== $$bench at $$corner"
 			if ! signoff sim $(CONFIG) $$bench --corner $$corner $$samples --out build/datasheet/$$corner/$$bench > $$log 2>&1; then
 				failed="$$failed $$bench@$$corner"
