@@ -24,6 +24,13 @@ vsense sets the crossover, near 100 MHz at 20 mA. Both capacitors and the divide
 so a break between vout and vsense opens every loop. The reference enters through a 200 kOhm and 10 pF
 soft-start filter, and the output is discharged while en is low.
 
+Two details keep the output quiet. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (half
+that under the ncas diode), which halves the noise power of the folding sinks, and a 1 pF capacitor filters
+ncas, which otherwise carries the whole bias chain's noise through Cb into g1. A 1.5 pF capacitor holds the
+gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into
+g2. Mp2 then turns down against its own drain conductance, which is large because Mp2 runs in triode at full
+load, and the supply rejection at 1 MHz stays above 20 dB.
+
 .. code-block:: text
 
     vref --> soft-start --vrefs--> +-------------+  g1   +---------+
@@ -138,13 +145,12 @@ Each plot names its run in its footer. doc/img/plots.txt lists the runs, and doc
 
    The drawn core: error amplifier, dynamic bias, sense stage, and Mp1 with Ms (layout/plot.py).
 
-Limits not met
-==============
+Open items
+==========
 
-Two stretch rows of the specification are not met. The output noise from 10 kHz to 10 MHz is above
-500 uVrms at every corner, and the supply rejection at 1 MHz is below 20 dB at every corner. The error
-amplifier's folding sinks carry 7.5 uA against 1 uA in each input device, so their noise dominates, and at
-1 MHz the loop gain left over the 100 pF output is small. The attempts at each are recorded in the note
-Stretch rows: attempts. With no load, which no row judges, the loop's phase margin is below 45 degrees, and
-the switchover sits near 0.4 mA rather than in the 0.5 to 2 mA window of the plan. signoff/pending lists
-every open item with its figure.
+Every row of the specification is met at the three corners, the two stretch rows among them (supply
+rejection at 1 MHz and output noise). With no load, which no row judges, the loop's phase margin is below
+45 degrees, and the switchover sits near 0.4 mA rather than in the 0.5 to 2 mA window of the plan. Both are
+open items of our own, listed with their figures in signoff/pending, and the note 'No-load margin: three attempts, none kept' records the
+three attempts at the first. Mp2, the divider, the soft-start block and Cout are not drawn yet, so they are
+simulated from their schematics with estimated wire loads at the top level.

@@ -17,7 +17,7 @@ The pass device is split. A small device, Mp1, runs alone at light load, so the 
                                                                       Cout 100 pF to vss
 ```
 
-The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop.
+The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (0.05 V under the ncas diode), and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 1.5 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance, which brings the supply rejection at 1 MHz above 20 dB at every corner. The note 'Stretch rows: output noise and supply rejection at 1 MHz' gives the budgets and the attempts.
 
 The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode branch at every load. The plan scaled it with the load through a replica of Mp1 feeding the folding sinks, but that version latched in simulation, because the added current is common-mode for the folded cascode and the mirror load turns a small part of it into output current, which closes a loop from g1 back to g1 with a gain well above 1. The block called `mustep_dynbias` therefore does not bias the amplifier. It is a small replica of Mp2 wired as a diode at g2, which makes the enable stage a current mirror, so Mp2 carries a fixed multiple of the sense current above the threshold. The amplifier's current efficiency at light load, which a load-scaled bias would give, is open work.
 
@@ -66,40 +66,24 @@ The rows not met yet, and the parts of the specification not built yet, are list
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 142.8 x 94.3 um (13,463 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml` on commit be3dc1c) and holds 174 transistor fingers and five MIM capacitors.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 235.8 x 123.4 um (29,104 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 8b04d28) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter) and the nine degeneration resistors.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 
-The PMOS devices sit in two rows above a routing channel and the NMOS devices in two rows below it, with Cb and the four Cm units along the top. Every terminal is strapped on its device (met1 for gates, met2 strips across the source and drain columns) and reaches its net's met2 track in the channel through one met3 vertical. The channel's tracks carry the port labels.
+The PMOS devices sit in two rows above a routing channel and the NMOS devices in two rows below it, with the MIM capacitors along the top and the resistors in rows along the bottom. Every terminal is strapped on its device (met1 for gates, met2 strips across the source and drain columns) and reaches its net's met2 track in the channel through one met3 vertical. The channel's tracks carry the port labels.
 
 | Group | Arrangement |
 |---|---|
 | Mp1 and Ms | Ms sits at the centre of the array in its own diffusion, between two halves of 25 Mp1 fingers, with a dummy tied to vin at each end |
 | XM1, XM2 | four 10-finger units in the order ABBA, each in its own diffusion, in one n-well tied to tail, a dummy tied to tail at each end |
-| XM3, XM4 | one diffusion, finger pairs AABBBBAA, a dummy tied to vss at each end |
+| XM3, XM4 | three abutted strips (XM3 with an end dummy, the four XM4 fingers, XM3 with the other end dummy), because their sources are now apart |
+| XR3, XR4 | side by side in one guard ring, same orientation, a dummy body on each side |
+| XRb and XRbn1, XRpn and XRvn, XRcn and XRrdn | each pair side by side in one guard ring |
 | XM7, XM8 | one diffusion, fingers ABBAAB |
 | XMn1, XMn2 | one diffusion, fingers ABBA |
 | XMt, XMtd | one diffusion, the diode's finger beside the 18 source fingers |
 
-The extracted core (Magic, capacitance only, `parasitics = "c"`) adds 1.35 pF of wiring capacitance over all nets (mustep_core.wiring_fF of the same run), 87 fF of it on g1 against the 20 fF that the schematic used to estimate. The table compares the extracted core with the schematic core (which no longer carries the wire-load estimates) inside the full regulator. Each figure is from `signoff sim signoff/mustep.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for the second figure of each pair, the extracted figures on commit 944c1c7 and the schematic ones on commit 64db879 (dropout on the schematic with the bench's earlier probe of the tail, by its hierarchical name).
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Undershoot | 200 mV | 114.3 / 106.1 | 115.9 / 108.9 | 127.9 / 118.4 |
-| Overshoot | 200 mV | 94.5 / 87.7 | 75.1 / 68.6 | 119.3 / 112.3 |
-| Phase margin at 0.1 mA | 45 deg | 65.1 / 62.7 | 67.8 / 65.5 | 62.9 / 60.7 |
-| Phase margin at 2 mA | 45 deg | 57.5 / 58.0 | 60.8 / 61.2 | 52.4 / 53.0 |
-| Phase margin at 20 mA | 45 deg | 76.4 / 76.4 | 76.4 / 76.4 | 69.7 / 69.8 |
-| Phase margin near the switchover | 45 deg | 51.8 / 53.0 | 53.8 / 55.3 | 48.8 / 49.7 |
-| Dropout at 20 mA | 200 mV | 176.0 / 176.0 | 171.3 / 172.0 | 183.9 / 183.6 |
-| Supply rejection at 10 kHz | 30 dB | 52.5 / 53.8 | 47.7 / 48.6 | 31.9 / 31.9 |
-| Supply rejection at 1 MHz (stretch) | 20 dB | 12.4 / 13.7 | 9.8 / 10.8 | 15.4 / 17.3 |
-| Start-up settling | 20 us | 8.37 / 8.39 | 10.26 / 10.27 | 6.96 / 6.97 |
-| Start-up peak | 1.6 V | 1.501 / 1.501 | 1.501 / 1.501 | 1.499 / 1.499 |
-
-Every row holds on the extraction. The wiring costs 6 to 10 mV of undershoot and overshoot and up to 1.5 degrees of margin near the switchover, where ff_hot is closest to its limit. A whole `signoff run signoff/mustep.toml -j 2` on commit 7a32c9c, with the extracted core, met every binding row (output error 1.41% at worst, ss_cold sample 8, and 27.4 uA of quiescent current at tt) and ended OPEN on the two model rows.
-
-`signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core inside the regulator.
+`signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core (Magic, capacitance only) inside the regulator. The note 'Core layout' under doc/notes gives the drawing's history and the extracted figures of each stage.
 
 ## Model
 

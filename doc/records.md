@@ -11,7 +11,7 @@ The model bench builds Mustep's loop, regulation, supply rejection and noise fro
 | Crossing corners | crossings/mustep_crossings.toml | schematic | `signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER` |
 | Temperature at tt | signoff/mustep.toml | extracted | `signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` |
 
-Both ran on commit 9d3dafd. In each, the core's four blocks are also simulated alone, as schematics, for the model's block runs.
+Both ran on commit b48b5b4. In each, the core's four blocks are also simulated alone, as schematics, for the model's block runs.
 
 ## Where the figures come from
 
@@ -28,7 +28,7 @@ The model's figures come from mustep/model.py, with parameters taken from the bl
 
 ## Crossing corners
 
-`signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER` ran for every corner below, on commit 9d3dafd. The crossing configuration serves the core as its schematic, without the wiring capacitance of its layout (the top level keeps its wire-load estimates), so these figures are not those of the extracted core. The tt column is there for comparison with the extracted core at 27 C below.
+`signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER` ran for every corner below, on commit b48b5b4. The crossing configuration serves the core as its schematic, without the wiring capacitance of its layout (the top level keeps its wire-load estimates), so these figures are not those of the extracted core. The tt column is there for comparison with the extracted core at 27 C below.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -43,27 +43,27 @@ The model's figures come from mustep/model.py, with parameters taken from the bl
 
 | Figure | From | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency at 0.1 mA (MHz) | model | 5.599 | 6.465 | 4.809 | 6.539 | 4.781 | 4.965 |
-| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.41 | 6.205 | 4.665 | 6.278 | 4.627 | 4.819 |
-| Phase margin at 0.1 mA (deg) | model | 62.81 | 65.9 | 61.02 | 66.47 | 60.09 | 61.02 |
-| Phase margin at 0.1 mA (deg) | transistors | 62.74 | 65.88 | 61.05 | 66.1 | 60.46 | 61.14 |
-| Unity-gain frequency at 20 mA (MHz) | model | 103.8 | 102.5 | 23.46 | 111.9 | 91.31 | 108.7 |
-| Unity-gain frequency at 20 mA (MHz) | transistors | 100.7 | 97.01 | 17.18 | 105.7 | 90.51 | 107.8 |
-| Phase margin at 20 mA (deg) | model | 110.7 | 115.4 | 152.1 | 116.5 | 104.7 | 100.1 |
-| Phase margin at 20 mA (deg) | transistors | 112.1 | 118.1 | 152.1 | 119.3 | 104.8 | 100.4 |
-| Load regulation, 0.1 to 20 mA (mV) | model | -0.4675 | -0.7225 | -3.51 | -0.72 | -2.23 | -0.3475 |
-| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.46 | -0.69 | -3.32 | -0.69 | -2.09 | -0.33 |
-| Line regulation at 0.1 mA (mV/V) | model | -0.6875 | -1.125 | -0.1875 | -1.113 | -0.175 | -0.5375 |
-| Line regulation at 0.1 mA (mV/V) | transistors | -0.7 | -1.1 | -0.2 | -1.1 | -0.15 | -0.5 |
-| Line regulation at 20 mA (mV/V) | model | 0.425 | 0.2 | 6.25 | 0.2 | 6.25 | 0.55 |
-| Line regulation at 20 mA (mV/V) | transistors | 0.45 | 0.2 | 6 | 0.2 | 6 | 0.55 |
+| Unity-gain frequency at 0.1 mA (MHz) | model | 5.632 | 6.477 | 4.849 | 6.562 | 4.829 | 5.01 |
+| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.354 | 6.129 | 4.628 | 6.212 | 4.6 | 4.796 |
+| Phase margin at 0.1 mA (deg) | model | 65.24 | 67.16 | 64.33 | 67.87 | 63.51 | 63.75 |
+| Phase margin at 0.1 mA (deg) | transistors | 64.91 | 67.09 | 64.02 | 67.24 | 63.8 | 63.57 |
+| Unity-gain frequency at 20 mA (MHz) | model | 103.8 | 102.6 | 26.35 | 112 | 91.29 | 108.7 |
+| Unity-gain frequency at 20 mA (MHz) | transistors | 100.9 | 97.54 | 22.69 | 106.2 | 90.59 | 107.8 |
+| Phase margin at 20 mA (deg) | model | 110.4 | 115.3 | 150.5 | 116.3 | 104.3 | 99.86 |
+| Phase margin at 20 mA (deg) | transistors | 111.4 | 117.4 | 151.8 | 118.7 | 104.1 | 99.92 |
+| Load regulation, 0.1 to 20 mA (mV) | model | -0.4975 | -0.6425 | -3.71 | -0.6 | -2.365 | -0.33 |
+| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.48 | -0.6 | -3.41 | -0.57 | -2.18 | -0.3 |
+| Line regulation at 0.1 mA (mV/V) | model | -1.012 | -1.438 | -0.6375 | -1.25 | -0.7625 | -0.65 |
+| Line regulation at 0.1 mA (mV/V) | transistors | -1.05 | -1.4 | -0.6 | -1.25 | -0.75 | -0.65 |
+| Line regulation at 20 mA (mV/V) | model | 0.3625 | 0.0375 | 6.275 | 0.0875 | 6.338 | 0.475 |
+| Line regulation at 20 mA (mV/V) | transistors | 0.35 | -0.1 | 5.7 | 0 | 5.7 | 0.45 |
 | Switchover current (mA) | model | 0.4714 | 0.5199 | 0.4328 | 0.5182 | 0.4213 | 0.4746 |
-| Supply rejection at 10 kHz (dB) | model | 54.61 | 49.45 | 37.71 | 49.52 | 31.46 | 52.77 |
-| Supply rejection at 10 kHz (dB) | transistors | 53.81 | 48.68 | 38.25 | 48.76 | 31.91 | 53.28 |
-| Supply rejection at 1 MHz (dB) | model | 14.73 | 11.73 | 5.366 | 11.62 | 17.46 | 19.38 |
-| Supply rejection at 1 MHz (dB) | transistors | 13.75 | 10.73 | 5.222 | 10.65 | 16.67 | 18.31 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | model | 698.5 | 585.5 | 519 | 598.6 | 858.6 | 902.6 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 686.2 | 577 | 530.3 | 592 | 840.2 | 890.7 |
+| Supply rejection at 10 kHz (dB) | model | 54.7 | 49.61 | 38.35 | 49.78 | 31.27 | 52.74 |
+| Supply rejection at 10 kHz (dB) | transistors | 54.43 | 49.77 | 38.39 | 49.81 | 31.75 | 53.26 |
+| Supply rejection at 1 MHz (dB) | model | 34.73 | 25.36 | 10.54 | 21.97 | 20.7 | 19.24 |
+| Supply rejection at 1 MHz (dB) | transistors | 40.63 | 26.07 | 10.52 | 22.7 | 20.55 | 19.48 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | model | 364 | 309.1 | 311.2 | 331.5 | 409.1 | 442.5 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 377.1 | 319.9 | 329.8 | 342.8 | 424.9 | 459.8 |
 
 ### Spectra
 
@@ -74,40 +74,37 @@ Both plots are at 20 mA and the corner's supply. Solid lines are the model and d
 
 ## Temperature at tt
 
-`signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` ran once on commit 9d3dafd, with signoff sweeping the temperature at the tt corner (tt process, 1.8 V supply, nominal resistors and capacitors). This configuration simulates the extracted core (capacitance only) inside the regulator, and the rest of the regulator from its schematics.
+`signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` ran once on commit b48b5b4, with signoff sweeping the temperature at the tt corner (tt process, 1.8 V supply, nominal resistors and capacitors). This configuration simulates the extracted core (capacitance only) inside the regulator, and the rest of the regulator from its schematics.
 
 | Figure | From | -40 C | 0 C | 27 C | 70 C | 105 C |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency at 0.1 mA (MHz) | model | 5.425 | 4.922 | 4.641 | 4.277 | 4.041 |
-| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.75 | 5.244 | 4.949 | 4.568 | 4.322 |
-| Phase margin at 0.1 mA (deg) | model | 66.28 | 64.8 | 63.67 | 62.28 | 61.66 |
-| Phase margin at 0.1 mA (deg) | transistors | 67.1 | 65.95 | 65.06 | 63.86 | 63.26 |
-| Unity-gain frequency at 20 mA (MHz) | model | 125 | 112.2 | 103.7 | 90.32 | 79.29 |
-| Unity-gain frequency at 20 mA (MHz) | transistors | 122.6 | 109.8 | 101.3 | 87.64 | 76.77 |
-| Phase margin at 20 mA (deg) | model | 106.4 | 108.7 | 110.9 | 115.3 | 119.9 |
-| Phase margin at 20 mA (deg) | transistors | 107.1 | 109.8 | 112.2 | 117.2 | 121.9 |
-| Load regulation, 0.1 to 20 mA (mV) | model | -0.6675 | -0.52 | -0.4675 | -0.5225 | -0.8775 |
-| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.65 | -0.51 | -0.46 | -0.51 | -0.82 |
-| Line regulation at 0.1 mA (mV/V) | model | -1.05 | -0.7875 | -0.6875 | -0.5625 | -0.4375 |
-| Line regulation at 0.1 mA (mV/V) | transistors | -1.1 | -0.8 | -0.7 | -0.6 | -0.45 |
-| Line regulation at 20 mA (mV/V) | model | 0.4375 | 0.4125 | 0.425 | 0.6625 | 1.512 |
-| Line regulation at 20 mA (mV/V) | transistors | 0.45 | 0.4 | 0.45 | 0.7 | 1.6 |
+| Unity-gain frequency at 0.1 mA (MHz) | model | 5.414 | 4.921 | 4.642 | 4.282 | 4.048 |
+| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.492 | 5.028 | 4.756 | 4.401 | 4.17 |
+| Phase margin at 0.1 mA (deg) | model | 67.89 | 66.77 | 65.83 | 64.71 | 64.29 |
+| Phase margin at 0.1 mA (deg) | transistors | 66.42 | 65.53 | 64.7 | 63.74 | 63.32 |
+| Unity-gain frequency at 20 mA (MHz) | model | 124.9 | 112.2 | 103.8 | 90.36 | 79.35 |
+| Unity-gain frequency at 20 mA (MHz) | transistors | 122.6 | 109.8 | 101.3 | 87.75 | 76.94 |
+| Phase margin at 20 mA (deg) | model | 106.2 | 108.5 | 110.7 | 115 | 119.6 |
+| Phase margin at 20 mA (deg) | transistors | 106.8 | 109.4 | 111.8 | 116.7 | 121.3 |
+| Load regulation, 0.1 to 20 mA (mV) | model | -0.7125 | -0.55 | -0.4975 | -0.5475 | -0.91 |
+| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.69 | -0.53 | -0.48 | -0.52 | -0.85 |
+| Line regulation at 0.1 mA (mV/V) | model | -1.675 | -1.212 | -1.012 | -0.8375 | -0.7125 |
+| Line regulation at 0.1 mA (mV/V) | transistors | -1.7 | -1.2 | -1.05 | -0.85 | -0.7 |
+| Line regulation at 20 mA (mV/V) | model | 0.3625 | 0.3375 | 0.3625 | 0.6125 | 1.5 |
+| Line regulation at 20 mA (mV/V) | transistors | 0.3 | 0.3 | 0.35 | 0.6 | 1.45 |
 | Switchover current (mA) | model | 0.4885 | 0.4772 | 0.4714 | 0.4633 | 0.4567 |
-| Supply rejection at 10 kHz (dB) | model | 53.02 | 52.01 | 51.33 | 49.37 | 42.61 |
-| Supply rejection at 10 kHz (dB) | transistors | 54.71 | 53.34 | 52.47 | 50.39 | 43.45 |
-| Supply rejection at 1 MHz (dB) | model | 13.58 | 12.46 | 11.68 | 10.27 | 9.03 |
-| Supply rejection at 1 MHz (dB) | transistors | 14.72 | 13.31 | 12.37 | 10.77 | 9.501 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | model | 649.9 | 664.7 | 672.7 | 684 | 690.3 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 618.4 | 631.8 | 639.3 | 651.2 | 661 |
+| Supply rejection at 10 kHz (dB) | model | 53.14 | 52.04 | 51.32 | 49.3 | 42.52 |
+| Supply rejection at 10 kHz (dB) | transistors | 55.1 | 53.69 | 52.78 | 50.52 | 43.29 |
+| Supply rejection at 1 MHz (dB) | model | 27.78 | 31.64 | 30.96 | 25.08 | 20.83 |
+| Supply rejection at 1 MHz (dB) | transistors | 28.67 | 35.21 | 34.63 | 25.95 | 21.34 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | model | 334.9 | 350.2 | 358.8 | 372.7 | 383.5 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 341.8 | 357.3 | 366 | 380.2 | 392.1 |
 
 ## Misses and failed runs
 
-Each figure of these runs is held to the limit of the specification's row that it stands in for, although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch rows, unmet by the design today. A model_ugf miss means that the model's loop strays from the transistors' at that corner, and the run's regulator.log gives the operating points there.
+Each figure of these runs is held to the limit of the specification's row that it stands in for, although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch rows, unmet by the design today. A model_ugf miss means that the model's and the transistors' unity crossings lie apart at that corner. Where the loop gain runs close to unity over a wide band, a fraction of a dB moves the crossing far, so the loop curves (model_loop_TAG.txt and regulator_loop_LOAD.txt in the run folder) and the run's regulator.log, which gives the operating points, are the place to look. The note 'Model crossover where the loop gain is flat' reads one such case.
 
 | Row | Limit | Kind | From | Missed at | Worst |
 |---|---|---|---|---|---|
-| psr_1mhz | at least 20 dB | stretch | model | every crossing corner, every temperature | 5.366 dB at ff_hot_low_supply |
-| psr_1mhz | at least 20 dB | stretch | transistors | every crossing corner, every temperature | 5.222 dB at ff_hot_low_supply |
-| noise | at most 500 uV | stretch | model | every crossing corner, every temperature | 902.6 uV at ss_hot_high_supply |
-| noise | at most 500 uV | stretch | transistors | every crossing corner, every temperature | 890.7 uV at ss_hot_high_supply |
-| model_ugf_20ma | at most 20 % | binding | model against transistors | ff_hot_low_supply | 36.59 % at ff_hot_low_supply |
+| psr_1mhz | at least 20 dB | stretch | model | ff_hot_low_supply, ss_hot_high_supply | 10.54 dB at ff_hot_low_supply |
+| psr_1mhz | at least 20 dB | stretch | transistors | ff_hot_low_supply, ss_hot_high_supply | 10.52 dB at ff_hot_low_supply |
