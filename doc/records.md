@@ -102,7 +102,7 @@ Both plots are at 20 mA and the corner's supply. Solid lines are the model and d
 
 ## Misses and failed runs
 
-Each figure of these runs is held to the limit of the specification's row that it stands in for, although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch rows, unmet by the design today. A model_ugf miss means that the model's and the transistors' unity crossings lie apart at that corner. Where the loop gain runs close to unity over a wide band, a fraction of a dB moves the crossing far, so the loop curves (model_loop_TAG.txt and regulator_loop_LOAD.txt in the run folder) and the run's regulator.log, which gives the operating points, are the place to look. The note 'Model crossover where the loop gain is flat' reads one such case.
+Each figure of these runs is held to the limit of the specification's row that it stands in for, although the rows themselves are judged by the row benches. The noise and psr_1mhz rows are stretch rows, which gate nothing, and the row benches judge them at the locked corners only. A model_ugf miss means that the model's and the transistors' unity crossings lie apart at that corner. Where the loop gain runs close to unity over a wide band, a fraction of a dB moves the crossing far, so the loop curves (model_loop_TAG.txt and regulator_loop_LOAD.txt in the run folder) and the run's regulator.log, which gives the operating points, are the place to look. The note 'Model crossover where the loop gain is flat' reads one such case.
 
 | Row | Limit | Kind | From | Missed at | Worst |
 |---|---|---|---|---|---|
