@@ -86,4 +86,4 @@ Before any design work, reviewers who had no part in the plan read the specifica
 Open points
 -----------
 
-At no load the loop break reads 27.6 to 34.8 degrees over the corners with the core extracted (pm_noload_deg of the stability bench, signoff run on commit 7a32c9c), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list.
+At no load the loop break reads 28.0 to 34.5 degrees over the corners with the core extracted (pm_noload_deg of the stability bench, make datasheet on commit 8084f62), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list.

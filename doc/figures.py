@@ -37,13 +37,16 @@ TABLE = [
     ("Switchover load (Mp2 carries 10%)", "model", "switchover_model_ma", "mA", "model"),
     ("Mp1 current at 20 mA", "stability", "mp1_20ma_ma", "mA", "extracted"),
     ("Phase margin at 0.1 mA", "stability", "pm_0p1ma_deg", "deg", "extracted"),
-    ("Phase margin at 0.1 mA", "model", "pm_model_0p1ma_deg", "deg", "model"),
     ("Phase margin at 2 mA", "stability", "pm_2ma_deg", "deg", "extracted"),
-    ("Phase margin at 2 mA", "model", "pm_model_2ma_deg", "deg", "model"),
     ("Phase margin at 20 mA", "stability", "pm_20ma_deg", "deg", "extracted"),
-    ("Phase margin at 20 mA", "model", "pm_model_20ma_deg", "deg", "model"),
     ("Phase margin, 0.7 to 2.5 x switchover and 1 mA", "stability", "pm_switch_deg", "deg", "extracted"),
     ("Phase margin with no load", "stability", "pm_noload_deg", "deg", "extracted"),
+    ("Loop-break phase margin at 0.1 mA", "model", "pm_transistors_0p1ma_deg", "deg", "extracted"),
+    ("Loop-break phase margin at 0.1 mA", "model", "pm_model_0p1ma_deg", "deg", "model"),
+    ("Loop-break phase margin at 2 mA", "model", "pm_transistors_2ma_deg", "deg", "extracted"),
+    ("Loop-break phase margin at 2 mA", "model", "pm_model_2ma_deg", "deg", "model"),
+    ("Loop-break phase margin at 20 mA", "model", "pm_transistors_20ma_deg", "deg", "extracted"),
+    ("Loop-break phase margin at 20 mA", "model", "pm_model_20ma_deg", "deg", "model"),
     ("Unity-gain frequency at 0.1 mA", "model", "ugf_transistors_0p1ma_mhz", "MHz", "extracted"),
     ("Unity-gain frequency at 0.1 mA", "model", "ugf_model_0p1ma_mhz", "MHz", "model"),
     ("Unity-gain frequency at 2 mA", "model", "ugf_transistors_2ma_mhz", "MHz", "extracted"),
@@ -77,18 +80,22 @@ class InputError(Exception):
 
 
 def read_figures(path):
-    """Every 'name = number' line of a run log, first value of each name."""
+    """Every 'name = number' line of a run log, as a list of values for each name."""
     figures = {}
     pattern = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
     for line in Path(path).read_text(errors="replace").splitlines():
         match = pattern.match(line)
-        if match and match.group(1) not in figures:
-            figures[match.group(1)] = float(match.group(2))
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
 
 def corner_values(bench, figure, corner):
-    """The figure in every run of the bench at the corner (one a mismatch sample)."""
+    """Every value of the figure in the bench's runs at the corner (a run a mismatch sample).
+
+    A bench can print one figure several times (the stability bench prints pm_switch_deg once a
+    load), and every value counts, as the row judges them all.
+    """
     base = RUNS / corner / bench / "spec" / bench
     folders = sorted(base.glob(f"{corner}_sample_*")) or [base / corner]
     values = []
@@ -96,13 +103,12 @@ def corner_values(bench, figure, corner):
         logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
         if not logs:
             raise InputError(f"{folder} holds no run log; make datasheet writes it")
-        found = {}
+        found = []
         for log in logs:
-            for name, value in read_figures(log).items():
-                found.setdefault(name, value)
-        if figure not in found:
+            found += read_figures(log).get(figure, [])
+        if not found:
             raise InputError(f"{folder}: no '{figure} = number' line")
-        values.append(found[figure])
+        values += found
     return values
 
 

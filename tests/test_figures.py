@@ -15,7 +15,7 @@ def test_reads_echo_and_meas_lines(tmp_path):
     log.write_text("Note: gmin\npsr_10k_db          =  5.246523e+01 at=  1.0e+04\n"
                    "iq_ua = 27.4\niq_ua = 99\nvout_v = -1.5e-3\nstray text = here\n")
     found = figures.read_figures(log)
-    assert found == {"psr_10k_db": pytest.approx(52.46523), "iq_ua": 27.4, "vout_v": -1.5e-3}
+    assert found == {"psr_10k_db": [pytest.approx(52.46523)], "iq_ua": [27.4, 99.0], "vout_v": [-1.5e-3]}
 
 
 def test_worst_sample_against_the_limit_in_either_order():
@@ -37,3 +37,5 @@ def test_missing_run_or_figure_fails(tmp_path, monkeypatch):
         figures.corner_values("iq", "iq_ua", "tt")
     (folder / "run.log").write_text("iq_ua = 27.4\n")
     assert figures.corner_values("iq", "iq_ua", "tt") == [27.4]
+    (folder / "post.log").write_text("iq_ua = 26.1\n")
+    assert figures.corner_values("iq", "iq_ua", "tt") == [27.4, 26.1]

@@ -35,34 +35,36 @@ The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/mustep.toml -j 2` on commit 7a32c9c, at the corners tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit 8084f62, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.41% | ss_cold, sample 8 |
+| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.17% | ss_cold, sample 5 |
 | No-load quiescent current (ibias included) | 30 uA | 27.4 uA | tt |
-| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 128 mV | ff_hot |
-| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 119 mV | ff_hot |
-| Phase margin at 0.1 mA | 45 deg | 62.9 deg | ff_hot |
-| Phase margin at 2 mA | 45 deg | 52.4 deg | ff_hot |
-| Phase margin at 20 mA | 45 deg | 69.7 deg | ff_hot |
-| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 48.8 deg | ff_hot |
-| Dropout at 20 mA | 200 mV | 171 mV | ss_cold |
-| Supply rejection at 10 kHz, 20 mA | 30 dB | 31.9 dB | ff_hot |
-| Start-up settling within 2% | 20 us | 10.3 us | ss_cold |
+| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 144 mV | ss_cold |
+| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 122 mV | ff_hot |
+| Phase margin at 0.1 mA | 45 deg | 63.0 deg | ff_hot |
+| Phase margin at 2 mA | 45 deg | 51.3 deg | ff_hot |
+| Phase margin at 20 mA | 45 deg | 68.5 deg | ff_hot |
+| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.5 deg | ff_hot |
+| Dropout at 20 mA | 200 mV | 182 mV | ss_cold |
+| Supply rejection at 10 kHz, 20 mA | 30 dB | 31.8 dB | ff_hot |
+| Start-up settling within 2% | 20 us | 10.2 us | ss_cold |
 | Start-up peak | 1.6 V | 1.501 V | ss_cold |
-| Settled error over the stepped load, tt | 1% | 0.039% | tt |
-| Output ripple at the end of every dwell | 5 mV | 0.032 mV | ff_hot |
-| Supply rejection at 1 MHz (stretch) | 20 dB | 9.8 dB, unmet | ss_cold |
-| Output noise, 10 kHz to 10 MHz (stretch) | 500 uVrms | 814 uVrms, unmet | ff_hot |
+| Settled error over the stepped load, tt | 1% | 0.042% | tt |
+| Output ripple at the end of every dwell | 5 mV | 0.031 mV | ff_hot |
+| Model against transistors, unity-gain frequency at 0.1 mA | 20% | 3.4% | ff_hot |
+| Model against transistors, unity-gain frequency at 20 mA | 20% | 4.3% | ss_cold |
+| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 21.8 dB | ff_hot |
+| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 477 uVrms | ff_hot |
 
-Each phase-margin figure is the lower of two readings: the margin of the loop gain at the vsense break, and the margin of a second-order loop with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.41 mA and Mp1 carried 1.15 to 1.34 mA at 20 mA of load.
+Each phase-margin figure is the lower of two readings: the margin of the loop gain at the vsense break, and the margin of a second-order loop with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.41 mA, and Mp1 carried 1.13 to 1.34 mA at 20 mA of load.
 
-With no load, which no row judges, the loop break reads 27.6 degrees at ff_hot, 30.7 at tt and 34.8 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
+With no load, which no row judges, the loop break reads 28.0 degrees at ff_hot, 30.7 at tt and 34.5 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges) and a 30-sample mismatch run of the stability and start-up benches are recorded in the page Crossing corners and mismatch, under doc. Every row held there, on the schematic.
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges) and a 30-sample mismatch run of the stability and start-up benches are recorded in the page Crossing corners and mismatch, under doc, from runs on the schematic of an earlier circuit (commit 7940955, before the degeneration and the two added capacitors). The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md.
 
-The rows not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model rows have no bench yet, so the run's verdict is SIGNOFF OPEN.
+The open items, which no row judges, are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
