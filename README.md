@@ -62,7 +62,7 @@ Each phase-margin figure is the lower of two readings: the margin of the loop ga
 
 With no load, which no row judges, the loop break reads 28.0 degrees at ff_hot, 30.7 at tt and 34.5 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges) and a 30-sample mismatch run of the stability and start-up benches are recorded in the page Crossing corners and mismatch, under doc, from runs on the schematic of an earlier circuit (commit 7940955, before the degeneration and the two added capacitors). The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md.
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges) and a 30-sample mismatch run of the stability and start-up benches are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 19ae608, on the schematic. Every row held there. The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md.
 
 The open items, which no row judges, are listed in `signoff/pending`, which CI prints.
 

@@ -15,7 +15,7 @@ The locked corners pair slow devices with cold, low supply and high resistance a
 | ff_hot_high_rc | ff | 1.95 | 105 | high | high |
 | ss_hot_high_supply | ss | 1.95 | 105 | nominal | nominal |
 
-The run is `make crossings` on commit 7940955, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
+The run is `make crossings` on commit 19ae608, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
 
 ### Rows
 
@@ -23,12 +23,12 @@ Each cell is the worst value at that corner.
 
 | Row | Limit | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 62.75 | 65.93 | 61.1 | 66.02 | 60.63 | 61.12 |
-| pm_2ma | at least 45 deg | 57.68 | 60.06 | 56.33 | 59.03 | 55.01 | 53.14 |
-| pm_20ma | at least 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | 67.13 |
-| pm_switchover | at least 45 deg | 52.58 | 54.1 | 52.24 | 53.03 | 52 | 49.9 |
-| startup_settle | at most 20 us | 8.3883 | 8.1023 | 9.2995 | 6.1707 | 11.631 | 8.6774 |
-| startup_peak | at most 1.6 V | 1.5009 | 1.5012 | 1.499 | 1.5012 | 1.4991 | 1.5005 |
+| pm_0p1ma | at least 45 deg | 64.91 | 67.09 | 64.02 | 67.24 | 63.8 | 63.57 |
+| pm_2ma | at least 45 deg | 57.69 | 59.99 | 56.31 | 58.99 | 55.05 | 53.43 |
+| pm_20ma | at least 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | 67.22 |
+| pm_switchover | at least 45 deg | 52.22 | 53.99 | 51.61 | 52.92 | 51.36 | 49.88 |
+| startup_settle | at most 20 us | 8.3582 | 8.0744 | 9.2607 | 6.1306 | 11.609 | 8.6494 |
+| startup_peak | at most 1.6 V | 1.5009 | 1.501 | 1.4993 | 1.5009 | 1.4993 | 1.5004 |
 
 ### Stability and start-up figures with no row
 
@@ -36,24 +36,24 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 
 | Bench | Figure | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| stability | switch_ma | 0.4082 | 0.4154 | 0.4025 | 0.4138 | 0.3948 | 0.3955 |
-| stability | mp1_20ma_ma | 1.323 | 1.364 | 1.74 | 1.364 | 1.134 | 1.012 |
-| stability | pm_noload_deg | 30.95 | 34.88 | 29.27 | 34.94 | 27.43 | 29.84 |
-| stability | pm_ring_0ma_deg | 32.94 | 37.08 | 30.45 | 37.08 | 28.08 | 31.7 |
-| startup | settle_us | 8.294 to 8.388 | 7.997 to 8.102 | 8.866 to 9.299 | 6.082 to 6.171 | 11.25 to 11.63 | 8.618 to 8.677 |
+| stability | switch_ma | 0.4059 | 0.4353 | 0.3822 | 0.4326 | 0.3719 | 0.4037 |
+| stability | mp1_20ma_ma | 1.311 | 1.364 | 1.687 | 1.364 | 1.111 | 1.018 |
+| stability | pm_noload_deg | 32.15 | 35.64 | 30.73 | 35.74 | 28.96 | 31.31 |
+| stability | pm_ring_0ma_deg | 33.96 | 37.72 | 31.69 | 37.74 | 29.51 | 33 |
+| startup | settle_us | 8.28 to 8.358 | 7.99 to 8.074 | 8.83 to 9.261 | 6.062 to 6.131 | 11.22 to 11.61 | 8.595 to 8.649 |
 | startup | peak_v | 1.5 to 1.501 | 1.5 to 1.501 | 1.494 to 1.499 | 1.5 to 1.501 | 1.496 to 1.499 | 1.5 |
 
 ### Block benches
 
 | Bench | Figure | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| blk_ea | g1_max_v | 1.672 | 1.626 | 1.619 | 1.626 | 1.82 | 1.808 |
-| blk_ea | g1_min_v | 0.0822 | 0.07264 | 0.09639 | 0.07264 | 0.0972 | 0.09934 |
-| blk_ea | ea_offset_mv | 0.086 | 0.132 | -1.79 | 0.132 | -1.74 | -0.046 |
-| blk_ea | ea_iq_ua | 17.13 | 18.22 | 16.2 | 18.22 | 16.24 | 17.21 |
-| blk_ea | mp1_ma | 0.9938 | 0.9987 | 0.9994 | 0.9987 | 1.001 | 1.01 |
-| blk_ea | ea_gain_db | 61.59 | 56.93 | 46.97 | 56.93 | 47.52 | 64.05 |
-| blk_ea | ea_ugf_mhz | 5.42 | 5.211 | 5.076 | 5.232 | 5.254 | 5.328 |
+| blk_ea | g1_max_v | 1.673 | 1.635 | 1.611 | 1.634 | 1.811 | 1.811 |
+| blk_ea | g1_min_v | 0.1298 | 0.1166 | 0.1503 | 0.1087 | 0.1603 | 0.1445 |
+| blk_ea | ea_offset_mv | 0.097 | 0.124 | -1.767 | 0.113 | -1.736 | -0.052 |
+| blk_ea | ea_iq_ua | 17.1 | 17.25 | 16.94 | 17.31 | 16.99 | 16.92 |
+| blk_ea | mp1_ma | 1.001 | 1.001 | 1 | 1 | 0.999 | 1.009 |
+| blk_ea | ea_gain_db | 60.85 | 57.36 | 46.48 | 58.03 | 47.03 | 64.48 |
+| blk_ea | ea_ugf_mhz | 5.501 | 5.298 | 5.175 | 5.322 | 5.363 | 5.423 |
 | blk_dynbias | ratio_1ma | 577.4 | 521.2 | 736.4 | 521.2 | 1136 | 1108 |
 | blk_dynbias | ratio_20ma | 1148 | 1218 | 952.3 | 1218 | 1290 | 1573 |
 | blk_sense | g2_off_v | 1.8 | 1.75 | 1.75 | 1.75 | 1.95 | 1.95 |
@@ -85,39 +85,39 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 
 ## Mismatch at tt
 
-The run is `make mismatch` on commit 7940955, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner tt -j 2 --out build/mismatch/BENCH` for each bench. It draws 30 mismatch samples (seeds 1 to 30) on the schematic, and runs the nominal tt deck once more.
+The run is `make mismatch` on commit 19ae608, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner tt -j 6 --out build/mismatch/BENCH` for each bench. It draws 30 mismatch samples (seeds 1 to 30) on the schematic, and runs the nominal tt deck once more.
 
 A figure printed more than once in a run (pm_switch_deg at each load around the switchover, settle_us and peak_v for each start-up case) counts at its worse end, as named beside it. The statistics are over the samples, and 3 sigma is three standard deviations of the samples.
 
 | Bench | Figure | Nominal | Mean | 3 sigma | Least | Greatest |
 |---|---|---|---|---|---|---|
-| stability | switch_ma (least) | 0.4082 | 0.4201 | 0.1392 | 0.3457 | 0.5368 |
-| stability | mp1_20ma_ma (least) | 1.323 | 1.344 | 0.2741 | 1.209 | 1.615 |
-| stability | pm_0p1ma_deg (least) | 62.75 | 62.97 | 2.804 | 61.41 | 65.38 |
-| stability | pm_2ma_deg (least) | 57.68 | 58.12 | 3.57 | 55.74 | 60.29 |
-| stability | pm_20ma_deg (least) | 76.35 | 76.35 | 0 | 76.35 | 76.35 |
-| stability | pm_switch_deg (least) | 52.58 | 52.99 | 2.967 | 51.38 | 55.06 |
-| stability | pm_noload_deg (least) | 30.95 | 31.37 | 4.812 | 28.49 | 34.92 |
-| stability | pm_ring_0ma_deg (least) | 32.94 | 33.39 | 5.148 | 30.28 | 37.14 |
-| startup | settle_us (greatest) | 8.388 | 8.597 | 1.715 | 7.65 | 10.23 |
-| startup | peak_v (greatest) | 1.501 | 1.499 | 0.0201 | 1.484 | 1.514 |
+| stability | switch_ma (least) | 0.4059 | 0.4014 | 0.1167 | 0.3186 | 0.4617 |
+| stability | mp1_20ma_ma (least) | 1.311 | 1.302 | 0.2545 | 1.113 | 1.485 |
+| stability | pm_0p1ma_deg (least) | 64.91 | 64.77 | 2.202 | 62.68 | 66.48 |
+| stability | pm_2ma_deg (least) | 57.69 | 57.35 | 4.294 | 55.13 | 61.25 |
+| stability | pm_20ma_deg (least) | 76.35 | 76.16 | 3.106 | 70.68 | 76.35 |
+| stability | pm_switch_deg (least) | 52.22 | 51.97 | 3.363 | 50.17 | 55.22 |
+| stability | pm_noload_deg (least) | 32.15 | 31.93 | 3.797 | 29.13 | 34.42 |
+| stability | pm_ring_0ma_deg (least) | 33.96 | 33.72 | 4.069 | 30.75 | 36.37 |
+| startup | settle_us (greatest) | 8.358 | 8.416 | 1.416 | 7.56 | 9.48 |
+| startup | peak_v (greatest) | 1.501 | 1.501 | 0.02012 | 1.488 | 1.515 |
 
 Rows as signoff sim judged them in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 62.75 | tt | met on the schematic |
-| pm_2ma | at least 45 deg | 57.68 | tt | met on the schematic |
+| pm_0p1ma | at least 45 deg | 64.91 | tt | met on the schematic |
+| pm_2ma | at least 45 deg | 57.69 | tt | met on the schematic |
 | pm_20ma | at least 45 deg | 76.35 | tt | met on the schematic |
-| pm_switchover | at least 45 deg | 52.58 | tt | met on the schematic |
-| pm_0p1ma_mismatch | at least 45 deg | 61.41 | tt sample 29 | met on the schematic |
-| pm_2ma_mismatch | at least 45 deg | 55.74 | tt sample 6 | met on the schematic |
-| pm_20ma_mismatch | at least 45 deg | 76.35 | tt sample 1 | met on the schematic |
-| pm_switchover_mismatch | at least 45 deg | 51.38 | tt sample 29 | met on the schematic |
-| startup_settle | at most 20 us | 8.3883 | tt | met on the schematic |
+| pm_switchover | at least 45 deg | 52.22 | tt | met on the schematic |
+| pm_0p1ma_mismatch | at least 45 deg | 62.68 | tt sample 8 | met on the schematic |
+| pm_2ma_mismatch | at least 45 deg | 55.13 | tt sample 25 | met on the schematic |
+| pm_20ma_mismatch | at least 45 deg | 70.68 | tt sample 8 | met on the schematic |
+| pm_switchover_mismatch | at least 45 deg | 50.17 | tt sample 24 | met on the schematic |
+| startup_settle | at most 20 us | 8.3582 | tt | met on the schematic |
 | startup_peak | at most 1.6 V | 1.5009 | tt | met on the schematic |
-| startup_settle_mismatch | at most 20 us | 10.233 | tt sample 8 | met on the schematic |
-| startup_peak_mismatch | at most 1.6 V | 1.5138 | tt sample 5 | met on the schematic |
+| startup_settle_mismatch | at most 20 us | 9.4799 | tt sample 10 | met on the schematic |
+| startup_peak_mismatch | at most 1.6 V | 1.5148 | tt sample 1 | met on the schematic |
 
 ## Misses and failed runs
 
