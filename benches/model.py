@@ -22,7 +22,6 @@ VOUT = model.VOUT
 LOADS = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3]
 LOOP_LOADS = {"0p1ma": (0.1e-3, "0.1m"), "2ma": (2e-3, "2m"), "20ma": (20e-3, "20m")}
 LINE = (1.75, 1.95)
-FREQ = np.logspace(1, 9, 161)
 
 # extracted and top-level nets that the model keeps; every other net is AC ground to it
 MODEL_NETS = {"g1": "g1", "g2": "g2", "vout": "out", "vsense": "vs", "vfb": "vfb"}
@@ -51,14 +50,6 @@ def admittances(runner, prefix, ports, columns):
             row = columns[k][: -len("_re")]
             table[row, port] = data[1 + k] + 1j * data[2 + k]
     return freq, table
-
-
-def rename_outputs(runner, prefix, ports, tag):
-    for port in ports:
-        source = runner.folder / f"{prefix}_{port}.txt"
-        if not source.is_file():
-            raise SimulationError(f"{source} was not written")
-        source.rename(runner.folder / f"{prefix}_{tag}_{port}.txt")
 
 
 # Blocks
@@ -106,8 +97,7 @@ def stage_sweeps(runner, supplies):
 def stage_block(runner, supply, gate, g2, tag):
     ports = ["vgate", "vg2", "vout", "vsense", "vreplica", "vin"]
     runner.run(DECKS / "pass_ac.sp", f"pass_ac_{tag}", supply=supply, vout=VOUT,
-               gate=f"{gate:.6f}", g2=f"{g2:.6f}")
-    rename_outputs(runner, "pass_y", ports, tag)
+               gate=f"{gate:.6f}", g2=f"{g2:.6f}", tag=tag)
     freq, y = admittances(runner, f"pass_y_{tag}", ports, PASS_COLUMNS)
 
     # The replica's gate source stands for vsense, so its column joins vsense's.
@@ -144,8 +134,7 @@ def ea_block(runner, supply, gate, vfb, tag, sources):
             probes[name, "source"] = f"v(xea.{sources[name]})"
     prints = "\n".join(f"print {probe}" for probe in probes.values())
     log = runner.run(DECKS / "ea_ac.sp", f"ea_ac_{tag}", supply=supply, vout=VOUT,
-                     gate=f"{gate:.6f}", vfb=f"{vfb:.9f}", devices=prints)
-    rename_outputs(runner, "ea_y", ports, tag)
+                     gate=f"{gate:.6f}", vfb=f"{vfb:.9f}", devices=prints, tag=tag)
     freq, y = admittances(runner, f"ea_y_{tag}", ports, EA_COLUMNS)
 
     s = 2j * math.pi * freq
@@ -169,7 +158,7 @@ def ea_block(runner, supply, gate, vfb, tag, sources):
         if len(found) != 1:
             raise SimulationError(f"ea_ac_{tag}: {probe} printed {len(found)} times")
         values[key] = float(found[0])
-    return ea, values, {node: y[node, "vin"] for node in ("g1",)}
+    return ea, values, y["g1", "vin"]
 
 
 # Netlist reading
@@ -348,7 +337,7 @@ def report(runner, vdd, header, netlist, folder):
         ea, values, ea_supply = ea_block(runner, vdd, gate, vfb, tag, sources)
         loops[tag] = model.Loop(ea=ea, stage=stage_params, divider=divider, capacitors=capacitors)
         if tag == "20ma":
-            supply_columns = dict(stage_supply, g1=stage_supply["g1"] + ea_supply["g1"])
+            supply_columns = dict(stage_supply, g1=stage_supply["g1"] + ea_supply)
             ea_values = values
 
     # transistors
@@ -443,12 +432,11 @@ def report(runner, vdd, header, netlist, folder):
 
 def ea_noise(runner, supply, point):
     gate, _, vfb = point
-    log = runner.run(DECKS / "ea_noise.sp", "ea_noise_20ma", supply=supply, vout=VOUT, vfb=f"{vfb:.9f}")
+    log = runner.run(DECKS / "ea_noise.sp", "ea_noise", supply=supply, vout=VOUT, vfb=f"{vfb:.9f}")
     free = echoed(log, "free", ["gate"])[0, 0]
     if abs(free - gate) > 0.1:
         raise SimulationError(f"ea_noise: g1 settles at {free:.3f} V, not at {gate:.3f} V")
-    (runner.folder / "ea_noise.txt").rename(runner.folder / "ea_noise_20ma.txt")
-    return runner.table("ea_noise_20ma.txt", ["frequency", "density"])
+    return runner.table("ea_noise.txt", ["frequency", "density"])
 
 
 def reference_noise(runner, supply):

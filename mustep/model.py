@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 
 import control
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import minimize_scalar
 
-from mustep.loopgain import MeasurementError, crossover, loop_gain
+from mustep.loopgain import crossover, loop_gain
 
 VOUT = 1.5
 VREF = 0.6
@@ -211,18 +211,13 @@ def break_gains(loop, freq):
         a[vs, n] = -1       # and enters the vsense side
         a[n, out], a[n, vs] = 1, -1
 
-        # voltage injection
-        rhs = np.zeros(n + 1, dtype=complex)
-        rhs[n] = 1
+        # voltage injection in the first column, current injection in the second
+        rhs = np.zeros((n + 1, 2), dtype=complex)
+        rhs[n, 0] = 1
+        rhs[vs, 1] = 1
         v = np.linalg.solve(a, rhs)
-        tv[k] = -v[out] / v[vs]
-
-        # current injection
-        rhs = np.zeros(n + 1, dtype=complex)
-        rhs[vs] = 1
-        v = np.linalg.solve(a, rhs)
-        into_vsense = v[n] + 1
-        ti[k] = -v[n] / into_vsense
+        tv[k] = -v[out, 0] / v[vs, 0]
+        ti[k] = -v[n, 1] / (v[n, 1] + 1)
     return tv, ti
 
 
@@ -455,7 +450,5 @@ def switchover(load, mp2_current, share=0.1, floor=0.2e-3):
     if above.size == 0 or above[0] == 0:
         raise ModelError("Mp2's share does not cross the switchover level in the record")
     k = above[0]
-    return float(brentq(lambda x: np.interp(x, load, ratio) - share, load[k - 1], load[k]))
-
-
-__all__ = [name for name in dir() if not name.startswith("_")] + ["MeasurementError"]
+    u = (share - ratio[k - 1]) / (ratio[k] - ratio[k - 1])
+    return float(load[k - 1] + u * (load[k] - load[k - 1]))

@@ -32,7 +32,7 @@ foreach port vfeedback vsense vgate vin
   let vs_im = imag(-i(vsense))
   let g1_re = real(-i(vgate))
   let g1_im = imag(-i(vgate))
-  wrdata ea_y_{$port}.txt vfb_re vfb_im vs_re vs_im g1_re g1_im
+  wrdata ea_y_@tag@_{$port}.txt vfb_re vfb_im vs_re vs_im g1_re g1_im
   alter $port acmag = 0
   destroy all
 end

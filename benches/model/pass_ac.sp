@@ -40,7 +40,7 @@ foreach port vgate vg2 vout vsense vreplica vin
   let out_im = imag(-i(vout))
   let vs_re = real(-i(vsense))
   let vs_im = imag(-i(vsense))
-  wrdata pass_y_{$port}.txt g1_re g1_im g2_re g2_im out_re out_im vs_re vs_im
+  wrdata pass_y_@tag@_{$port}.txt g1_re g1_im g2_re g2_im out_re out_im vs_re vs_im
   alter $port acmag = 0
   destroy all
 end
