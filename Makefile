@@ -13,8 +13,8 @@ BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CONFIG := crossings/mustep_crossings.toml
 TABLE := python3 crossings/table.py
-# A fresh run folder, with the commit and command that its table names
-# The table page changes between the two runs, so it is left out of the change test.
+# A fresh run folder, with the commit that its page names
+# The pages that the run writes are given as excludes, so they are left out of the change test.
 define fresh_runs
 rm -rf $(1)
 mkdir -p $(1)/logs
@@ -24,14 +24,15 @@ if [ -n "$$changes" ]; then commit="$$commit with uncommitted changes"; fi
 echo "$$commit" > $(1)/commit
 endef
 
+# The crossing and mismatch runs share one page, which changes between the two.
 define start_runs
 $(call fresh_runs,$(1),':!doc/crossings.md')
 echo "signoff sim $(CROSSING_CONFIG) $(2)" > $(1)/command
 endef
 
-# One crossing or mismatch run, its output in LOG.log and its exit status in LOG.status
+# One run of a configuration, its output in LOG.log and its exit status in LOG.status
 define logged_sim
-if signoff sim $(CROSSING_CONFIG) $(2) > $(1).log 2>&1; then status=0; else status=$$?; fi
+if signoff sim $(2) $(3) > $(1).log 2>&1; then status=0; else status=$$?; fi
 echo $$status > $(1).status
 endef
 
@@ -106,7 +107,7 @@ crossings: | tools
 		for bench in $$benches; do
 			log=build/crossings/logs/$$corner.$$bench
 			echo "== $$bench at $$corner"
-			$(call logged_sim,$$log,$$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench)
+			$(call logged_sim,$$log,$(CROSSING_CONFIG),$$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench)
 			grep -E "^(row |$$bench )" $$log.log || true
 		done
 	done
@@ -118,7 +119,7 @@ mismatch: | tools
 	for bench in $$benches; do
 		log=build/mismatch/logs/$$bench
 		echo "== $$bench, mismatch at tt"
-		$(call logged_sim,$$log,$$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench)
+		$(call logged_sim,$$log,$(CROSSING_CONFIG),$$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench)
 		grep -E '^row ' $$log.log || true
 	done
 	$(TABLE) write
@@ -162,13 +163,12 @@ records: layout | tools
 	for corner in $$corners; do
 		log=build/records/logs/$$corner
 		echo "== model at $$corner, schematic core"
-		$(call logged_sim,$$log,model --corner $$corner --samples 0 -j 1 --out build/records/crossings/$$corner)
+		$(call logged_sim,$$log,$(CROSSING_CONFIG),model --corner $$corner --samples 0 -j 1 --out build/records/crossings/$$corner)
 		grep -E '^(row |model )' $$log.log || true
 	done
 	log=build/records/logs/temperature
 	echo "== model at tt, $$temperatures C, extracted core"
-	if signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --at temp=$$temperatures --out build/records/temperature > $$log.log 2>&1; then status=0; else status=$$?; fi
-	echo $$status > $$log.status
+	$(call logged_sim,$$log,$(CONFIG),model --corner tt --samples 0 -j 1 --at temp=$$temperatures --out build/records/temperature)
 	grep -E '^(row |model )' $$log.log || true
 	python3 records/table.py write
 
