@@ -113,7 +113,7 @@ def corner_values(bench, figure, corner):
 
 
 def worst(values, figure, limits):
-    """The sample that is worst against the figure's limit, or the largest with no limit."""
+    """The sample that is worst against the limit of figure (BENCH.NAME), or the largest with no limit."""
     limit = limits.get(figure, {})
     return min(values) if "min" in limit and "max" not in limit else max(values, key=abs)
 
@@ -133,19 +133,19 @@ def main():
         limits = {}
         with LIMITS.open("rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
-                bench, figure = row["figure"].split(".")
-                limits[figure] = row
+                limits[row["figure"]] = row
         commit = (RUNS / "commit").read_text().strip()
         command = (RUNS / "command").read_text().strip()
 
         rows = []
         for label, bench, figure, unit, source in TABLE:
-            by_corner = {corner: worst(corner_values(bench, figure, corner), figure, limits)
+            key = f"{bench}.{figure}"
+            by_corner = {corner: worst(corner_values(bench, figure, corner), key, limits)
                          for corner in CORNERS}
             values = list(by_corner.values())
-            row_limit = limit_text(limits[figure]) if figure in limits else ""
+            row_limit = limit_text(limits[key]) if key in limits else ""
             rows.append((label, f"{min(values):.4g}", f"{by_corner['tt']:.4g}", f"{max(values):.4g}",
-                         unit, row_limit, source, f"{bench}.{figure}"))
+                         unit, row_limit, source, key))
     except (OSError, InputError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -19,11 +19,11 @@ def test_reads_echo_and_meas_lines(tmp_path):
 
 
 def test_worst_sample_against_the_limit_in_either_order():
-    limits = {"error_pct": {"max": 2.0}, "pm_2ma_deg": {"min": 45}}
-    assert figures.worst([1.4, 0.2], "error_pct", limits) == 1.4
-    assert figures.worst([0.2, 1.4], "error_pct", limits) == 1.4
-    assert figures.worst([60.0, 52.0], "pm_2ma_deg", limits) == 52.0
-    assert figures.worst([52.0, 60.0], "pm_2ma_deg", limits) == 52.0
+    limits = {"loadsweep.error_pct": {"max": 2.0}, "stability.pm_2ma_deg": {"min": 45}}
+    assert figures.worst([1.4, 0.2], "loadsweep.error_pct", limits) == 1.4
+    assert figures.worst([0.2, 1.4], "loadsweep.error_pct", limits) == 1.4
+    assert figures.worst([60.0, 52.0], "stability.pm_2ma_deg", limits) == 52.0
+    assert figures.worst([52.0, 60.0], "stability.pm_2ma_deg", limits) == 52.0
 
 
 def test_missing_run_or_figure_fails(tmp_path, monkeypatch):
