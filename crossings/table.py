@@ -10,6 +10,19 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mustep.pages import (  # noqa: E402
+    FIGURE_LINE,
+    PageError,
+    number,
+    read_status,
+    read_table,
+    read_text,
+    run_counts,
+    table,
+)
+
 CONFIG = Path("crossings/mustep_crossings.toml")
 OUTPUT = Path("doc/crossings.md")
 CROSSINGS = Path("build/crossings")
@@ -47,13 +60,8 @@ MISMATCH_FIGURES = {
     "startup": [("settle_us", "greatest"), ("peak_v", "greatest")],
 }
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
-TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-
-
-class RunError(Exception):
-    pass
+RunError = PageError
 
 
 def read_config():
@@ -77,13 +85,6 @@ def mismatch_samples(rows, bench):
 
 # Run folders
 
-def read_text(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise RunError(f"cannot read {path}: {error.strerror}") from None
-
-
 def read_figures(folder, names):
     """Every value printed under each name in a run's logs; a name missing or not a finite number fails."""
     found = {}
@@ -106,37 +107,17 @@ def read_figures(folder, names):
 
 
 def read_rows(out, about_names):
-    """Rows of the table that signoff sim leaves, as dictionaries of its columns."""
-    lines = read_text(out / "spec" / "table.md").splitlines()
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != TABLE_COLUMNS:
-        raise RunError(f"unexpected table header in {out / 'spec' / 'table.md'}")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != len(TABLE_COLUMNS):
-            raise RunError(f"unreadable table line '{line}' in {out / 'spec' / 'table.md'}")
-        row = dict(zip(TABLE_COLUMNS, cells))
+    """Rows of the table that signoff sim leaves, each with the name of its row in the limits."""
+    rows = read_table(out / "spec" / "table.md")
+    for row in rows:
         row["name"] = about_names.get(row["Row"], row["Row"])
-        rows.append(row)
     return rows
 
 
-def read_status(log_stem):
-    path = log_stem.parent / f"{log_stem.name}.status"
-    text = read_text(path).strip()
-    if not text.isdigit():
-        raise RunError(f"no exit status in {path}")
-    return int(text)
-
-
 def check_run(status, rows):
-    """A run counts when signoff sim exits 0, or exits 1 with every row either met or missed."""
-    if status == 0:
+    if run_counts(status, [row["Status"] for row in rows]):
         return
     unread = [f"{row['name']} {row['Status']}" for row in rows if not row["Status"].startswith(("met", "missed"))]
-    missed = any(row["Status"].startswith("missed") for row in rows)
-    if status == 1 and missed and not unread:
-        return
     raise RunError(f"signoff sim exited {status}" + (f" ({'; '.join(unread)})" if unread else ""))
 
 
@@ -146,19 +127,9 @@ def read_run_info(folder):
 
 # Formatting
 
-def number(value):
-    return f"{value:.4g}"
-
-
 def span(values):
     low, high = min(values), max(values)
     return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
-
-
-def table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(line) + " |" for line in lines]
-    return out
 
 
 def rc_words(corner):
@@ -202,7 +173,7 @@ def crossing_section(corners, own, rows_config, failures, misses):
             out = ROOT / CROSSINGS / corner / bench
             wanted = LOOP_FIGURES.get(bench) or BLOCK_FIGURES[bench]
             try:
-                status = read_status(ROOT / CROSSINGS / "logs" / f"{corner}.{bench}")
+                status = read_status(ROOT / CROSSINGS / "logs" / f"{corner}.{bench}.status")
                 run_rows = read_rows(out, about_names) if (out / "spec" / "table.md").exists() else []
                 check_run(status, run_rows)
                 figures[corner, bench] = read_figures(out / "spec" / bench / corner, wanted)
@@ -247,7 +218,7 @@ def mismatch_section(rows_config, failures, misses):
         out = ROOT / MISMATCH / bench
         count = mismatch_samples(rows_config, bench)
         try:
-            status = read_status(ROOT / MISMATCH / "logs" / bench)
+            status = read_status(ROOT / MISMATCH / "logs" / f"{bench}.status")
             run_rows = read_rows(out, about_names)
             check_run(status, run_rows)
             names = [name for name, _ in wanted]

@@ -22,6 +22,20 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mustep.pages import (  # noqa: E402
+    FIGURE_LINE,
+    TABLE_COLUMNS,
+    PageError,
+    number,
+    read_status,
+    read_table,
+    read_text,
+    run_counts,
+    shown,
+    table,
+)
 CROSSING_CONFIG = Path("crossings/mustep_crossings.toml")
 LIMITS = Path("signoff/mustep.limits.toml")
 RUNS = Path("build/records")
@@ -62,8 +76,6 @@ WANTED = [name for _, _, *pair in FIGURES for name in pair if name] + \
 
 REJECTION_COLUMNS = ["frequency", "model_db", "transistors_db"]
 NOISE_COLUMNS = ["frequency", "model", "transistors"]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 TEMPERATURE_FOLDER = re.compile(r"^tt_temp_(-?\d+(?:\.\d*)?)$")
 
 # 640 x 400 pixels
@@ -72,24 +84,10 @@ DPI = 100
 COLOURS = ["black", "#1f66c0", "#d03020", "#2a9d3f", "#e08a00", "#8a4fc0"]
 
 
-class RecordError(Exception):
-    pass
+RecordError = PageError
 
 
 # Reading
-
-def shown(path):
-    """A path as the page and messages give it, from the project's root."""
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {shown(path)}: {error.strerror}") from None
-
 
 def read_figures(path, names):
     """Each named figure, printed exactly once as 'name = number' in a command log."""
@@ -139,37 +137,12 @@ def read_spectrum(path, columns):
     return data
 
 
-def read_status(path):
-    text = read_text(path).strip()
-    if not text.isdigit():
-        raise RecordError(f"{shown(path)}: no exit status")
-    return int(text)
-
-
-def read_rows(path):
-    """Status of each row in the table that signoff sim leaves."""
-    lines = read_text(path).splitlines()
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
-        raise RecordError(f"{shown(path)}: unexpected table header")
-    statuses = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != len(TABLE_COLUMNS):
-            raise RecordError(f"{shown(path)}: unreadable table line '{line}'")
-        statuses.append(cells[TABLE_COLUMNS.index("Status")])
-    return statuses
-
-
 def check_run(status_path, table_path, log_path):
     """A run counts when signoff sim exits 0, or exits 1 with every row either met or missed."""
     status = read_status(status_path)
-    if status == 0:
-        return
-    statuses = read_rows(table_path) if Path(table_path).exists() else []
-    judged = statuses and all(text.startswith(("met", "missed")) for text in statuses)
-    if status == 1 and judged and any(text.startswith("missed") for text in statuses):
-        return
-    raise RecordError(f"signoff sim exited {status}, see {log_path}")
+    rows = read_table(table_path) if status != 0 and Path(table_path).exists() else []
+    if not run_counts(status, [row["Status"] for row in rows]):
+        raise RecordError(f"signoff sim exited {status}, see {log_path}")
 
 
 def read_limits():
@@ -239,16 +212,6 @@ def run_info(name):
 
 
 # Formatting
-
-def number(value):
-    return f"{value:.4g}"
-
-
-def table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(line) + " |" for line in lines]
-    return out
-
 
 def figure_table(columns, figures):
     """One line for the model's figure and one for the transistors', a column for each run."""
