@@ -10,3 +10,4 @@
 - `foreach port a b` with `wrdata pass_y_$port.txt` reads the variable `port.txt`, which does not exist. The name must be closed with braces, `pass_y_{$port}.txt`.
 - In the model's regulator deck the line runs first moved only `Vsup`, so at 1.75 V the enable pin stayed at 1.95 V, 0.2 V above vin. At ff_hot the transistors then read -7.25 mV/V of line regulation at 0.1 mA against -0.18 from the model. The deck now moves `Ven` with the supply, and the two agree (-0.15 and -0.18 mV/V, model bench at ff_hot with the decks of commit 473fe78).
 - At ff_hot Mp2 leaks a few microamps with g2 at vin, which is more than a tenth of a load of some tens of microamps, so the model's first switchover search found Mp2's share above 10% at its lightest load and no crossing. The search now starts at 0.2 mA, where the stability bench's own load sweep starts.
+- `make datasheet` and `make records` both depend on `layout`, which deletes the core's GDS before Magic writes it again. Started a few seconds apart in two shells, the second target's layout step removed the GDS under the first one's runs, and three of its runs at tt ended with "there is no file build/gds/mustep_core.gds". Make serialises targets only within one invocation, so these targets are run one after the other (or as one `make datasheet records`).
