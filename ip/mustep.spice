@@ -1,10 +1,10 @@
 * Mustep: 1.5 V capacitor-less LDO
 .subckt mustep vin vss en vref ibias vout vsense
 
-Xcore vin vss en vrefs vfb vsense vout g2 ibias mustep_core
+Xcore vin vss en vrefs vfb vsense vout g2 ibias enh enb mustep_core
 Xmp2 vin g2 vout mustep_mp2
 Xdiv vsense vfb vss mustep_divider
-Xss vin vss en vref vrefs vout mustep_softstart
+Xss vin vss enh enb vref vrefs vout mustep_softstart
 Xcout vout vss mustep_cout
 
 * wire loads, estimates until the top level is drawn

@@ -1,9 +1,15 @@
 * Folded-cascode error amplifier with cascode (Ahuja) compensation
-.subckt mustep_ea vin vss en vrefs vfb vsense g1 ibias ithr vcas
+.subckt mustep_ea vin vss en vrefs vfb vsense g1 ibias ithr vcas enh enb
 
-* enable inverter
-XMinvp enb en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMinvn enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enable buffer, from vin
+* Every enable switch of the regulator takes enh or enb, never the pin. A PMOS switch whose source
+* sits at vin and whose gate sees a 1.62 V logic high stays partly on and pulls g1 or g2 off their level.
+* 0.42/1 against 1/0.15: the first stage switches near 0.6 V, so a high of 1.2 V holds enb at vss
+XMenp1 enb en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMenn1 enb en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the three PMOS switch gates and the soft-start's reference switch
+XMenp2 enh enb vin vin sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMenn2 enh enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias reference, 1 uA from the ibias pin
 XMb ibias ibias sb vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,7 +94,7 @@ XRvn svn vss vss sky130_fd_pr__res_high_po w=0.35 l=199
 XCb fb vsense sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * disable: pass devices off
-XMoff g1 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff g1 enh vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake-up hold: g1 at vin until ncas is up
 * The folding sinks come up before ncas. When ncas follows, XM6 charges fb and Cb from g1 and
@@ -99,7 +105,7 @@ XRrdn srdn vss vss sky130_fd_pr__res_high_po w=0.35 l=68
 * 0.42/3: a fifth of XMcn's current, so notready falls near the top of ncas, for 0.16 uA of IQ
 XMrdp notready pbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size: resets the detector while en is low
-XMrdr notready en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrdr notready enh vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size: drives only the hold gate
 XMrin ready notready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, as the NMOS

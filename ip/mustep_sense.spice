@@ -1,5 +1,5 @@
 * Load-sense mirror and Mp2 enable stage
-.subckt mustep_sense vin vss en isense ithr vsense g2
+.subckt mustep_sense vin vss enh isense ithr vsense g2
 
 * sense mirror, 1:1
 * W 4, L 1: 9 uA at the threshold in moderate inversion
@@ -27,5 +27,5 @@ XCm3 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
 XCm4 g2 vsense sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5
 
 * disable: Mp2 off
-XMoff g2 en vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff g2 enh vin vin sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mustep_sense

@@ -1,9 +1,15 @@
 * Reference soft-start RC and the discharge switches of vrefs and vout
-.subckt mustep_softstart vin vss en vref vrefs vout
+.subckt mustep_softstart vin vss enh enb vref vrefs vout
+
+* Reference switch
+* Opens the string from vref while disabled, so a lane that is off draws no current from a
+* reference that other lanes share.
+* 2 / 0.5 um: about 2 kOhm on with 1.15 V of gate drive at ss, -40 C, 1% of the string
+XMref vref enh series0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Series resistor
 * 215.9 um: 50 kOhm unit, four give 200 kOhm
-XR1 vref series1 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+XR1 series0 series1 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
 * same unit
 XR2 series1 series2 vss sky130_fd_pr__res_high_po w=1.41 l=215.9
 * same unit
@@ -25,19 +31,13 @@ XC5 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 * same unit
 XC6 vrefs vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 
-* Enable inverter
-* minimum width: drives only the switch gate
-XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.84 um: twice the NMOS, so en_b rises in a few ns
-XMinvp en_b en vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * Reference discharge
-* 3 / 0.5 um: about 1 kOhm on, so vrefs stays under 3 mV against the driven vref; 30 pA off at ff, 105 C
-XMdis vrefs en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 / 0.5 um: empties the 10 pF in well under a microsecond; 30 pA off at ff, 105 C
+XMdis vrefs enb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Output discharge
 * 4 / 0.5 um: at ff, 105 C the pass devices leak about 75 uA into a discharged output, and
 * this holds vout under 50 mV; off it leaks picoamps and takes no bias current
-XMout vout en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMout vout enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends mustep_softstart

@@ -10,7 +10,7 @@ Vref vrefs 0 0.6
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
-Xcore vin 0 en vrefs vfb vout vout g2 ibias mustep_core
+Xcore vin 0 en vrefs vfb vout vout g2 ibias enh enb mustep_core
 
 * Next stages: Mp2 on g2, the divider's 8.6 uA from vout, the output capacitor and a 0.1 mA load
 XMp2 vout g2 vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=145 as=148 pd=1029 ps=1049.6

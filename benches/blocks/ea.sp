@@ -16,7 +16,7 @@ Rreference reference vrefs 10k
 Vfeedback feedback 0 dc 0.6 ac 1
 Rfeedback feedback vfb 10k
 
-Xea vin_ea 0 en vrefs vfb vsense g1 ibias ithr vcas mustep_ea
+Xea vin_ea 0 en vrefs vfb vsense g1 ibias ithr vcas enh enb mustep_ea
 
 * Mp1 with its sense path as the load
 Vout vout 0 1.5

@@ -7,10 +7,13 @@ Vsupply supply 0 {vdd}
 Rsupply supply vin 0.2
 Vreference reference 0 0.6
 Rreference reference vref 10k
+* the core's enable buffer, both phases
 Venable enable 0 pwl(0 0 2u 0 2.01u {vdd} 42u {vdd} 42.01u 0)
-Renable enable en 1k
+Renable enable enh 1k
+Vdisable disable 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 42u 0 42.01u {vdd})
+Rdisable disable enb 1k
 
-Xsoftstart vin 0 en vref vrefs vout mustep_softstart
+Xsoftstart vin 0 enh enb vref vrefs vout mustep_softstart
 
 * Output capacitor and pass-device leakage
 * 10 kOhm from 1.5 V: 150 uA into a discharged output, twice the pass devices' leakage at ff, 105 C
@@ -24,7 +27,7 @@ Vfold fold 0 0.3
 XMload fold vrefs tail tail sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=10 ad=15.95 as=19.14 pd=112.9 ps=135.48
 
 .control
-save v(vrefs) v(en) v(vout) @m.xsoftstart.xmout.msky130_fd_pr__nfet_01v8[id]
+save v(vrefs) v(enh) i(vreference) v(vout) @m.xsoftstart.xmout.msky130_fd_pr__nfet_01v8[id]
 tran 10n 46u 0 10n
 
 * Settled level just before en falls
@@ -50,12 +53,17 @@ meas tran vout_off find v(vout) at=44u
 let vrefs_off_mv = vrefs_off * 1000
 let vout_off_mv = vout_off * 1000
 
+* Reference pin current while disabled, from the source's side
+meas tran iref_off find i(vreference) at=45.9u
+let vref_off_na = abs(iref_off) * 1e9
+
 echo "rise_us = $&rise_us"
 echo "settled_8us_pct = $&settled_8us_pct"
 echo "final_error_mv = $&final_error_mv"
 echo "vrefs_off_mv = $&vrefs_off_mv"
 echo "discharge_leak_na = $&discharge_leak_na"
 echo "vout_off_mv = $&vout_off_mv"
+echo "vref_off_na = $&vref_off_na"
 .endc
 
 .end

@@ -1,11 +1,12 @@
 Mustep model: reference noise at vrefs
 * reference source as the benches feed it
 Vin vin 0 @supply@
-Venable en 0 @supply@
+Venable enh 0 @supply@
+Vdisable enb 0 0
 Vref refsrc 0 dc 0.6 ac 1
 Rref refsrc vref 10k
 Vout vout 0 @vout@
-Xss vin 0 en vref vrefs vout mustep_softstart
+Xss vin 0 enh enb vref vrefs vout mustep_softstart
 
 .control
 set wr_singlescale
