@@ -62,7 +62,7 @@ XM10 g1 pcas pb vin sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.
 XMcp ncas pbias vin vin sky130_fd_pr__pfet_01v8 W=1.25 L=1 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 * 0.42/8: about 0.25 V above the cascode's own gate drive, for the sinks' headroom
 XMcn ncas ncas scn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 68 kOhm: lifts ncas by half the sinks' 0.1 V, which keeps them 40 mV or more out of triode.
+* 68 kOhm: 34 mV at the diode's 0.5 uA, a third of the sinks' 0.1 V, which keeps them 40 mV or more out of triode.
 * The full 0.1 V took that much headroom from g1 and cost 57 mV of undershoot at ss_cold.
 XRcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=68
 * ncas filter, 1 pF of MIM

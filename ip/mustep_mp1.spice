@@ -7,7 +7,7 @@
 XMp1 vout g1 vin vin sky130_fd_pr__pfet_01v8 W=200 L=0.35 nf=50 ad=58 as=58 pd=429 ps=429
 
 * sense device, one finger of Mp1 at the same L
-* 4 um: 1/50 of Mp1, 20 uA at the 1 mA threshold
+* 4 um: 1/50 of Mp1, so the 9 uA threshold is reached near 0.45 mA in Mp1
 XMs sense g1 vin vin sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense cascode

@@ -102,7 +102,7 @@ Verdict: every row holds, but the undershoot at ss_cold rose by 57 mV. The lift 
 
 ### Noise, attempt 3: half the ncas lift and a longer threshold resistor (kept)
 
-Change, on top of attempt 2: XRcn and XRrdn at 68 kOhm, so ncas rises by 0.05 V (commit e5230dd), then XRthr at 230 kOhm, which keeps XMthr within about 5% of its old current at every corner (0.43, 0.42 and 0.45 uA against 0.44, 0.40 and 0.47 uA at tt, ss_cold and ff_hot, commit dfef251). The sinks keep 40 mV or more of headroom above their saturation voltage at ss_cold.
+Change, on top of attempt 2: XRcn and XRrdn at 68 kOhm, so ncas rises by 34 mV at the diode's 0.5 uA (commit e5230dd; the note first said 0.05 V), then XRthr at 230 kOhm, which keeps XMthr within about 5% of its old current at every corner (0.43, 0.42 and 0.45 uA against 0.44, 0.40 and 0.47 uA at tt, ss_cold and ff_hot, commit dfef251). The sinks keep 40 mV or more of headroom above their saturation voltage at ss_cold.
 
 | Figure | Base 70a90cf tt | ss_cold | ff_hot | e5230dd tt | ss_cold | ff_hot | dfef251 tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
