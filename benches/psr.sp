@@ -1,4 +1,4 @@
-Mustep psr: supply rejection at 20 mA
+Mustep psr: supply rejection at 20 mA, and Mp1's share of the load
 .include ip/mustep_core.spice
 .include ip/mustep.spice
 
@@ -13,18 +13,31 @@ Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator at 20 mA
-XDUT vin 0 en vref ibias vout vout mustep
+* vsense through a meter, so Mp1's current is the load and the divider less Mp2
+XDUT vin 0 en vref ibias vout vsense mustep
+Vsense vout vsense 0
 Iload vout 0 dc 20m
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout)
+save v(vin) v(vout) i(vsense) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 ac dec 20 100 100meg
 let rejection = -db(v(vout)/v(vin))
 wrdata psr.txt rejection
 meas ac psr_10k_db find rejection at=10k
 meas ac psr_1m_db find rejection at=1meg
 meas ac psr_worst_db min rejection
+
+* Mp1 at the corner's supply and at the low end of the supply range, where it carries most
+* The kit model reports a PMOS drain current as positive.
+op
+let mp1_20ma_ma = 1e3*(20m + i(vsense) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id])
+echo "mp1_20ma_ma = $&mp1_20ma_ma"
+alter vsup dc = 1.75
+alter ven dc = 1.75
+op
+let mp1_20ma_1p75v_ma = 1e3*(20m + i(vsense) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id])
+echo "mp1_20ma_1p75v_ma = $&mp1_20ma_1p75v_ma"
 .endc
 .end
