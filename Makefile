@@ -99,7 +99,7 @@ test: layout | tools
 # Crossing corners and mismatch, outside CI
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # A missed row is a result, so it is written to the table and does not fail the target.
-crossings: | tools
+crossings: layout | tools
 	@$(call start_runs,build/crossings,BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH)
 	corners=$$($(TABLE) list corners)
 	benches=$$($(TABLE) list benches)
@@ -113,13 +113,15 @@ crossings: | tools
 	done
 	$(TABLE) write
 
-mismatch: | tools
-	@$(call start_runs,build/mismatch,BENCH --corner tt -j $(JOBS) --out build/mismatch/BENCH)
-	benches=$$($(TABLE) list mismatch)
-	for bench in $$benches; do
-		log=build/mismatch/logs/$$bench
-		echo "== $$bench, mismatch at tt"
-		$(call logged_sim,$$log,$(CROSSING_CONFIG),$$bench --corner tt -j $(JOBS) --out build/mismatch/$$bench)
+mismatch: layout | tools
+	@$(call start_runs,build/mismatch,BENCH --corner CORNER -j $(JOBS) --out build/mismatch/CORNER/BENCH)
+	runs=$$($(TABLE) list mismatch)
+	for run in $$runs; do
+		bench=$${run%@*}
+		corner=$${run#*@}
+		log=build/mismatch/logs/$$corner.$$bench
+		echo "== $$bench, mismatch at $$corner"
+		$(call logged_sim,$$log,$(CROSSING_CONFIG),$$bench --corner $$corner -j $(JOBS) --out build/mismatch/$$corner/$$bench)
 		grep -E '^row ' $$log.log || true
 	done
 	$(TABLE) write
@@ -151,19 +153,20 @@ datasheet: layout | tools
 	python3 doc/figures.py
 
 # Model records, outside CI
-# The crossing corners run on the schematic core and the temperatures on the extracted one.
+# The crossing corners run on the schematic core (--schematic, since the crossing configuration
+# now holds the drawn core) and the temperatures on the extracted one.
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # The page and plots from an earlier run do not count as changes.
 records: layout | tools
 	@$(call fresh_runs,build/records,':!doc/records.md' ':!doc/img/records_*')
 	corners=$$(python3 records/table.py list corners)
 	temperatures=$$(python3 records/table.py list temperatures)
-	echo "signoff sim $(CROSSING_CONFIG) model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER" > build/records/crossings.command
+	echo "signoff sim $(CROSSING_CONFIG) model --corner CORNER --samples 0 -j 1 --schematic --out build/records/crossings/CORNER" > build/records/crossings.command
 	echo "signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --at temp=$$temperatures --out build/records/temperature" > build/records/temperature.command
 	for corner in $$corners; do
 		log=build/records/logs/$$corner
 		echo "== model at $$corner, schematic core"
-		$(call logged_sim,$$log,$(CROSSING_CONFIG),model --corner $$corner --samples 0 -j 1 --out build/records/crossings/$$corner)
+		$(call logged_sim,$$log,$(CROSSING_CONFIG),model --corner $$corner --samples 0 -j 1 --schematic --out build/records/crossings/$$corner)
 		grep -E '^(row |model )' $$log.log || true
 	done
 	log=build/records/logs/temperature

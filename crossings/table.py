@@ -42,6 +42,7 @@ BLOCK_FIGURES = {
 LOOP_FIGURES = {
     "stability": ["switch_ma", "mp1_20ma_ma", "pm_noload_deg", "pm_ring_0ma_deg"],
     "startup": ["settle_us", "peak_v"],
+    "psr": ["psr_10k_db", "psr_1m_db", "psr_worst_db", "mp1_20ma_ma", "mp1_20ma_1p75v_ma"],
 }
 CROSSING_BENCHES = list(LOOP_FIGURES) + list(BLOCK_FIGURES)
 
@@ -59,6 +60,8 @@ MISMATCH_FIGURES = {
     ],
     "startup": [("settle_us", "greatest"), ("peak_v", "greatest")],
 }
+# The margin near the switchover is least at ff_hot, so the stability bench's samples run there too.
+MISMATCH_RUNS = [("stability", "tt"), ("startup", "tt"), ("stability", "ff_hot")]
 
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 RunError = PageError
@@ -163,7 +166,8 @@ def crossing_section(corners, own, rows_config, failures, misses):
     lines += [
         "",
         f"The run is `make crossings` on commit {commit}, which runs `{command}` for every bench and corner, "
-        "on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.",
+        "with the core as its extracted layout (capacitance only) and the other blocks as schematics with the wire-load "
+        "estimates that they hold at that commit. The tt column is there for comparison.",
         "",
     ]
 
@@ -198,7 +202,7 @@ def crossing_section(corners, own, rows_config, failures, misses):
                 out.append([bench, name] + cells)
         return table(["Bench", "Figure"] + names, out)
 
-    lines += ["", "### Stability and start-up figures with no row", ""]
+    lines += ["", "### Stability, supply rejection and start-up figures with no row", ""]
     lines += ["A figure printed more than once (settle_us and peak_v for each start-up case) is given as its range.", ""]
     lines += figure_table(LOOP_FIGURES)
     lines += ["", "### Block benches", ""]
@@ -208,24 +212,25 @@ def crossing_section(corners, own, rows_config, failures, misses):
 
 def mismatch_section(rows_config, failures, misses):
     about_names = {row["about"]: row["name"] for row in rows_config if "about" in row}
-    lines = ["## Mismatch at tt", ""]
+    lines = ["## Mismatch", ""]
     if not (ROOT / MISMATCH / "commit").exists():
         return lines + ["No mismatch run is in build/mismatch, so this section is empty. `make mismatch` makes one.", ""]
     commit, command = read_run_info(ROOT / MISMATCH)
 
     stats, rows, seeds = [], [], set()
-    for bench, wanted in MISMATCH_FIGURES.items():
-        out = ROOT / MISMATCH / bench
+    for bench, corner in MISMATCH_RUNS:
+        wanted = MISMATCH_FIGURES[bench]
+        out = ROOT / MISMATCH / corner / bench
         count = mismatch_samples(rows_config, bench)
         try:
-            status = read_status(ROOT / MISMATCH / "logs" / f"{bench}.status")
+            status = read_status(ROOT / MISMATCH / "logs" / f"{corner}.{bench}.status")
             run_rows = read_rows(out, about_names)
             check_run(status, run_rows)
             names = [name for name, _ in wanted]
-            nominal = read_figures(out / "spec" / bench / "tt", names)
+            nominal = read_figures(out / "spec" / bench / corner, names)
             samples = []
             for index in range(1, count + 1):
-                folder = out / "spec" / bench / f"tt_sample_{index}"
+                folder = out / "spec" / bench / f"{corner}_sample_{index}"
                 samples.append(read_figures(folder, names))
                 seeds.update(int(seed) for seed in SEED_LINE.findall(read_text(folder / "run.sp")))
             for name, end in wanted:
@@ -233,29 +238,30 @@ def mismatch_section(rows_config, failures, misses):
                 worst = [pick(sample[name]) for sample in samples]
                 mean = statistics.fmean(worst)
                 sigma = statistics.stdev(worst) if len(worst) > 1 else 0.0
-                stats.append([bench, f"{name} ({end})", number(pick(nominal[name])), number(mean), number(3 * sigma),
+                stats.append([bench, corner, f"{name} ({end})", number(pick(nominal[name])), number(mean), number(3 * sigma),
                               number(min(worst)), number(max(worst))])
             for row in run_rows:
                 rows.append([row["name"], f"{row['Limit']} {row['Unit']}", row["Worst"], row["Where"], row["Status"]])
                 if row["Status"].startswith("missed"):
                     misses.append(f"{row['name']} at {row['Where']}: {row['Worst']} {row['Unit']} ({row['Limit']})")
         except RunError as error:
-            failures.append(f"{bench} mismatch: {error}")
+            failures.append(f"{bench} mismatch at {corner}: {error}")
 
-    counts = sorted({mismatch_samples(rows_config, bench) for bench in MISMATCH_FIGURES})
+    counts = sorted({mismatch_samples(rows_config, bench) for bench, _ in MISMATCH_RUNS})
     seed_words = f"seeds {min(seeds)} to {max(seeds)}" if seeds else "seeds unread"
+    runs = ", ".join(f"{bench} at {corner}" for bench, corner in MISMATCH_RUNS)
     lines += [
-        f"The run is `make mismatch` on commit {commit}, which runs `{command}` for each bench. "
-        f"It draws {' and '.join(map(str, counts))} mismatch samples ({seed_words}) on the schematic, "
-        "and runs the nominal tt deck once more.",
+        f"The run is `make mismatch` on commit {commit}, which runs `{command}` for {runs}. "
+        f"It draws {' and '.join(map(str, counts))} mismatch samples ({seed_words}) with the core as its extracted layout, "
+        "and runs the nominal deck once more.",
         "",
         "A figure printed more than once in a run (pm_switch_deg at each load around the switchover, "
         "settle_us and peak_v for each start-up case) counts at its worse end, as named beside it. "
         "The statistics are over the samples, and 3 sigma is three standard deviations of the samples.",
         "",
     ]
-    lines += table(["Bench", "Figure", "Nominal", "Mean", "3 sigma", "Least", "Greatest"], stats)
-    lines += ["", "Rows as signoff sim judged them in the same run:", ""]
+    lines += table(["Bench", "Corner", "Figure", "Nominal", "Mean", "3 sigma", "Least", "Greatest"], stats)
+    lines += ["", "Rows as signoff sim judged them in the same runs:", ""]
     lines += table(["Row", "Limit", "Worst", "Where", "Status"], rows)
     return lines + [""]
 
@@ -271,8 +277,9 @@ def write(args):
         "The locked corners pair slow devices with cold, low supply and high resistance and capacitance, "
         "and fast devices with hot, high supply and low resistance and capacitance. "
         "The crossing corners break those pairings within the specification's ranges, and each block bench, "
-        "the stability bench and the start-up bench run once at each of them. "
-        "The mismatch run repeats the stability and start-up benches over fixed-seed samples at tt. "
+        "the stability, supply-rejection and start-up benches run once at each of them. "
+        "The mismatch run repeats the stability and start-up benches over fixed-seed samples at tt, "
+        "and the stability bench at ff_hot. "
         "Neither run is part of CI. This page is written by crossings/table.py from the run folders.",
         "",
     ]
@@ -303,7 +310,7 @@ def list_runs(args):
     elif args.what == "benches":
         print(" ".join(CROSSING_BENCHES))
     else:
-        print(" ".join(MISMATCH_FIGURES))
+        print(" ".join(f"{bench}@{corner}" for bench, corner in MISMATCH_RUNS))
     return 0
 
 
