@@ -99,7 +99,8 @@ test: layout | tools
 # Crossing corners and mismatch, outside CI
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # A missed row is a result, so it is written to the table and does not fail the target.
-crossings: layout | tools
+# Both read the core's GDS as make layout left it, so they can run beside make datasheet.
+crossings: | tools
 	@$(call start_runs,build/crossings,BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH)
 	corners=$$($(TABLE) list corners)
 	benches=$$($(TABLE) list benches)
@@ -113,7 +114,7 @@ crossings: layout | tools
 	done
 	$(TABLE) write
 
-mismatch: layout | tools
+mismatch: | tools
 	@$(call start_runs,build/mismatch,BENCH --corner CORNER -j $(JOBS) --out build/mismatch/CORNER/BENCH)
 	runs=$$($(TABLE) list mismatch)
 	for run in $$runs; do
