@@ -150,3 +150,29 @@ The drawn core is out of date after these changes. Its extraction in the sign-of
 | mustep_ea | XRcn, XRrdn under XMcn and XMrdn | res_high_po, w = 0.35 um, l = 68 um |
 
 No transistor size changed. The sources of XMb, XMbn1, XM3, XM4, XMcn, XMpn, XMthr, XMvn and XMrdn move from vss to their resistors. The mirror pairs XM3 and XM4 and their resistors XR3 and XR4 must be matched as the sinks are now.
+
+## Supply rejection over the ranges
+
+The row was met at the three locked corners, but the README said 'at every corner', which was wider than the runs. With the psr bench at the crossing corners (`signoff sim crossings/mustep_crossings.toml psr --corner C --samples 0 -j 1`, schematic core, commit 2782365 with the bench added to that configuration), psr_1m_db reads:
+
+| Corner | psr_1m_db | psr_10k_db |
+|---|---|---|
+| ss_cold_nominal_rc | 26.1 | 49.7 |
+| ff_hot_low_supply (ff, 105 C, 1.75 V) | 10.7 | 32.4 |
+| ss_cold_low_rc | 22.7 | 49.8 |
+| ff_hot_high_rc | 21.7 | 55.2 |
+| ss_hot_high_supply (ss, 105 C, 1.95 V) | 19.5 | 63.6 |
+
+So the row holds at tt, ss_cold and ff_hot and at two of the five crossing corners, and is missed hot at either end of the supply. It stays a stretch row. The extracted figures at the crossing corners are on the page Crossing corners and mismatch.
+
+### Supply rejection, attempt 2: feed-forward that follows Mp2's headroom (not kept)
+
+At low supply Mp2 sits deeper in triode, so its drain conductance per unit of gm rises and the cancellation needs more feed-forward. A MOS capacitor from ithr to vout grows as the headroom falls, because its gate sits about one source-gate voltage below vin and its body at vout, so it moves toward inversion as vin minus vout shrinks. Change: a pfet_01v8 of L = 4 um with its gate on ithr and drain, source and well on vout, beside XCff, in a scratch copy of the sense block.
+
+| W of the MOS capacitor | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_hot_high_supply |
+|---|---|---|---|---|---|
+| none | 40.8 | 29.7 | 23.5 | 10.7 | 19.5 |
+| 5 um | 38.4 | 30.5 | 23.2 | 10.7 | 19.3 |
+| 20 um | 33.9 | 32.8 | 22.4 | 10.8 | 18.9 |
+
+The worst corner did not move. A sweep of XCff alone at ff_hot_low_supply showed why: 8.7 dB at 0.75 pF, 10.7 dB at 1.5 pF, 11.5 dB at 3 pF and 11.5 dB at 5 pF (and 27.0, 19.5, 16.9 and 15.9 dB at ss_hot_high_supply). The rejection saturates near 11.5 dB there however strong the feed-forward is, so at ff, 105 C, 1.75 V what is left does not pass through Mp2's gate. Mp1 carries its largest current there (mp1_20ma_1p75v_ma of the psr bench, 1.69 mA on the schematic at ff_hot), and its drain conductance and the error amplifier's own supply gain are the likely paths. We did not analyse them further, and the capacitor was not kept.
