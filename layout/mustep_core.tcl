@@ -6,7 +6,9 @@ cellname delete mustep_core
 load mustep_core -silent
 box values 0 0 0 0
 
+# MUSTEP_CORE_GDS sends a trial cut elsewhere, since other runs read the shared GDS
 set gds_out build/gds/mustep_core.gds
+if {[info exists env(MUSTEP_CORE_GDS)]} {set gds_out $env(MUSTEP_CORE_GDS)}
 
 # Geometry helpers
 proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
@@ -75,17 +77,26 @@ proc extent {type w l nf} {
 }
 
 # Pins: a place on a device where a met3 vertical can land
-# kind m2 (strip), m1 (strap or bar), m3 or m4 (capacitor plates)
+# kind m2 (strip), m1 (strap or bar), m3 or m4 (capacitor plates). Width and height give
+# the vertical's width and its via's height there.
 set pins {}
-proc pin {group net kind x0 x1 y side} {
+proc pin {group net kind x0 x1 y side {width 0.4} {height 0.4}} {
     global pins
-    lappend pins [list $group $net $kind $x0 $x1 $y $side]
+    lappend pins [list $group $net $kind $x0 $x1 $y $side $width $height]
 }
+
+# Mp1's supply path, sized for 2.5 mA at 105 C: met2 strips on the device, met3 verticals
+# and met2 tracks
+set supply_vertical 1.2
+set supply_track 4.5
 
 # Wiring of one transistor strip
 # cols: net of each diffusion column; gates: net of each finger, "-" for a dummy,
 # whose gate goes to the end column beside it. The row side is where the channel lies.
-proc wire_mos {name cols gates side bulk {copies {}}} {
+# wide: net -> {verticals near far}, a supply strip from near to far off the centre line
+# (positive away from the channel) with that many verticals of the supply width
+proc wire_mos {name cols gates side bulk {wide {}}} {
+    global supply_vertical
     set nf [d $name nf]
     set w [d $name w]
     set l [d $name l]
@@ -107,10 +118,35 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
             lappend stacked $n
         }
     }
-    set count [llength $stacked]
     # strips run over every column between the end stubs
     set first [expr {[lindex $cols 0] in $ends ? 1 : 0}]
     set last [expr {[lindex $cols end] in $ends ? $nf - 1 : $nf}]
+    set x0 [expr {[col_x $name $first] - 0.16}]
+    set x1 [expr {[col_x $name $last] + 0.16}]
+    foreach n [dict keys $wide] {
+        lassign [dict get $wide $n] copy near far
+        set lo [expr {min($y + $sgn * $near, $y + $sgn * $far)}]
+        set hi [expr {max($y + $sgn * $near, $y + $sgn * $far)}]
+        # via1 down the column's met1, which stops at the diffusion edge
+        set va [expr {max($lo + 0.05, $y - $hw + 0.05)}]
+        set vb [expr {min($hi - 0.05, $y + $hw - 0.05)}]
+        foreach i [lsearch -all -exact $cols $n] {
+            set cx [col_x $name $i]
+            rect via1 [expr {$cx - 0.16}] $va [expr {$cx + 0.16}] $vb
+        }
+        rect m2 $x0 $lo $x1 $hi
+        set span [expr {($x1 - $x0) / $copy}]
+        set half [expr {$supply_vertical / 2.0}]
+        for {set c 0} {$c < $copy} {incr c} {
+            set a [expr {$x0 + $c * $span + $half}]
+            set b [expr {$x0 + ($c + 1) * $span - $half}]
+            pin "$name/$n/$c" $n m2 $a $b [expr {($lo + $hi) / 2.0}] $side $supply_vertical [expr {$hi - $lo}]
+        }
+    }
+    set narrow {}
+    foreach n $stacked {if {![dict exists $wide $n]} {lappend narrow $n}}
+    set stacked $narrow
+    set count [llength $stacked]
     set room [expr {$hw - 0.25}]
     if {$count > 1} {
         set step [expr {2.0 * $room / ($count - 1)}]
@@ -126,17 +162,11 @@ proc wire_mos {name cols gates side bulk {copies {}}} {
         foreach i [lsearch -all -exact $cols $n] {
             via12 [col_x $name $i] $sy
         }
-        set x0 [expr {[col_x $name $first] - 0.16}]
-        set x1 [expr {[col_x $name $last] + 0.16}]
         rect m2 $x0 [expr {$sy - 0.16}] $x1 [expr {$sy + 0.16}]
-        set copy [expr {[dict exists $copies $n] ? [dict get $copies $n] : 1}]
-        set span [expr {($x1 - $x0) / $copy}]
-        for {set c 0} {$c < $copy} {incr c} {
-            set a [expr {$x0 + $c * $span + 0.2}]
-            set b [expr {$x0 + ($c + 1) * $span - 0.2}]
-            if {$b < $a} {set a [expr {($x0 + $x1) / 2.0}]; set b $a}
-            pin "$name/$n/$c" $n m2 $a $b $sy $side
-        }
+        set a [expr {$x0 + 0.2}]
+        set b [expr {$x1 - 0.2}]
+        if {$b < $a} {set a [expr {($x0 + $x1) / 2.0}]; set b $a}
+        pin "$name/$n/0" $n m2 $a $b $sy $side
         incr k
     }
     foreach n $ends {
@@ -268,10 +298,9 @@ proc single {name type w l base side s g dn b} {
 }
 
 # Channel tracks, one per net
-set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias enb ncas notready ready isense fa fb da
-    ithr pcas pbias vcas g1 g2 en tail vfb vrefs pa pb sense vsense vin vout}
-# vin and vout carry Mp1's current, up to 1.4 mA at full load
-set track_width [dict create vin 1.2 vout 1.2]
+set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias en enb enh ncas notready ready isense fa fb
+    da ithr pcas pbias vcas g1 g2 tail vfb vrefs pa pb sense vsense vin vout}
+set track_width [dict create vin $supply_track vout $supply_track]
 set track_pos [dict create]
 set top 0.0
 foreach net $tracks {
@@ -301,14 +330,17 @@ set x [abut ms p 4 0.35 26]
 mos mp1r p 4 0.35 26 $x [d mp1l y]
 join_bars mp1l ms
 join_bars ms mp1r
+# vout on the channel side and vin beyond it, with a gap between them for Ms's stubs.
+# The vout strip stops at -1.95, which keeps it 0.17 um clear of the g1 via pads.
+set mp1_strips {vin {2 0.35 2.9} vout {2 -1.95 -0.35}}
 set cols {vin}
 for {set i 1} {$i <= 26} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
-wire_mos mp1l $cols [concat - [lrepeat 25 g1]] above vin {vin 3 vout 3}
+wire_mos mp1l $cols [concat - [lrepeat 25 g1]] above vin $mp1_strips
 wire_mos ms {vin sense} {g1} above ""
 set cols {}
 for {set i 0} {$i <= 25} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
 lappend cols vin
-wire_mos mp1r $cols [concat [lrepeat 25 g1] -] above vin {vin 3 vout 3}
+wire_mos mp1r $cols [concat [lrepeat 25 g1] -] above vin $mp1_strips
 set cursor [expr {[d mp1r x] + [d mp1r hx] + $gap}]
 
 put xmsc p 5 0.25 4 $base_b above
@@ -346,18 +378,18 @@ lappend cols ithr
 put xmt p 1 1 19 $base_b above
 wire_mos xmt $cols [lrepeat 19 ithr] above vin
 single xmd p 0.5 0.15 $base_b above vin g2 g2 vin
-single xmoffs p 1 0.15 $base_b above vin en g2 vin
+single xmoffs p 1 0.15 $base_b above vin enh g2 vin
 
 # Row A, PMOS: mirror load, cascodes, bias and wake-up devices
 set base_a [expr {$base_b + 2 * [lindex [extent p 11 0.25 11] 1] + 3.0}]
 # small devices over Mp1, the mirror load over the input pair, the rest over the threshold source
-set gap 3.6
+# 4.4 um apart: their verticals pass down over Mp1, and each gap leaves a supply vertical room
+set gap 4.4
 row_start 0
-single xminvp p 0.42 0.15 $base_a above vin en enb vin
-single xmoffe p 1 0.15 $base_a above vin en g1 vin
+single xmoffe p 1 0.15 $base_a above vin enh g1 vin
 single xmhold p 1 0.15 $base_a above vin ready g1 vin
 single xmrip p 0.42 0.15 $base_a above vin notready ready vin
-single xmrdr p 0.42 0.15 $base_a above vin en notready vin
+single xmrdr p 0.42 0.15 $base_a above vin enh notready vin
 single xmvc p 0.5 0.25 $base_a above vsense vcas vcas vin
 # mirror load, ABBAAB
 set pair_mid [expr {([d xa1 x] - [d xa1 hx] + [d xa2 x] + [d xa2 hx]) / 2.0}]
@@ -375,6 +407,9 @@ put xm9 p 5 0.5 4 $base_a above
 wire_mos xm9 {pa da pa da pa} [lrepeat 4 pcas] above vin
 put xm10 p 5 0.5 4 $base_a above
 wire_mos xm10 {pb g1 pb g1 pb} [lrepeat 4 pcas] above vin
+# the enable buffer sits past the end, since Mp1's supply verticals leave little room over it
+single xmenp1 p 0.42 1 $base_a above vin en enb vin
+single xmenp2 p 0.84 0.15 $base_a above vin enb enh vin
 
 # Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror
 set gap 8.0
@@ -455,7 +490,8 @@ single xmvn n 1 4 $base_d below svn ibias vcas vss
 single xmcn n 0.42 8 $base_d below scn ncas ncas vss
 single xmrdn n 0.42 8 $base_d below srdn ncas notready vss
 single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
-single xminvn n 0.42 0.15 $base_d below vss en enb vss
+single xmenn1 n 1 0.15 $base_d below vss en enb vss
+single xmenn2 n 0.42 0.15 $base_d below vss enb enh vss
 single xmrin n 0.42 0.15 $base_d below vss notready ready vss
 # the ncas pair fits beside the devices it serves
 set base_e [expr {$base_d - 0.5}]
@@ -507,15 +543,33 @@ mim xcnc 22 ncas vss
 
 # Routing: each pin group gets a met3 vertical to its track
 set verticals {}
-proc clash {x y0 y1 net} {
+# verticals that a new one at x would come too close to
+proc blockers {x width y0 y1 net} {
     global verticals
+    set hit {}
+    set i 0
     foreach v $verticals {
-        lassign $v vx vy0 vy1 - vnet
+        lassign $v vx vwidth vy0 vy1 - vnet
+        set xgap [expr {abs($vx - $x) - ($width + $vwidth) / 2.0}]
+        set ygap [expr {max($y0 - $vy1, $vy0 - $y1)}]
         # one net's verticals may only lie on one line
-        if {$vnet eq $net && abs($vx - $x) < 0.001} continue
-        if {abs($vx - $x) < 0.7 && $y0 < $vy1 + 0.4 && $y1 > $vy0 - 0.4} {return 1}
+        if {!($vnet eq $net && abs($vx - $x) < 0.001) && $xgap < 0.3 && $ygap < 0.3} {lappend hit $i}
+        incr i
     }
-    return 0
+    return $hit
+}
+
+# places in a range on the 5 nm grid, from the middle out
+proc positions {a b} {
+    set mid [expr {($a + $b) / 2.0}]
+    set xs {}
+    for {set k 0} {$k < 400} {incr k} {
+        set off [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+        if {abs($off) > ($b - $a) / 2.0 + 0.1} break
+        set x [grid [expr {$mid + $off}]]
+        if {$x >= $a - 1e-6 && $x <= $b + 1e-6} {lappend xs $x}
+    }
+    return $xs
 }
 
 set groups [dict create]
@@ -548,33 +602,61 @@ dict for {g plist} $groups {
 set groups [dict merge $groups $split]
 set order [lsort -real -index 0 $order]
 
-# Greedy placement of the verticals; a group that finds no room goes first on the next pass
+# Width of a group's vertical and the span of met3 it needs, from its vias and its track
+proc reach {g} {
+    global groups track_width
+    set plist [dict get $groups $g]
+    set net [lindex $plist 0 1]
+    set ty [track_y $net]
+    set th [expr {[dict get $track_width $net] / 2.0}]
+    set width 0.4
+    set y0 [expr {$ty - $th}]
+    set y1 [expr {$ty + $th}]
+    foreach p $plist {
+        lassign $p - - - - - py - pw ph
+        set width [expr {max($width, $pw)}]
+        set y0 [expr {min($y0, $py - $ph / 2.0)}]
+        set y1 [expr {max($y1, $py + $ph / 2.0)}]
+    }
+    return [list $net $width $y0 $y1]
+}
+
+# Greedy placement of the verticals. Where one placed vertical is in the way, it may move
+# aside within its own range. A group that still finds no room goes first on the next pass.
 proc allocate {order} {
-    global groups verticals
+    global verticals
     set verticals {}
-    set placed {}
     foreach item $order {
         lassign $item - g a b
-        set plist [dict get $groups $g]
-        set net [lindex $plist 0 1]
-        set ys [list [track_y $net]]
-        foreach p $plist {lappend ys [lindex $p 5]}
-        set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
-        set mid [expr {($a + $b) / 2.0}]
+        lassign [reach $g] net width y0 y1
         set found ""
-        for {set k 0} {$k < 400} {incr k} {
-            set off [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
-            if {abs($off) > ($b - $a) / 2.0 + 0.1} break
-            set x [grid [expr {$mid + $off}]]
-            if {$x < $a - 1e-6 || $x > $b + 1e-6} continue
-            if {![clash $x $y0 $y1 $net]} {set found $x; break}
+        foreach x [positions $a $b] {
+            if {[llength [blockers $x $width $y0 $y1 $net]] == 0} {set found $x; break}
         }
-        if {$found eq ""} {return [list fail $item]}
-        lappend verticals [list $found $y0 $y1 $g $net]
-        lappend placed [list $g $found $y0 $y1]
+        if {$found eq ""} {
+            set saved $verticals
+            foreach x [positions $a $b] {
+                set hit [blockers $x $width $y0 $y1 $net]
+                if {[llength $hit] != 1} continue
+                lassign [lindex $verticals $hit] - bwidth by0 by1 bg bnet ba bb
+                set verticals [lreplace $verticals $hit $hit]
+                lappend verticals [list $x $width $y0 $y1 $g $net $a $b]
+                foreach bx [positions $ba $bb] {
+                    if {[llength [blockers $bx $bwidth $by0 $by1 $bnet]] == 0} {
+                        lappend verticals [list $bx $bwidth $by0 $by1 $bg $bnet $ba $bb]
+                        set found $x
+                        break
+                    }
+                }
+                if {$found ne ""} break
+                set verticals $saved
+            }
+            if {$found ne ""} continue
+            return [list fail $item]
+        }
+        lappend verticals [list $found $width $y0 $y1 $g $net $a $b]
     }
-    return [list ok $placed]
+    return [list ok $verticals]
 }
 
 for {set pass 0} {$pass < 50} {incr pass} {
@@ -584,37 +666,36 @@ for {set pass 0} {$pass < 50} {incr pass} {
 }
 if {$status ne "ok"} {error "no room for a vertical of [lindex $result 1]"}
 
+# Verticals, their vias, and the tracks from end to end
 set track_ends [dict create]
-foreach item $result {
-    lassign $item g x y0 y1
-    set plist [dict get $groups $g]
-    set net [lindex $plist 0 1]
+foreach v $result {
+    lassign $v x width y0 y1 g net
+    set h [expr {$width / 2.0}]
     set ty [track_y $net]
-    rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
-    via23 $x $ty
-    foreach p $plist {
-        lassign $p - - kind - - py
+    set th [expr {[dict get $track_width $net] / 2.0}]
+    rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+    rect via2 [expr {$x - $h}] [expr {$ty - $th}] [expr {$x + $h}] [expr {$ty + $th}]
+    foreach p [dict get $groups $g] {
+        lassign $p - - kind - - py - - ph
         switch $kind {
             m1 {via12 $x $py; via23 $x $py}
-            m2 {via23 $x $py}
+            m2 {rect via2 [expr {$x - $h}] [expr {$py - $ph / 2.0}] [expr {$x + $h}] [expr {$py + $ph / 2.0}]}
             m4 {via34 $x $py}
         }
     }
-    dict lappend track_ends $net $x
+    dict lappend track_ends $net [expr {$x - $h}] [expr {$x + $h}]
 }
 
 dict for {net xs} $track_ends {
     set ty [track_y $net]
-    set h [expr {[dict get $track_width $net] / 2.0}]
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $h}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $h}]
+    set th [expr {[dict get $track_width $net] / 2.0}]
+    rect m2 [tcl::mathfunc::min {*}$xs] [expr {$ty - $th}] [tcl::mathfunc::max {*}$xs] [expr {$ty + $th}]
 }
 
 # Ports on the tracks, in the schematic's order
 set n 1
-foreach port {vin vss en vrefs vfb vsense vout g2 ibias} {
-    set xs [dict get $track_ends $port]
-    set x [tcl::mathfunc::min {*}$xs]
+foreach port {vin vss en vrefs vfb vsense vout g2 ibias enh enb} {
+    set x [expr {[tcl::mathfunc::min {*}[dict get $track_ends $port]] + 0.2}]
     set ty [track_y $port]
     box values [format %.3fum [grid [expr {$x - 0.2}]]] [format %.3fum [grid [expr {$ty - 0.2}]]] \
         [format %.3fum [grid [expr {$x + 0.2}]]] [format %.3fum [grid [expr {$ty + 0.2}]]]

@@ -77,3 +77,38 @@ Extracted figures of the regulator with this core, from `signoff sim signoff/mus
 | dropout (mV) | at most 200 | | 182.0 | |
 
 Both stretch rows are met on the extracted core at every corner, and so is every binding row that was run. The noise at ff_hot is 4.5% under its limit, a little more margin than on the schematic, and supply rejection at 1 MHz is 0.9 to 6 dB below the schematic figures, with 1.8 dB left at ff_hot. The undershoot at ss_cold is 12 mV above the schematic's. Note that the iq, loadsweep and loadsteps benches and the mismatch rows were not run on this core.
+
+## Supply path sized to a current-density rule
+
+The review of the drawn core (design review, section 'Review of the drawn core', finding 13) found Mp1's supply and output tracks too thin for its current. At ff, 105 C, 1.75 V and 20 mA of load Mp1 carries 1.75 mA. We draw for 2.5 mA through the whole device, which leaves room for mismatch and margin, so each half of 25 fingers carries 1.25 mA and each finger 50 uA. A diffusion column between two working fingers carries 100 uA, a column with one working finger beside it carries 50 uA, and the outer column beside the dummy carries nothing.
+
+The limits come from the technology LEF of the kit's sky130_fd_sc_hd library (nominal corner), from the DC average current density entry in each layer's definition. They hold at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, 0.36 mA a cut for mcon, 0.29 mA for via1 and 0.48 mA for via2 and via3. Black's equation with an activation energy of 0.9 eV gives 3.1 times less lifetime at 105 C than at 90 C for the same current. We put that whole factor on the current density, which is the cautious reading, and round it up to 4. That gives 0.70 mA/um for met1 and met2 and 1.7 mA/um for met3 and met4, and we use the lower figures usually quoted for this kit, 0.65 and 1.5 mA/um. The cuts take the LEF's figures over 4: 0.09 mA for mcon, 0.07 mA for via1 (0.0725 rounded down) and 0.12 mA for via2.
+
+The LEF has no entry for li1. We take met1's figure scaled by the two thicknesses in the same LEF (0.10 um against 0.35 um), which gives 0.19 mA/um. The li of a column hardly carries current anyway. The generator puts 11 licons and 11 mcons down each 4 um column at nearly the same places (0.34 and 0.36 um pitch), so each licon's current goes straight up to its own mcon and the li carries at most one cut's share.
+
+Each half of Mp1 has a vout strip on the channel side (1.6 um of met2, from 0.35 to 1.95 um below the centre line) and a vin strip beyond it (2.55 um, from 0.35 to 2.9 um above), with via1 down the met1 of every column in its own strip. Ms's two stubs pass through the gap between the strips. Each strip reaches its track through two met3 verticals 1.2 um wide, and the vin and vout tracks are 4.5 um of met2 from end to end.
+
+| Part | Layer | Width or cuts | Largest current | Density | Limit | Share |
+|---|---|---|---|---|---|---|
+| Column li | li1 | 0.17 um | 9.1 uA | 0.054 mA/um | 0.19 mA/um | 29% |
+| Column mcon | mcon | 11 cuts | 100 uA, 9.9 uA a cut | 9.9 uA a cut | 90 uA | 11% |
+| Column met1 | met1 | 0.23 um | 64 uA | 0.28 mA/um | 0.65 mA/um | 43% |
+| vout column via1 | via1 | 4 cuts | 100 uA, 27 uA a cut | 27 uA a cut | 70 uA | 39% |
+| vin column via1 | via1 | 5 cuts | 100 uA, 23 uA a cut | 23 uA a cut | 70 uA | 33% |
+| vout strip | met2 | 1.6 um | 0.65 mA | 0.41 mA/um | 0.65 mA/um | 63% |
+| vin strip | met2 | 2.55 um | 0.56 mA | 0.22 mA/um | 0.65 mA/um | 34% |
+| vout strip to vertical | via2 | 12 cuts | 0.85 mA | 71 uA a cut | 120 uA | 59% |
+| vin strip to vertical | via2 | 18 cuts | 0.81 mA | 45 uA a cut | 120 uA | 37% |
+| Vertical | met3 | 1.2 um | 0.85 mA | 0.71 mA/um | 1.5 mA/um | 47% |
+| Vertical to track | via2 | 33 cuts | 0.85 mA | 26 uA a cut | 120 uA | 22% |
+| vin and vout tracks | met2 | 4.5 um | 2.5 mA | 0.56 mA/um | 0.65 mA/um | 86% |
+
+The column figures come from a resistor network of one column (li, mcon, met1 and via1 with the LEF's sheet and cut resistances) with the 100 uA spread evenly over the licons. The strip, vertical and track figures come from a network of the drawn strips, verticals and tracks, solved with the port at the left end of the track, where it is drawn, and again at the right end, since the top level may join the tracks at either. The two verticals of a half then carry 0.40 to 0.85 mA against the 0.63 mA of an even split, because the vertical nearer the port takes more. A vertical alone would carry its whole half at 1.04 mA/um of met3 and 0.10 mA a cut, so no split can take it past the rule. At the drawn ports the drop from Mp1's strips to the pin is 1.4 mV on vout and 1.8 mV on vin at 2.5 mA.
+
+The first cut failed met2 spacing in both tools (m2.2 in KLayout), because the vout strip ran to 2.0 um below the centre line and came 0.12 um from the met2 of the via stacks on Mp1's g1 strap. It now stops at 1.95 um. The allocator then found no room for the wide verticals under the wake-up devices of row A, whose own verticals pass down over Mp1 1.4 um apart. Those devices now sit 4.4 um apart instead of 3.6 um, and the allocator checks spacing for verticals of any width and lets one vertical that is in the way move aside within its range.
+
+## Enable buffer
+
+The EA's enable inverter became a two-stage buffer from vin. XMenp1 (0.42/1) and XMenn1 (1/0.15) make enb from en, and XMenp2 (0.84/0.15) and XMenn2 (0.42/0.15) make enh from enb. The PMOS switches XMoff on g1, XMrdr and XMoff on g2 take enh, and XMboff keeps enb. The two PMOS sit at the right end of row A, clear of Mp1's verticals, and the two NMOS take the inverter's place in row D. enh gets a channel track, and enh and enb are the core's last two ports, as in the schematic.
+
+The core is 235.8 x 130.7 um (30,825 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2`, SIGNOFF PASS, with the planted fault on Ms's drain caught by LVS). The wide tracks and the enh track add 7.3 um of channel height. The core_vout row read 1.5006 V at tt, 1.5008 V at ss_cold and 1.4977 V at ff_hot in that run. The regulator's benches were not run on this core.
