@@ -17,6 +17,7 @@ from mustep.loopgain import (  # noqa: E402
     decay_ratio,
     equivalent_phase_margin,
     loop_gain,
+    nyquist,
     read_wrdata,
 )
 
@@ -40,20 +41,34 @@ def measure(folder, tag):
     freq, tv_re, tv_im, ti_re, ti_im = read_wrdata(
         folder / f"loop_{tag}.txt", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"]
     )
-    ugf, pm_break = crossover(freq, loop_gain(tv_re + 1j * tv_im, ti_re + 1j * ti_im))
+    T = loop_gain(tv_re + 1j * tv_im, ti_re + 1j * ti_im)
+    ugf, pm_break = crossover(freq, T)
+
+    # Near the switchover the return ratio has right-half-plane poles, and the
+    # crossover phase alone proves nothing. The Nyquist count settles stability,
+    # and the least-damped closed-loop pole gives a margin that holds either way.
+    loop = nyquist(freq, T)
+    pm_poles = equivalent_phase_margin(loop.least_damping)
 
     time, vout = read_wrdata(folder / f"kick_{tag}.txt", ["time", "vout"])
     decay = decay_ratio(time, vout)
     pm_ring = equivalent_phase_margin(damping_from_decay(decay))
 
-    # The break can read a fast crossover while a slower loop rings, so the lower one counts.
+    # The break can read a fast crossover while a slower loop rings, so the lowest reading counts.
     figures = [
         (f"pm_break_{tag}_deg", pm_break),
         (f"ugf_{tag}_mhz", ugf / 1e6),
+        (f"rhp_open_{tag}", loop.open_rhp),
+        (f"encircle_{tag}", loop.encirclements),
+        (f"rhp_closed_{tag}", loop.closed_rhp),
+        (f"pm_poles_{tag}_deg", pm_poles),
         (f"decay_{tag}", decay),
         (f"pm_ring_{tag}_deg", pm_ring),
-        (ROW_NAMES[tag], min(pm_break, pm_ring)),
     ]
+    if math.isfinite(loop.gain_down_db):
+        figures.append((f"gain_down_{tag}_db", loop.gain_down_db))
+    figures.append((ROW_NAMES[tag], min(pm_break, pm_poles, pm_ring)))
+
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}")

@@ -12,11 +12,14 @@ sys.path.insert(0, str(ROOT))
 
 from mustep.loopgain import (  # noqa: E402
     MeasurementError,
+    RationalFit,
     crossover,
     damping_from_decay,
     decay_ratio,
     equivalent_phase_margin,
+    fit_loop,
     loop_gain,
+    nyquist,
     read_wrdata,
 )
 
@@ -58,6 +61,38 @@ def thevenin_injection(freq, gain, poles_hz):
     return A + Zo / Zi, (A + 1) * Zi / Zo, A * Zi / (Zi + Zo)
 
 
+def injection_of(T):
+    """Injection ratios of the Thevenin loop above whose loop gain is T."""
+    s = 2j * np.pi * FREQ
+    Zo, Zi = 1e3 + s * 1e-6, 1 / (1 / 10e3 + s * 10e-12)
+    A = T * (Zi + Zo) / Zi
+    return A + Zo / Zi, (A + 1) * Zi / Zo
+
+
+# designed loops
+# T = (C - D)/D has its open-loop poles at the roots of D and its closed-loop
+# poles at the roots of C, so every count is known before the fit.
+
+def polynomial(roots_hz=(), pairs=()):
+    """Monic in s, a root at 2 pi f for each f (negative on the left half-plane), and pairs (f, zeta)."""
+    roots = [2 * np.pi * f for f in roots_hz]
+    for f, zeta in pairs:
+        w = 2 * np.pi * f
+        roots += [w * complex(-zeta, math.sqrt(1 - zeta**2)), w * complex(-zeta, -math.sqrt(1 - zeta**2))]
+    return np.poly(roots).real
+
+
+def designed_loop(open_poly, closed_poly, freq=FREQ):
+    s = 2j * np.pi * np.asarray(freq)
+    return np.polyval(np.polysub(closed_poly, open_poly), s) / np.polyval(open_poly, s)
+
+
+# two open-loop poles on the right, closed-loop pair at 2 MHz with zeta 0.35
+CONDITIONAL = (polynomial([1e3, 3e3, -10e6]), polynomial([-20e6], [(2e6, 0.35)]))
+# two open-loop poles on the right and too little gain: a growing pair at 300 kHz, yet 97 deg at crossover
+HIDDEN_UNSTABLE = (polynomial([1e3, 3e3, -1e6]), polynomial([-10e6], [(300e3, -0.2)]))
+
+
 # synthetic kicks
 
 def kick_time(periods, period=100e-9):
@@ -93,6 +128,15 @@ def write_wrdata(path, names, columns):
     for row in zip(*columns):
         lines.append("".join(f"{value: .8e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_loop(folder, tag, T):
+    tv, ti = injection_of(T)
+    write_wrdata(
+        folder / f"loop_{tag}.txt",
+        ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"],
+        [FREQ, tv.real, tv.imag, ti.real, ti.imag],
+    )
 
 
 def write_load(folder, tag, poles_hz, kick):
@@ -253,6 +297,147 @@ def test_garbled_loop_fails():
         crossover(FREQ[:-1], T)
 
 
+# Nyquist test
+
+def test_conditionally_stable_loop():
+    T = designed_loop(*CONDITIONAL)
+    loop = nyquist(FREQ, T)
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (2, 2, 0)
+    assert loop.least_damping == pytest.approx(0.35, abs=0.005)
+    assert equivalent_phase_margin(loop.least_damping) == pytest.approx(38.6, abs=0.5)
+
+    # the gain can fall to where T last crosses the negative real axis
+    dense = np.geomspace(10, 1e9, 400001)
+    exact = designed_loop(*CONDITIONAL, freq=dense)
+    crossing = np.flatnonzero((np.sign(exact.imag[:-1]) != np.sign(exact.imag[1:])) & (exact.real[:-1] < -1))
+    assert crossing.size == 1
+    assert loop.gain_down_db == pytest.approx(20 * math.log10(abs(exact[crossing[0]])), abs=0.05)
+
+
+def test_plain_stable_loop():
+    loop = nyquist(FREQ, designed_loop(polynomial([-1e3, -100e3, -10e6]), polynomial([-20e6], [(2e6, 0.35)])))
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (0, 0, 0)
+    assert loop.least_damping == pytest.approx(0.35, abs=0.005)
+    assert loop.gain_down_db == math.inf
+
+
+def test_loop_with_gain_left_at_high_frequency():
+    # a leading coefficient of 1.5 in C leaves T at 0.5 above the band, and the
+    # closed-loop poles are still the roots of C
+    open_poly = polynomial([-1e3, -100e3, -10e6])
+    loop = nyquist(FREQ, designed_loop(open_poly, 1.5 * polynomial([-20e6], [(2e6, 0.35)])))
+    assert loop.fit.d == pytest.approx(0.5, rel=1e-3)
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (0, 0, 0)
+    assert loop.least_damping == pytest.approx(0.35, abs=0.005)
+
+
+def test_one_right_half_plane_pole():
+    # T(0) = -(2 MHz)^2 / (1 kHz * 10 MHz) - 1 = -401: one turn, and 52.06 dB before it is lost
+    loop = nyquist(FREQ, designed_loop(polynomial([1e3, -10e6]), polynomial(pairs=[(2e6, 0.5)])))
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (1, 1, 0)
+    assert loop.gain_down_db == pytest.approx(20 * math.log10(401), abs=0.01)
+
+
+def test_unstable_loop_with_a_good_crossover():
+    T = designed_loop(*HIDDEN_UNSTABLE)
+    _, pm = crossover(FREQ, T)
+    assert pm > 90
+    loop = nyquist(FREQ, T)
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (2, 0, 2)
+    assert loop.least_damping == pytest.approx(-0.2, abs=0.005)
+    assert equivalent_phase_margin(loop.least_damping) < -20
+
+
+@pytest.mark.parametrize("pairs", [[(1e6, 0.3), (5e6, 0.6)], [(1e6, 0.6), (5e6, 0.3)]])
+def test_least_damped_pair_either_order(pairs):
+    open_poly = polynomial([1e3, 3e3, -10e6, -50e6])
+    loop = nyquist(FREQ, designed_loop(open_poly, polynomial(pairs=pairs)))
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (2, 2, 0)
+    assert loop.least_damping == pytest.approx(0.3, abs=0.005)
+
+
+def test_sharp_resonance_between_points():
+    # a pole pair at 300 kHz under a zero pair at 330 kHz, both with zeta 0.003,
+    # where the loop gain is near 70 dB: 1 + T turns by up to 158 deg from one
+    # point to the next, and the closed loop has a growing pair
+    zeros = polynomial(pairs=[(330e3, 0.003)])
+    poles = np.polymul(polynomial([-1e3, -20e6]), polynomial(pairs=[(300e3, 0.003)]))
+    numerator, denominator = 1e3 * zeros / zeros[-1], poles / poles[-1]
+    s = 2j * np.pi * FREQ
+    T = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert np.max(np.abs(np.angle((1 + T[1:]) / (1 + T[:-1])))) > math.radians(150)
+
+    growing = int(np.sum(np.roots(np.polyadd(denominator, numerator)).real > 0))
+    assert growing == 2
+    loop = nyquist(FREQ, T)
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (0, -2, growing)
+    assert loop.least_damping < 0
+
+
+def test_cancelled_pair_is_not_counted():
+    # an open-loop pole at +10 MHz cancelled by a zero 10 ppm away is no pole that the data can show
+    s = 2j * np.pi * FREQ
+    p = 2 * np.pi * 10e6
+    T = designed_loop(polynomial([-1e3, -100e3, -10e6]), polynomial([-20e6], [(2e6, 0.35)]))
+    loop = nyquist(FREQ, T * (s - p * (1 + 1e-5)) / (s - p))
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (0, 0, 0)
+
+
+def test_switchover_loop_from_the_bench():
+    freq, tv_re, tv_im, ti_re, ti_im = read_wrdata(
+        CASES / "loop_switchover.txt", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"]
+    )
+    loop = nyquist(freq, loop_gain(tv_re + 1j * tv_im, ti_re + 1j * ti_im))
+    assert (loop.open_rhp, loop.encirclements, loop.closed_rhp) == (2, 2, 0)
+    assert loop.fit.error <= 1e-3
+
+
+@pytest.mark.parametrize("extra", ["open", "closed"])
+def test_counts_that_disagree_fail(monkeypatch, extra):
+    # a right-half-plane pole that only one side of the criterion sees, in the band and above it
+    T = designed_loop(*CONDITIONAL)
+    method = "poles" if extra == "open" else "closed_loop_poles"
+    original = getattr(RationalFit, method)
+    for pole in (2 * np.pi * 3e6, 2 * np.pi * 3e9):
+        monkeypatch.setattr(RationalFit, method, lambda fit, pole=pole: np.append(original(fit), pole))
+        with pytest.raises(MeasurementError, match="right-half-plane"):
+            nyquist(FREQ, T)
+
+
+def test_noisy_loop_has_no_fit():
+    rng = np.random.default_rng(3)
+    noise = 1 + 0.01 * (rng.standard_normal(FREQ.size) + 1j * rng.standard_normal(FREQ.size))
+    with pytest.raises(MeasurementError, match="no rational fit"):
+        fit_loop(FREQ, designed_loop(*CONDITIONAL) * noise)
+
+
+def test_loop_through_minus_one_is_not_resolved():
+    # a closed-loop pair with zeta 1e-5 takes the plot within 4e-5 of -1, where no step size follows it
+    T = designed_loop(polynomial([-1e3, -100e3, -10e6]), polynomial([-20e6], [(2e6, 1e-5)]))
+    with pytest.raises(MeasurementError, match="unresolved"):
+        nyquist(FREQ, T)
+
+
+def test_nyquist_fails_on_garbled_loop():
+    T = designed_loop(*CONDITIONAL)
+    with pytest.raises(MeasurementError, match="NaN"):
+        nyquist(FREQ, np.where(FREQ == FREQ[60], np.nan, T))
+    with pytest.raises(MeasurementError, match="ascending"):
+        nyquist(FREQ[::-1], T)
+    with pytest.raises(MeasurementError, match="shape"):
+        nyquist(FREQ[:-1], T)
+    with pytest.raises(MeasurementError, match="zero"):
+        nyquist(FREQ, np.where(FREQ == FREQ[60], 0, T))
+
+
+def test_band_must_reach_dc_and_past_crossover():
+    # a pole at 3 Hz leaves 1 + T at -73 deg at 10 Hz, too far to guess the turns below
+    with pytest.raises(MeasurementError, match="DC value"):
+        nyquist(FREQ, poles_loop(FREQ, 1000, [3]))
+    with pytest.raises(MeasurementError, match="above unity"):
+        nyquist(FREQ, poles_loop(FREQ, 1e9, [1e3]))
+
+
 # ring-down
 
 @pytest.mark.parametrize("sign", [-1, 1])
@@ -331,6 +516,9 @@ def test_post_prints_every_figure(stability_dir):
     for tag in TAGS:
         for name in (f"pm_break_{tag}_deg", f"ugf_{tag}_mhz", f"decay_{tag}", f"pm_ring_{tag}_deg"):
             assert names.count(name) == 1
+        for name in (f"rhp_open_{tag}", f"encircle_{tag}", f"rhp_closed_{tag}", f"pm_poles_{tag}_deg"):
+            assert names.count(name) == 1
+        assert values[f"rhp_closed_{tag}"] == 0
     assert names.count("pm_0p1ma_deg") == names.count("pm_2ma_deg") == names.count("pm_20ma_deg") == 1
     assert names.count("pm_switch_deg") == 8
     assert names.count("pm_noload_deg") == 1
@@ -374,3 +562,38 @@ def test_post_fails_on_bad_input(stability_dir):
     names = [name for name, _ in parse_figures(result.stdout)]
     assert names.count("pm_switch_deg") == 6
     assert "pm_0p1ma_deg" in names
+
+
+def test_post_takes_the_closed_loop_poles(stability_dir):
+    write_loop(stability_dir, "sw3", designed_loop(*CONDITIONAL))
+    write_loop(stability_dir, "sw5", designed_loop(*HIDDEN_UNSTABLE))
+    result = run_post(stability_dir)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    values = dict(figures)
+    switch = [value for name, value in figures if name == "pm_switch_deg"]
+
+    assert [values[f"{kind}_sw3"] for kind in ("rhp_open", "encircle", "rhp_closed")] == [2, 2, 0]
+    assert values["pm_poles_sw3_deg"] == pytest.approx(38.6, abs=0.5)
+    assert values["pm_break_sw3_deg"] > values["pm_ring_sw3_deg"] > values["pm_poles_sw3_deg"]
+    assert switch[2] == values["pm_poles_sw3_deg"]
+    assert values["gain_down_sw3_db"] > 20
+    assert "gain_down_sw1_db" not in values
+
+    # the crossover and the ring-down both read well; only the closed-loop poles fail the row
+    assert [values[f"{kind}_sw5"] for kind in ("rhp_open", "encircle", "rhp_closed")] == [2, 0, 2]
+    assert values["pm_break_sw5_deg"] > 90
+    assert values["pm_ring_sw5_deg"] > 45
+    assert switch[4] == values["pm_poles_sw5_deg"] < -20
+
+
+def test_post_fails_when_the_fit_fails(stability_dir):
+    rng = np.random.default_rng(5)
+    noise = 1 + 0.01 * (rng.standard_normal(FREQ.size) + 1j * rng.standard_normal(FREQ.size))
+    write_loop(stability_dir, "sw2", designed_loop(*CONDITIONAL) * noise)
+    result = run_post(stability_dir)
+    assert result.returncode != 0
+    assert "load sw2: no rational fit" in result.stderr
+    names = [name for name, _ in parse_figures(result.stdout)]
+    assert names.count("pm_switch_deg") == 7
+    assert "rhp_open_sw2" not in names
