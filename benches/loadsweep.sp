@@ -16,6 +16,13 @@ Rib ibias 0 100meg
 XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 dc 0.1m
 
+* warm start for the DC sweep
+* Under ngbehavior=hsa ngspice solves every point of a DC sweep from scratch, and from scratch the
+* loop only converges by gmin stepping. With an event-driven instance in the circuit the sweep starts
+* each point from the last one instead, so this bridge reads the enable source and drives nothing.
+Awarm [ensrc] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
 save v(vout)
 dc iload 0.1m 20m 0.1m

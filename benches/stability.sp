@@ -23,13 +23,29 @@ Vload vout load 0
 Iload load 0 dc 0.1m
 Ikick vout 0 dc 0 pulse(0 50u 100n 5n 5n 1 2)
 
+* warm start for the DC sweep
+* Under ngbehavior=hsa ngspice solves every point of a DC sweep from scratch, and from scratch the
+* loop only converges by gmin stepping. With an event-driven instance in the circuit the sweep starts
+* each point from the last one instead, so this bridge reads the enable source and drives nothing.
+Awarm [ensrc] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
 set wr_singlescale
 set wr_vecnames
+* The bridge above would lower trtol from 7 to 1 for every transient; xtrtol keeps the default.
+set xtrtol=7
+* The first AC run at each load keeps its operating point as a plot, and the kick is read from it
+* rather than from an op of its own.
+option keepopinfo
 
 * switchover current: the load where Mp2 carries a tenth of it
 save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+* A point that starts from the last one stops within reltol of it, which at the default moves the
+* crossing by 0.02%; 1e-5 gives the same crossing as a solve from scratch at a few more iterations.
+option reltol=1e-5
 dc iload 0.2m 4m 20u
+option reltol=1e-3
 * the kit model reports a PMOS drain current as positive
 let mp2 = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 let share = mp2/i(vload)
@@ -61,9 +77,24 @@ foreach tag $tags
   set load = $loads[$k]
   alter iload dc = $load
 
+* voltage injection
+  alter vx acmag = 1
+  alter iinj acmag = 0
+  set before = $curplot
+  ac dec 20 10 1g
+  set vplot = $curplot
+  let tv = -v(vout)/v(vsense)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+
 * The kick is at most a tenth of Mp1's current, so the ring-down stays small-signal;
 * at no load Mp1 carries only the divider current.
-  op
+  setplot previous
+  strcmp same $curplot $before
+  if $same = 0
+    echo "error: the AC run at $tag kept no operating point"
+    quit 1
+  end
   let mp1 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
   let kick = 0.1*mp1
   if kick > 50u
@@ -73,20 +104,16 @@ foreach tag $tags
   echo "kick_{$tag}_ua = $&kick_ua"
   alter @ikick[pulse] = [ 0 $&kick 100n 5n 5n 1 2 ]
   destroy $curplot
-
-* voltage injection
-  alter vx acmag = 1
-  alter iinj acmag = 0
-  ac dec 20 10 1g
-  set vplot = $curplot
-  let tv = -v(vout)/v(vsense)
-  let tv_re = real(tv)
-  let tv_im = imag(tv)
+  setplot $vplot
 
 * current injection
   alter vx acmag = 0
   alter iinj acmag = 1
   ac dec 20 10 1g
+  set iplot = $curplot
+  setplot previous
+  destroy $curplot
+  setplot $iplot
   let ti = -i(vx)/i(vy)
   let ti_re = real(ti)
   let ti_im = imag(ti)
