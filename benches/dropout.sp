@@ -16,11 +16,18 @@ Rib ibias 0 100meg
 XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 dc 20m
 
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
 let supply = @vsup[dc]
 * the core is simulated as its flat extraction, where the EA's tail is xea_tail
 save v(vin) v(vout) v(xdut.xcore.xea_tail)
+* a warm-started point stops within reltol of the last one, which moves a crossing
+option reltol=1e-5
 dc vsup 1.45 $&supply 1m
+option reltol=1e-3
 * the sweep ends at the corner's supply
 let last = length(v(vout)) - 1
 let nominal = v(vout)[last]

@@ -15,7 +15,13 @@ Rib ibias 0 100meg
 XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 1m
 
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
+* The bridge would lower trtol from 7 to 1 for every transient.
+set xtrtol=7
 * Each level starts the regulator from the off state, so the wake-up detector and the
 * holds come up as they do in use; the output is read once it has settled.
 save v(vout) v(xdut.enh)
@@ -53,7 +59,10 @@ echo "en_level_shift_pct = $&worst"
 
 * switching level of the enable buffer
 alter iload dc = 1m
+* a warm-started point stops within reltol of the last one, which moves a crossing
+option reltol=1e-5
 dc ven 0 1.2 5m
+option reltol=1e-3
 let half = supply/2
 meas dc en_threshold when v(xdut.enh)=$&half cross=1
 echo "en_threshold_v = $&en_threshold"

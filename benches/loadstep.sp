@@ -17,7 +17,13 @@ XDUT vin 0 en vref ibias vout vout mustep
 Vload vout load 0
 Iload load 0 pwl(0 0.1m 40u 0.1m 41u 20m 70u 20m 71u 0.1m)
 
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
+* The bridge would lower trtol from 7 to 1 for every transient.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vout) @iload[current] i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
@@ -51,7 +57,10 @@ echo "overshoot_0ma_mv = $&overshoot"
 let supply = @vsup[dc]
 set supply = $&supply
 alter @ven[pwl] = [ 0 $supply 1u $supply 1.01u $supply ]
+* a warm-started point stops within reltol of the last one, which moves a crossing
+option reltol=1e-5
 dc iload 0.2m 1m 10u
+option reltol=1e-3
 alter @ven[pwl] = [ 0 0 1u 0 1.01u $supply ]
 let share = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
 meas dc switch_a when share=0.1 cross=1

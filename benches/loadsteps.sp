@@ -16,6 +16,10 @@ Rib ibias 0 100meg
 * regulator
 XDUT vin 0 en vref ibias vout vout mustep
 
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 * levels 0, 0.1, 0.5, 1 mA, switchover, 2, 5, 10, 20 mA and back, 15 us each, 1 us edges
 Vload vout load 0
 Iload load 0 pwl(
@@ -32,9 +36,14 @@ Iload load 0 pwl(
 Ikick vout 0 pulse(0 50u 3u 5n 5n 200n 15u)
 
 .control
+* The bridge would lower trtol from 7 to 1 for every transient.
+set xtrtol=7
 * switchover current: the load where Mp2 carries a tenth of it
 save i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+* a warm-started point stops within reltol of the last one, which moves a crossing
+option reltol=1e-5
 dc iload 0.2m 4m 20u
+option reltol=1e-3
 * the kit model reports a PMOS drain current as positive
 let share = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
 meas dc switch_a when share=0.1 cross=1

@@ -16,11 +16,8 @@ Rib ibias 0 100meg
 XDUT vin 0 en vref ibias vout vout mustep
 Iload vout 0 dc 0.1m
 
-* warm start for the DC sweep
-* Under ngbehavior=hsa ngspice solves every point of a DC sweep from scratch, and from scratch the
-* loop only converges by gmin stepping. With an event-driven instance in the circuit the sweep starts
-* each point from the last one instead, so this bridge reads the enable source and drives nothing.
-Awarm [ensrc] [warm] warm_bridge
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
 .model warm_bridge adc_bridge
 
 .control

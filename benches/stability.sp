@@ -23,11 +23,8 @@ Vload vout load 0
 Iload load 0 dc 0.1m
 Ikick vout 0 dc 0 pulse(0 50u 100n 5n 5n 1 2)
 
-* warm start for the DC sweep
-* Under ngbehavior=hsa ngspice solves every point of a DC sweep from scratch, and from scratch the
-* loop only converges by gmin stepping. With an event-driven instance in the circuit the sweep starts
-* each point from the last one instead, so this bridge reads the enable source and drives nothing.
-Awarm [ensrc] [warm] warm_bridge
+* warm start of the DC sweeps (note on bench traps)
+Awarm [sup] [warm] warm_bridge
 .model warm_bridge adc_bridge
 
 .control

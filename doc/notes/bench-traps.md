@@ -14,7 +14,7 @@
 
 ## CI time: every DC sweep point solved from scratch
 
-Under `ngbehavior=hsa`, which `.spiceinit` sets for every run, ngspice 45 runs a full operating-point search at every point of a DC sweep, from the devices' junction defaults rather than from the point before. From there plain Newton does not converge on the regulator even in 1000 iterations, so every point fell back to dynamic gmin stepping, about 490 iterations a point (steps of 1 pA failed the same way, and `itl2` changed nothing, because no point ever started from its neighbour). A DC sweep in a circuit with an event-driven instance takes ngspice's XSPICE path, which starts each point from the last one, so the loadsweep and stability decks now carry an `adc_bridge` that reads the enable source and drives nothing.
+Under `ngbehavior=hsa`, which `.spiceinit` sets for every run, ngspice 45 runs a full operating-point search at every point of a DC sweep, from the devices' junction defaults rather than from the point before. From there plain Newton does not converge on the regulator even in 1000 iterations, so every point fell back to dynamic gmin stepping, about 490 iterations a point (steps of 1 pA failed the same way, and `itl2` changed nothing, because no point ever started from its neighbour). A DC sweep in a circuit with an event-driven instance takes ngspice's XSPICE path, which starts each point from the last one, so the loadsweep and stability decks now carry an `adc_bridge` that reads the supply source and drives nothing.
 
 The bridge makes ngspice lower `trtol` from 7 to 1 for every transient, so the stability deck sets `xtrtol=7` to keep its ring-down as it was. That deck also runs its switchover sweep at `reltol=1e-5`, because a point started from its neighbour stops within reltol of it and at the default the crossing moved by 0.02%. It now takes each kick from the operating point that the first AC run keeps (`option keepopinfo`) rather than from an `op` of its own, which removes 12 of the 49 operating points, 0.13 s each at tt. Two copies of the regulator in one AC run would share one operating point (0.18 s at 2 mA against 0.23 s for the two runs of one copy), but the ring-down would then simulate both copies, so we left it.
 
@@ -29,4 +29,4 @@ We timed `signoff sim signoff/mustep.toml loadsweep --corner X --samples 2 -j 2`
 | stability | ss_cold | 91.3 s | 48.9 s |
 | stability | ff_hot | 91.2 s | 47.8 s |
 
-Run again at a load average near 1, the old decks took 68.7 s (stability, tt) and 19.0 s (loadsweep, tt). On the working tree at commit c82bff5 the old and new decks took 70.2 s and 49.0 s (stability, tt) and 23.7 s and 2.9 s (loadsweep, tt), and their figures agreed as closely as those below. A deck run twice gives the same digits, so we compared the figures directly. At all three corners every printed figure came out the same to five significant digits, except pm_ring_sw2_deg at ss_cold, which read 67.58 before and 67.59 after. The switchover current moved by 2 to 5 parts per million at ss_cold and ff_hot, so the loop files agree to 4e-8 at the fixed loads but only to 6e-5 at the switchover loads, and the ring-down files to 3e-8 V. The twelve ring-down transients are now nine tenths of the stability bench, 3.6 s each at tt for some 6,100 steps at the 1 ns maximum step. The dropout, loadstep, loadsteps and enlevel decks sweep the regulator the same way and pay the same cost.
+Run again at a load average near 1, the old decks took 68.7 s (stability, tt) and 19.0 s (loadsweep, tt). On the working tree at commit c82bff5 the old and new decks took 70.2 s and 49.0 s (stability, tt) and 23.7 s and 2.9 s (loadsweep, tt), and their figures agreed as closely as those below. A deck run twice gives the same digits, so we compared the figures directly. At all three corners every printed figure came out the same to five significant digits, except pm_ring_sw2_deg at ss_cold, which read 67.58 before and 67.59 after. The switchover current moved by 2 to 5 parts per million at ss_cold and ff_hot, so the loop files agree to 4e-8 at the fixed loads but only to 6e-5 at the switchover loads, and the ring-down files to 3e-8 V. The twelve ring-down transients are now nine tenths of the stability bench, 3.6 s each at tt for some 6,100 steps at the 1 ns maximum step. The dropout, loadstep, loadsteps and enlevel decks sweep the regulator the same way, so they carry the same bridge, with `xtrtol=7` where they run a transient and `reltol=1e-5` around a sweep that finds a crossing. On scratch copies of commit d53f8d2 at tt, dropout went from 26.0 to 2.6 s, loadsteps from 28.2 to 9.6 s and loadstep from 23.1 to 15.7 s with the same figures (two of loadstep's ripple figures moved at the 1e-7 mV level). With the working tree's decks on commit c82bff5, run side by side at tt, dropout took 3 s, enlevel 10 s, loadsteps 10 s, loadstep 16 s and stability 48 s.
