@@ -83,6 +83,61 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - README and this table; iq_noload at every corner
      - Open work, no row
 
+Review of the drawn core
+------------------------
+
+A third review read the drawn core, its benches, the layout script and the pages, and confirmed each case with short runs on the extracted core at one corner. The rows below are its findings and what was done about them. Figures named "extracted" come from the regulator with the redrawn core extracted (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 32 20 8
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - A disabled regulator loads the reference pin. XMdis grounded vrefs, so vref saw the 200 kOhm string and drew 3 uA. Two regulators on one reference through 10 kOhm at tt: lane A at 20 mA moved by 4.74% when lane B was switched off (twin bench on commit d53f8d2, schematic).
+     - Every other lane on a shared reference moves by 70 mV
+     - An NMOS switch (XMref, 2/0.5 um, gate on the buffered enable) opens the string from vref while en is low, and XMdis discharges only the 10 pF at vrefs. Lane A now moves by 0.0004% or less at tt, ss_cold and ff_hot, and the disabled soft-start block draws about 1 nA from vref at tt (vref_off_na of the soft-start block bench).
+     - The twin bench (two regulators, one reference through 10 kOhm, lane B switched off and on) and its row twin_shift, 0.1% or less at every corner, in the sign-off run
+     - Exists now
+   * - Mp1's supply and output tracks were 1.2 um of met2 for up to 1.75 mA at ff, 105 C, 1.75 V, and each half of Mp1 reached them through single via2 cuts.
+     - A lifetime risk at 105 C that neither DRC nor a C-only extraction shows
+     - The core is redrawn with Mp1's supply path sized for 2.5 mA to the kit's current limits at 90 C divided by 4 for 105 C (met1 and met2 0.65 mA/um, met3 and met4 1.5 mA/um, 0.07 mA a via1 cut and 0.12 mA a via2 cut). The note 'Core layout' gives the rule, its source and every wire and via array. Mp1 carries 1.71 mA at ff, 105 C, 1.75 V and 20 mA (mp1_20ma_1p75v_ma of the psr bench, extracted, commit c82bff5), and the datasheet gives 1.1 to 1.7 mA over the supply range.
+     - The core's sign-off configuration (DRC and LVS of the redrawn core), the psr bench's Mp1 figures at every corner
+     - Exists now
+   * - Supply rejection at 1 MHz fell to 9.5 dB at ff, 105 C, 1.75 V, while the README claimed 20 dB at every corner.
+     - A stretch row, but the claim was wider than the runs
+     - The README and the datasheet now say that the row holds at the three locked corners. The psr bench runs at the crossing corners, and the page Crossing corners and mismatch records psr_1m_db there. One attempt at a feed-forward that follows Mp2's headroom (a MOS capacitor from ithr to vout) did not move the worst corner, and a sweep of the feed-forward capacitor showed the rejection saturating near 11.5 dB there, so what remains does not pass through Mp2's gate (note 'Stretch rows', section 'Supply rejection over the ranges').
+     - psr bench at the crossing corners (make crossings), the stretch row at the locked corners
+     - Stretch row, recorded
+   * - Near the switchover the loop break's phase rises to about +247 degrees before the crossover, so the return ratio has right-half-plane poles and the crossover margin alone proves nothing.
+     - Could hide a limit cycle at the switchover
+     - The path is Cm across the non-inverting enable path: vsense, the EA, g1, Ms, the sense mirror, g2 and Cm back to vsense. It closes on the vsense side of the break, and near the threshold g2 is a high-impedance node, so Cm reads as a large negative capacitance at vsense. Returning Cm to vout removes the poles without moving a row, but then Cm's own loop through Mp2 closes on vout inside the opened loop, which is the blind break of the second row of this table, so Cm stays on vsense. The post-processor now fits each loop gain with a rational function, counts the encirclements of -1 and finds the closed-loop poles at every load, and each margin row takes the lowest of the break, the least-damped closed-loop pole and the ring-down. The closed loop has no right-half-plane pole at any load at the locked and crossing corners (note 'Right-half-plane poles in the loop gain near the switchover').
+     - Stability bench (rhp_open, encircle and rhp_closed at every load) with unit tests on a known conditionally stable loop, a plain loop and an unstable one; loadstep bench steps from 20 mA and from no load to the switchover current with settling, peak and ripple; 30 mismatch samples of the stability bench at ff_hot (make mismatch)
+     - Exists now
+   * - CI spent most of its time in gmin stepping. A clean clone took 27 min 10 s on 8 cores, each loadsweep mismatch run 125 to 165 s, and the stability bench 450 to 480 s a corner.
+     - The later work would not fit the time that CI aims at
+     - Under ngspice's hsa compatibility mode every point of a DC sweep is solved from scratch, where plain Newton does not converge on the regulator, so every point fell back to gmin stepping. An event-driven instance in the deck (an adc_bridge that reads the supply and drives nothing) makes the sweep start each point from the last one. The stability bench also reads each kick from the first AC run's operating point. The note on bench traps gives the before and after times of each bench and of CI.
+     - .ci/run on a clean clone, timed (note on bench traps)
+     - Exists now
+   * - The enable's high level leaked into the loop. With vin at 1.95 V at ff, 105 C and 1 mA, the output was 1.4 % low with en at 1.75 V and 6.5% low at 1.62 V, because the PMOS switches took en directly (enlevel bench on commit d53f8d2, schematic: 212% at 1.2 V and 20 mA, where the output collapsed).
+     - Every lane regulates low when the chip's logic high sits below vin
+     - en drives one buffer of two inverters from vin inside the EA, which switches near 0.65 V, and every switch takes its outputs. The pin table gives VIH 1.2 V and VIL 0.4 V. The output no longer moves with the level (0% at tt, ss_cold and ff_hot). The same change lifted the 10 kHz supply rejection at ff_hot from 31.8 to 54.4 dB on the extracted core (psr bench, commit c82bff5), because the off PMOS switches no longer see the supply ripple between gate and source.
+     - The enlevel bench (vin at the corner's supply, en high at 1.2, 1.62, 1.75 V and vin, at 1 and 20 mA) and its row en_level, 0.1% or less at every corner
+     - Exists now
+   * - Minor: stale comments on XMs and XRcn, and the README's 0.05 V under the ncas diode.
+     - Misleads a reader
+     - Corrected to 9 uA near 0.45 mA in Mp1, and 34 mV at the diode's 0.5 uA.
+     - Reading
+     - Exists now
+   * - The crossing corners and mismatch pages were made on the schematic.
+     - Layout parasitics not judged at the crossings
+     - make crossings and make mismatch now run with the core extracted, and the page was written again from those runs.
+     - The page Crossing corners and mismatch
+     - Exists now
+
 Open points
 -----------
 
