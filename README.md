@@ -17,7 +17,9 @@ The pass device is split. A small device, Mp1, runs alone at light load, so the 
                                                                       Cout 100 pF to vss
 ```
 
-The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (34 mV under the ncas diode), and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 1.5 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance, which brings the supply rejection at 1 MHz above 20 dB at every corner. The note 'Stretch rows: output noise and supply rejection at 1 MHz' gives the budgets and the attempts.
+The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (34 mV under the ncas diode), and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 1.5 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance, which brings the supply rejection at 1 MHz above 20 dB at the three locked corners. It does not hold over the whole supply and temperature range: hot at either end of the supply it reads well under 20 dB (see the page Crossing corners and mismatch), and the stretch row is judged at the locked corners only. The note 'Stretch rows: output noise and supply rejection at 1 MHz' gives the budgets and the attempts.
+
+The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes.
 
 The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode branch at every load. The plan scaled it with the load through a replica of Mp1 feeding the folding sinks, but that version latched in simulation, because the added current is common-mode for the folded cascode and the mirror load turns a small part of it into output current, which closes a loop from g1 back to g1 with a gain well above 1. The block called `mustep_dynbias` therefore does not bias the amplifier. It is a small replica of Mp2 wired as a diode at g2, which makes the enable stage a current mirror, so Mp2 carries a fixed multiple of the sense current above the threshold. The amplifier's current efficiency at light load, which a load-scaled bias would give, is open work.
 
@@ -27,8 +29,8 @@ The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode
 |---|---|---|
 | vin | supply | 1.75 to 1.95 V |
 | vss | supply | ground |
-| en | input | enable, active high, 1.8 V logic |
-| vref | input | 0.6 V reference |
+| en | input | enable, active high, 1.8 V logic, buffered from vin (VIH 1.2 V, VIL 0.4 V) |
+| vref | input | 0.6 V reference, no load while en is low |
 | ibias | input | 1 uA bias current, sourced into the pin |
 | vout | output | 1.5 V, 0 to 20 mA |
 | vsense | input | divider top and compensation return, tied to vout at the load |
