@@ -15,21 +15,27 @@ below a 9 uA threshold, the threshold source holds g2 at vin and the large devic
 Above the threshold, at about 0.4 mA of load, the mirror pulls g2 down and Mp2 takes over most of the load.
 A small replica of Mp2, wired as a diode on g2, turns the enable stage into a current mirror, so Mp2
 carries a fixed multiple of the sense current above the threshold and g2 stays a low-impedance node. At
-20 mA, Mp1 carries 1.2 to 1.4 mA and Mp2 the rest.
+20 mA, Mp1 carries 1.1 to 1.7 mA over the supply range and Mp2 the rest. Mp1 carries most at the low end of
+the supply, 1.71 mA at ff, 105 C and 1.75 V (mp1_20ma_1p75v_ma of the psr bench, extracted, commit c82bff5),
+and the core's supply tracks are drawn for 2.5 mA at 105 C.
 
 The error amplifier is a folded cascode with a PMOS input pair. Its compensation capacitor Cb (1 pF) runs
 from vsense into the output-side NMOS cascode, which acts as the current buffer of cascode (Ahuja)
 compensation. With Mp2 on, the loop has a third stage, and the nested Miller capacitor Cm (5 pF) from g2 to
 vsense sets the crossover, near 100 MHz at 20 mA. Both capacitors and the divider return to the vsense pin,
 so a break between vout and vsense opens every loop. The reference enters through a 200 kOhm and 10 pF
-soft-start filter, and the output is discharged while en is low.
+soft-start filter. While en is low a switch opens that filter from vref, so a disabled regulator draws no
+current from a reference that other lanes share, and the output is discharged. The en pin drives one buffer
+of two inverters from vin, and every enable switch takes the buffer's outputs, so a logic high below vin
+leaves no switch partly on.
 
-Two details keep the output quiet. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (half
-that under the ncas diode), which halves the noise power of the folding sinks, and a 1 pF capacitor filters
+Two details keep the output quiet. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (34 mV
+under the ncas diode), which halves the noise power of the folding sinks, and a 1 pF capacitor filters
 ncas, which otherwise carries the whole bias chain's noise through Cb into g1. A 1.5 pF capacitor holds the
 gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into
 g2. Mp2 then turns down against its own drain conductance, which is large because Mp2 runs in triode at full
-load, and the supply rejection at 1 MHz stays above 20 dB.
+load, and the supply rejection at 1 MHz stays above 20 dB at the three corners of this datasheet. Hot at
+either end of the supply range it falls below 20 dB (the page Crossing corners and mismatch gives the figures).
 
 .. code-block:: text
 
@@ -52,8 +58,8 @@ Pin     Direction  Description
 ======  =========  =========================================================
 vin     supply     1.75 to 1.95 V
 vss     supply     ground
-en      input      enable, active high, 1.8 V logic
-vref    input      0.6 V reference
+en      input      enable, active high, 1.8 V logic, VIH 1.2 V, VIL 0.4 V
+vref    input      0.6 V reference, no load while en is low
 ibias   input      1 uA bias current, sourced into the pin
 vout    output     1.5 V, 0 to 20 mA
 vsense  input      divider top and compensation return, tied to vout at the load
@@ -109,8 +115,8 @@ The figures of both, side by side, are in the table above (rows marked model and
 counterparts). In the run named there, the model's unity-gain frequency is within 3.5% of the transistors' at
 0.1 mA and within 4.4% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
 compares with the loop break, so its phase margins stand beside the transistors' loop-break margins. The
-phase-margin rows themselves take the lower of the loop break and the ring-down after a small load kick,
-which is why they read lower at 2 mA.
+phase-margin rows themselves take the lowest of the loop break, the least-damped closed-loop pole and the
+ring-down after a small load kick, which is why they read lower at 2 and 20 mA.
 
 A few figures of our own have no row. A step from no load to 20 mA undershoots by up to 213 mV at ff_hot,
 because the rows start at 0.1 mA and at no load Mp1 carries only the divider's 8 uA. The loop's phase
