@@ -112,15 +112,15 @@ the reference filter's and the divider's .noise densities, carried to the output
 is an estimate from .noise in the same way as the noise bench.
 
 The figures of both, side by side, are in the table above (rows marked model and their transistor
-counterparts). In the run named there, the model's unity-gain frequency is within 3.5% of the transistors' at
+counterparts). In the run named there, the model's unity-gain frequency is within 3.4% of the transistors' at
 0.1 mA and within 4.4% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
 compares with the loop break, so its phase margins stand beside the transistors' loop-break margins. The
 phase-margin rows themselves take the lowest of the loop break, the least-damped closed-loop pole and the
 ring-down after a small load kick, which is why they read lower at 2 and 20 mA.
 
-A few figures of our own have no row. A step from no load to 20 mA undershoots by up to 213 mV at ff_hot,
+A few figures of our own have no row. A step from no load to 20 mA undershoots by up to 218 mV at ff_hot,
 because the rows start at 0.1 mA and at no load Mp1 carries only the divider's 8 uA. The loop's phase
-margin with no load is 28 to 34 degrees.
+margin with no load is 27 to 34 degrees.
 
 The model is also what the long records use: supply rejection and noise spectra at the crossing corners,
 and regulation over temperature, are on the page Long records from the model.

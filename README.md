@@ -37,44 +37,46 @@ The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit 8084f62, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit 568840c, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.17% | ss_cold, sample 5 |
+| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.32% | ss_cold, sample 27 |
 | No-load quiescent current (ibias included) | 30 uA | 27.4 uA | tt |
-| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 144 mV | ss_cold |
-| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 122 mV | ff_hot |
-| Phase margin at 0.1 mA | 45 deg | 63.0 deg | ff_hot |
-| Phase margin at 2 mA | 45 deg | 51.3 deg | ff_hot |
-| Phase margin at 20 mA | 45 deg | 68.5 deg | ff_hot |
-| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.5 deg | ff_hot |
+| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 145 mV | ss_cold |
+| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 123 mV | ff_hot |
+| Phase margin at 0.1 mA | 45 deg | 63.2 deg | ff_hot |
+| Phase margin at 2 mA | 45 deg | 51.1 deg | ff_hot |
+| Phase margin at 20 mA | 45 deg | 68.3 deg | ff_hot |
+| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.2 deg | ff_hot |
 | Dropout at 20 mA | 200 mV | 182 mV | ss_cold |
-| Supply rejection at 10 kHz, 20 mA | 30 dB | 31.8 dB | ff_hot |
-| Start-up settling within 2% | 20 us | 10.2 us | ss_cold |
+| Supply rejection at 10 kHz, 20 mA | 30 dB | 48.4 dB | ss_cold |
+| Start-up settling within 2% | 20 us | 10.3 us | ss_cold |
 | Start-up peak | 1.6 V | 1.501 V | ss_cold |
 | Settled error over the stepped load, tt | 1% | 0.042% | tt |
-| Output ripple at the end of every dwell | 5 mV | 0.031 mV | ff_hot |
+| Output ripple at the end of every dwell | 5 mV | 0.038 mV | ff_hot |
 | Model against transistors, unity-gain frequency at 0.1 mA | 20% | 3.4% | ff_hot |
 | Model against transistors, unity-gain frequency at 20 mA | 20% | 4.3% | ss_cold |
-| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 21.8 dB | ff_hot |
-| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 477 uVrms | ff_hot |
+| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 22.9 dB | ff_hot |
+| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 476 uVrms | ff_hot |
 
-Each phase-margin figure is the lower of two readings: the margin of the loop gain at the vsense break, and the margin of a second-order loop with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.41 mA, and Mp1 carried 1.13 to 1.34 mA at 20 mA of load.
+Two rows of our own guard the pins. One regulator's output moves by 0.1% or less when a second regulator on the same reference is switched off and on (twin bench), and the output with en high at 1.2, 1.62 or 1.75 V stays within 0.1% of the output with en at vin, at 1 and 20 mA (enlevel bench). Their figures are in the sign-off run that CI makes.
 
-With no load, which no row judges, the loop break reads 28.0 degrees at ff_hot, 30.7 at tt and 34.5 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
+Each phase-margin figure is the lowest of three readings: the margin of the loop gain at the vsense break, the margin of a second-order loop with the damping of the least-damped closed-loop pole, and the same with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). The closed-loop poles come from a rational fit of the measured loop gain, and the stability bench counts the encirclements of -1 at every load as well. Near the switchover the loop gain at the break has two right-half-plane poles, because Cm closes a loop through the enable path on the vsense side of the break, and the Nyquist count shows the closed loop stable there (note 'Right-half-plane poles in the loop gain near the switchover'). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.41 mA, and Mp1 carried 1.13 to 1.34 mA at 20 mA of load, and 1.71 mA at ff, 105 C with vin at 1.75 V (psr bench).
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges) and a 30-sample mismatch run of the stability and start-up benches are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 19ae608, on the schematic. Every row held there. The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md.
+With no load, which no row judges, the loop break reads 27.4 degrees at ff_hot, 30.4 at tt and 34.2 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. A step from no load to 20 mA undershoots by up to 218 mV (ff_hot). The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
+
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 568840c, with the core extracted. The model's records at the crossing corners and over temperature are on the page doc/records.md, from an earlier circuit (commit b48b5b4), before the enable buffer and the reference switch.
 
 The open items, which no row judges, are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 235.8 x 123.4 um (29,104 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 8b04d28) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter) and the nine degeneration resistors.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 235.8 x 130.7 um (30,825 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 7fa5555) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter) and the nine degeneration resistors.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 
-The PMOS devices sit in two rows above a routing channel and the NMOS devices in two rows below it, with the MIM capacitors along the top and the resistors in rows along the bottom. Every terminal is strapped on its device (met1 for gates, met2 strips across the source and drain columns) and reaches its net's met2 track in the channel through one met3 vertical. The channel's tracks carry the port labels.
+The PMOS devices sit in two rows above a routing channel and the NMOS devices in two rows below it, with the MIM capacitors along the top and the resistors in rows along the bottom. Every terminal is strapped on its device (met1 for gates, met2 strips across the source and drain columns) and reaches its net's met2 track in the channel through one met3 vertical. The channel's tracks carry the port labels. Mp1's supply path (its source and drain strips, the met3 verticals, the via arrays and the vin and vout tracks) is drawn for 2.5 mA at 105 C, to the kit's current-density limits at 90 C divided by 4. The note 'Core layout' gives the rule, its source and each wire's current and density.
 
 | Group | Arrangement |
 |---|---|
