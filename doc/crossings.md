@@ -2,7 +2,7 @@
 
 # Crossing corners and mismatch
 
-The locked corners pair slow devices with cold, low supply and high resistance and capacitance, and fast devices with hot, high supply and low resistance and capacitance. The crossing corners break those pairings within the specification's ranges, and each block bench, the stability bench and the start-up bench run once at each of them. The mismatch run repeats the stability and start-up benches over fixed-seed samples at tt. Neither run is part of CI. This page is written by crossings/table.py from the run folders.
+The locked corners pair slow devices with cold, low supply and high resistance and capacitance, and fast devices with hot, high supply and low resistance and capacitance. The crossing corners break those pairings within the specification's ranges, and each block bench, the stability, supply-rejection and start-up benches run once at each of them. The mismatch run repeats the stability and start-up benches over fixed-seed samples at tt, and the stability bench at ff_hot. Neither run is part of CI. This page is written by crossings/table.py from the run folders.
 
 ## Crossing corners
 
@@ -15,7 +15,7 @@ The locked corners pair slow devices with cold, low supply and high resistance a
 | ff_hot_high_rc | ff | 1.95 | 105 | high | high |
 | ss_hot_high_supply | ss | 1.95 | 105 | nominal | nominal |
 
-The run is `make crossings` on commit 19ae608, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, on the schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
+The run is `make crossings` on commit 568840c, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, with the core as its extracted layout (capacitance only) and the other blocks as schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
 
 ### Rows
 
@@ -23,25 +23,31 @@ Each cell is the worst value at that corner.
 
 | Row | Limit | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 64.91 | 67.09 | 64.02 | 67.24 | 63.8 | 63.57 |
-| pm_2ma | at least 45 deg | 57.69 | 59.99 | 56.31 | 58.99 | 55.05 | 53.43 |
-| pm_20ma | at least 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | 67.22 |
-| pm_switchover | at least 45 deg | 52.22 | 53.99 | 51.61 | 52.92 | 51.36 | 49.88 |
-| startup_settle | at most 20 us | 8.3582 | 8.0744 | 9.2607 | 6.1306 | 11.609 | 8.6494 |
+| pm_0p1ma | at least 45 deg | 64.88 | 67.41 | 63.84 | 67.48 | 63.76 | 63.36 |
+| pm_2ma | at least 45 deg | 56.31 | 58.85 | 54.82 | 57.94 | 53.3 | 51.75 |
+| pm_20ma | at least 45 deg | 74.5 | 71.99 | 76.35 | 72.94 | 68.89 | 65.97 |
+| pm_switchover | at least 45 deg | 50.67 | 52.4 | 50.06 | 51.43 | 49.64 | 47.98 |
+| startup_settle | at most 20 us | 8.4315 | 8.1382 | 9.4123 | 6.1554 | 11.738 | 8.7505 |
 | startup_peak | at most 1.6 V | 1.5009 | 1.501 | 1.4993 | 1.5009 | 1.4993 | 1.5004 |
+| psr_10khz | at least 30 dB | 52.357 | 48.443 | 32.23 | 48.506 | 54.304 | 60.459 |
+| psr_1mhz | at least 20 dB | 34.387 | 24.853 | **9.9166, missed** | 22.127 | 20.794 | **18.953, missed** |
 
-### Stability and start-up figures with no row
+### Stability, supply rejection and start-up figures with no row
 
 A figure printed more than once (settle_us and peak_v for each start-up case) is given as its range.
 
 | Bench | Figure | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| stability | switch_ma | 0.4059 | 0.4353 | 0.3822 | 0.4326 | 0.3719 | 0.4037 |
-| stability | mp1_20ma_ma | 1.311 | 1.364 | 1.687 | 1.364 | 1.111 | 1.018 |
-| stability | pm_noload_deg | 32.15 | 35.64 | 30.73 | 35.74 | 28.96 | 31.31 |
-| stability | pm_ring_0ma_deg | 33.96 | 37.72 | 31.69 | 37.74 | 29.51 | 33 |
-| startup | settle_us | 8.28 to 8.358 | 7.99 to 8.074 | 8.83 to 9.261 | 6.062 to 6.131 | 11.22 to 11.61 | 8.595 to 8.649 |
-| startup | peak_v | 1.5 to 1.501 | 1.5 to 1.501 | 1.494 to 1.499 | 1.5 to 1.501 | 1.496 to 1.499 | 1.5 |
+| stability | switch_ma | 0.4059 | 0.4114 | 0.3985 | 0.4088 | 0.3881 | 0.3878 |
+| stability | mp1_20ma_ma | 1.311 | 1.335 | 1.708 | 1.336 | 1.13 | 1 |
+| stability | pm_noload_deg | 30.39 | 34.2 | 28.59 | 34.6 | 26.49 | 29.56 |
+| stability | pm_ring_0ma_deg | 32.24 | 36.31 | 29.93 | 36.67 | 27 | 31.21 |
+| startup | settle_us | 8.35 to 8.431 | 8.048 to 8.138 | 8.956 to 9.412 | 6.082 to 6.155 | 11.33 to 11.74 | 8.691 to 8.75 |
+| startup | peak_v | 1.5 to 1.501 | 1.5 to 1.501 | 1.494 to 1.499 | 1.5 to 1.501 | 1.495 to 1.499 | 1.5 |
+| psr | psr_10k_db | 52.36 | 48.44 | 32.23 | 48.51 | 54.3 | 60.46 |
+| psr | psr_1m_db | 34.39 | 24.85 | 9.917 | 22.13 | 20.79 | 18.95 |
+| psr | mp1_20ma_ma | 1.311 | 1.335 | 1.708 | 1.336 | 1.13 | 1 |
+| psr | mp1_20ma_1p75v_ma | 1.538 | 1.335 | 1.708 | 1.336 | 1.705 | 1.427 |
 
 ### Block benches
 
@@ -50,7 +56,7 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 | blk_ea | g1_max_v | 1.673 | 1.635 | 1.611 | 1.634 | 1.811 | 1.811 |
 | blk_ea | g1_min_v | 0.1298 | 0.1166 | 0.1503 | 0.1087 | 0.1603 | 0.1445 |
 | blk_ea | ea_offset_mv | 0.097 | 0.124 | -1.767 | 0.113 | -1.736 | -0.052 |
-| blk_ea | ea_iq_ua | 17.1 | 17.25 | 16.94 | 17.31 | 16.99 | 16.92 |
+| blk_ea | ea_iq_ua | 17.1 | 17.25 | 16.93 | 17.31 | 16.99 | 16.92 |
 | blk_ea | mp1_ma | 1.001 | 1.001 | 1 | 1 | 0.999 | 1.009 |
 | blk_ea | ea_gain_db | 60.85 | 57.36 | 46.48 | 58.03 | 47.03 | 64.48 |
 | blk_ea | ea_ugf_mhz | 5.501 | 5.298 | 5.175 | 5.322 | 5.363 | 5.423 |
@@ -75,50 +81,67 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 | blk_divider | noise_uvrms | 84.21 | 73.5 | 96.09 | 68.27 | 101.1 | 96.01 |
 | blk_divider | noise_expected_uvrms | 86.32 | 74.7 | 99.51 | 68.97 | 106.2 | 98.74 |
 | blk_divider | noise_ratio | 0.9755 | 0.9839 | 0.9656 | 0.9898 | 0.9526 | 0.9724 |
-| blk_softstart | rise_us | 4.689 | 4.52 | 4.939 | 3.439 | 6.269 | 4.862 |
-| blk_softstart | settled_8us_pct | 97.65 | 97.95 | 97.15 | 99.4 | 93.94 | 97.31 |
-| blk_softstart | final_error_mv | 0.0002 | 0.0001 | 0.007 | 0.0001 | 0.0084 | 0.004 |
-| blk_softstart | vrefs_off_mv | 1.975 | 1.615 | 2.47 | 1.878 | 1.987 | 2.53 |
+| blk_softstart | rise_us | 4.741 | 4.57 | 5.006 | 3.482 | 6.324 | 4.919 |
+| blk_softstart | settled_8us_pct | 97.54 | 97.86 | 97 | 99.36 | 93.76 | 97.18 |
+| blk_softstart | final_error_mv | 0.0002 | 0.0001 | 0.0072 | 0.0001 | 0.0087 | 0.0042 |
+| blk_softstart | vrefs_off_mv | 9.283e-06 | 1.37e-06 | 1.112e-05 | -3.262e-06 | 1.076e-05 | -1.682e-06 |
 | blk_cout | cout_pf | 99.99 | 99.99 | 99.99 | 88.43 | 112.2 | 99.99 |
 | blk_cout | unit_pf | 1.818 | 1.818 | 1.818 | 1.608 | 2.04 | 1.818 |
 | blk_cout | density_ff_um2 | 2.02 | 2.02 | 2.02 | 1.787 | 2.267 | 2.02 |
 
-## Mismatch at tt
+## Mismatch
 
-The run is `make mismatch` on commit 19ae608, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner tt -j 6 --out build/mismatch/BENCH` for each bench. It draws 30 mismatch samples (seeds 1 to 30) on the schematic, and runs the nominal tt deck once more.
+The run is `make mismatch` on commit 568840c, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER -j 4 --out build/mismatch/CORNER/BENCH` for stability at tt, startup at tt, stability at ff_hot. It draws 30 mismatch samples (seeds 1 to 30) with the core as its extracted layout, and runs the nominal deck once more.
 
 A figure printed more than once in a run (pm_switch_deg at each load around the switchover, settle_us and peak_v for each start-up case) counts at its worse end, as named beside it. The statistics are over the samples, and 3 sigma is three standard deviations of the samples.
 
-| Bench | Figure | Nominal | Mean | 3 sigma | Least | Greatest |
-|---|---|---|---|---|---|---|
-| stability | switch_ma (least) | 0.4059 | 0.4014 | 0.1167 | 0.3186 | 0.4617 |
-| stability | mp1_20ma_ma (least) | 1.311 | 1.302 | 0.2545 | 1.113 | 1.485 |
-| stability | pm_0p1ma_deg (least) | 64.91 | 64.77 | 2.202 | 62.68 | 66.48 |
-| stability | pm_2ma_deg (least) | 57.69 | 57.35 | 4.294 | 55.13 | 61.25 |
-| stability | pm_20ma_deg (least) | 76.35 | 76.16 | 3.106 | 70.68 | 76.35 |
-| stability | pm_switch_deg (least) | 52.22 | 51.97 | 3.363 | 50.17 | 55.22 |
-| stability | pm_noload_deg (least) | 32.15 | 31.93 | 3.797 | 29.13 | 34.42 |
-| stability | pm_ring_0ma_deg (least) | 33.96 | 33.72 | 4.069 | 30.75 | 36.37 |
-| startup | settle_us (greatest) | 8.358 | 8.416 | 1.416 | 7.56 | 9.48 |
-| startup | peak_v (greatest) | 1.501 | 1.501 | 0.02012 | 1.488 | 1.515 |
+| Bench | Corner | Figure | Nominal | Mean | 3 sigma | Least | Greatest |
+|---|---|---|---|---|---|---|---|
+| stability | tt | switch_ma (least) | 0.4059 | 0.4282 | 0.1255 | 0.3532 | 0.5135 |
+| stability | tt | mp1_20ma_ma (least) | 1.311 | 1.351 | 0.3348 | 1.161 | 1.689 |
+| stability | tt | pm_0p1ma_deg (least) | 64.88 | 64.48 | 4.858 | 57.03 | 66.59 |
+| stability | tt | pm_2ma_deg (least) | 56.31 | 56.34 | 4.295 | 54.09 | 59.83 |
+| stability | tt | pm_20ma_deg (least) | 74.5 | 74.52 | 2.992 | 71.39 | 76.35 |
+| stability | tt | pm_switch_deg (least) | 50.67 | 50.96 | 4.045 | 48.57 | 54.73 |
+| stability | tt | pm_noload_deg (least) | 30.39 | 30.36 | 3.302 | 27.54 | 32.34 |
+| stability | tt | pm_ring_0ma_deg (least) | 32.24 | 32.19 | 3.507 | 29.17 | 34.29 |
+| startup | tt | settle_us (greatest) | 8.431 | 8.4 | 1.485 | 7.422 | 9.368 |
+| startup | tt | peak_v (greatest) | 1.501 | 1.502 | 0.02186 | 1.49 | 1.519 |
+| stability | ff_hot | switch_ma (least) | 0.3881 | 0.4064 | 0.1061 | 0.344 | 0.478 |
+| stability | ff_hot | mp1_20ma_ma (least) | 1.132 | 1.155 | 0.234 | 1.013 | 1.363 |
+| stability | ff_hot | pm_0p1ma_deg (least) | 63.15 | 63 | 2.569 | 60.9 | 64.76 |
+| stability | ff_hot | pm_2ma_deg (least) | 51.06 | 51.15 | 3.82 | 49.16 | 54.28 |
+| stability | ff_hot | pm_20ma_deg (least) | 68.33 | 68.19 | 3.939 | 65.7 | 70.2 |
+| stability | ff_hot | pm_switch_deg (least) | 47.15 | 47.44 | 3.281 | 45.63 | 50.34 |
+| stability | ff_hot | pm_noload_deg (least) | 27.39 | 27.38 | 2.856 | 24.99 | 28.97 |
+| stability | ff_hot | pm_ring_0ma_deg (least) | 28.29 | 28.3 | 2.979 | 25.87 | 30 |
 
-Rows as signoff sim judged them in the same run:
+Rows as signoff sim judged them in the same runs:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 64.91 | tt | met on the schematic |
-| pm_2ma | at least 45 deg | 57.69 | tt | met on the schematic |
-| pm_20ma | at least 45 deg | 76.35 | tt | met on the schematic |
-| pm_switchover | at least 45 deg | 52.22 | tt | met on the schematic |
-| pm_0p1ma_mismatch | at least 45 deg | 62.68 | tt sample 8 | met on the schematic |
-| pm_2ma_mismatch | at least 45 deg | 55.13 | tt sample 25 | met on the schematic |
-| pm_20ma_mismatch | at least 45 deg | 70.68 | tt sample 8 | met on the schematic |
-| pm_switchover_mismatch | at least 45 deg | 50.17 | tt sample 24 | met on the schematic |
-| startup_settle | at most 20 us | 8.3582 | tt | met on the schematic |
+| pm_0p1ma | at least 45 deg | 64.88 | tt | met on the schematic |
+| pm_2ma | at least 45 deg | 56.31 | tt | met on the schematic |
+| pm_20ma | at least 45 deg | 74.5 | tt | met on the schematic |
+| pm_switchover | at least 45 deg | 50.67 | tt | met on the schematic |
+| pm_0p1ma_mismatch | at least 45 deg | 57.03 | tt sample 13 | met on the schematic |
+| pm_2ma_mismatch | at least 45 deg | 54.09 | tt sample 8 | met on the schematic |
+| pm_20ma_mismatch | at least 45 deg | 71.39 | tt sample 4 | met on the schematic |
+| pm_switchover_mismatch | at least 45 deg | 48.57 | tt sample 14 | met on the schematic |
+| startup_settle | at most 20 us | 8.4315 | tt | met on the schematic |
 | startup_peak | at most 1.6 V | 1.5009 | tt | met on the schematic |
-| startup_settle_mismatch | at most 20 us | 9.4799 | tt sample 10 | met on the schematic |
-| startup_peak_mismatch | at most 1.6 V | 1.5148 | tt sample 1 | met on the schematic |
+| startup_settle_mismatch | at most 20 us | 9.3681 | tt sample 8 | met on the schematic |
+| startup_peak_mismatch | at most 1.6 V | 1.5188 | tt sample 27 | met on the schematic |
+| pm_0p1ma | at least 45 deg | 63.15 | ff_hot | met on the schematic |
+| pm_2ma | at least 45 deg | 51.06 | ff_hot | met on the schematic |
+| pm_20ma | at least 45 deg | 68.33 | ff_hot | met on the schematic |
+| pm_switchover | at least 45 deg | 47.15 | ff_hot | met on the schematic |
+| pm_0p1ma_mismatch | at least 45 deg | 60.9 | ff_hot sample 3 | met on the schematic |
+| pm_2ma_mismatch | at least 45 deg | 49.16 | ff_hot sample 8 | met on the schematic |
+| pm_20ma_mismatch | at least 45 deg | 65.7 | ff_hot sample 17 | met on the schematic |
+| pm_switchover_mismatch | at least 45 deg | 45.63 | ff_hot sample 14 | met on the schematic |
 
 ## Misses and failed runs
 
-Every run finished and every row was met.
+- missed: psr_1mhz at ff_hot_low_supply: 9.9166 dB (at least 20)
+- missed: psr_1mhz at ss_hot_high_supply: 18.953 dB (at least 20)
