@@ -115,7 +115,7 @@ A third review read the drawn core, its benches, the layout script and the pages
    * - Near the switchover the loop break's phase rises to about +247 degrees before the crossover, so the return ratio has right-half-plane poles and the crossover margin alone proves nothing.
      - Could hide a limit cycle at the switchover
      - The path is Cm across the non-inverting enable path: vsense, the EA, g1, Ms, the sense mirror, g2 and Cm back to vsense. It closes on the vsense side of the break, and near the threshold g2 is a high-impedance node, so Cm reads as a large negative capacitance at vsense. Returning Cm to vout removes the poles without moving a row, but then Cm's own loop through Mp2 closes on vout inside the opened loop, which is the blind break of the second row of this table, so Cm stays on vsense. The post-processor now fits each loop gain with a rational function, counts the encirclements of -1 and finds the closed-loop poles at every load, and each margin row takes the lowest of the break, the least-damped closed-loop pole and the ring-down. The closed loop has no right-half-plane pole at any load at the locked and crossing corners (note 'Right-half-plane poles in the loop gain near the switchover').
-     - Stability bench (rhp_open, encircle and rhp_closed at every load) with unit tests on a known conditionally stable loop, a plain loop and an unstable one; loadstep bench steps from 20 mA and from no load to the switchover current with settling, peak and ripple; 30 mismatch samples of the stability bench at ff_hot (make mismatch)
+     - Stability bench (rhp_open, encircle and rhp_closed at every load) with unit tests on a known conditionally stable loop, a plain loop and an unstable one; loadstep bench steps from 20 mA and from no load to the switchover current with settling, peak and ripple; 30 mismatch samples of the stability bench at ff_hot (make mismatch on commit 568840c: least margin near the switchover 45.6 degrees, sample 14, and no closed-loop right-half-plane pole in any sample)
      - Exists now
    * - CI spent most of its time in gmin stepping. A clean clone took 27 min 10 s on 8 cores, each loadsweep mismatch run 125 to 165 s, and the stability bench 450 to 480 s a corner.
      - The later work would not fit the time that CI aims at
