@@ -119,7 +119,7 @@ A third review read the drawn core, its benches, the layout script and the pages
      - Exists now
    * - CI spent most of its time in gmin stepping. A clean clone took 27 min 10 s on 8 cores, each loadsweep mismatch run 125 to 165 s, and the stability bench 450 to 480 s a corner.
      - The later work would not fit the time that CI aims at
-     - Under ngspice's hsa compatibility mode every point of a DC sweep is solved from scratch, where plain Newton does not converge on the regulator, so every point fell back to gmin stepping. An event-driven instance in the deck (an adc_bridge that reads the supply and drives nothing) makes the sweep start each point from the last one. The stability bench also reads each kick from the first AC run's operating point. The note on bench traps gives the before and after times of each bench and of CI.
+     - Under ngspice's hsa compatibility mode every point of a DC sweep is solved from scratch, where plain Newton does not converge on the regulator, so every point fell back to gmin stepping. An event-driven instance in the deck (an adc_bridge that reads the supply and drives nothing) makes the sweep start each point from the last one. The stability bench also reads each kick from the first AC run's operating point. A clean clone's .ci/run went from 27 min 10 s to 109 s on 8 cores (commit 785771e), and the note on bench traps gives the before and after times of each bench.
      - .ci/run on a clean clone, timed (note on bench traps)
      - Exists now
    * - The enable's high level leaked into the loop. With vin at 1.95 V at ff, 105 C and 1 mA, the output was 1.4 % low with en at 1.75 V and 6.5% low at 1.62 V, because the PMOS switches took en directly (enlevel bench on commit d53f8d2, schematic: 212% at 1.2 V and 20 mA, where the output collapsed).
