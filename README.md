@@ -66,7 +66,7 @@ Each phase-margin figure is the lowest of three readings: the margin of the loop
 
 With no load, which no row judges, the loop break reads 27.4 degrees at ff_hot, 30.4 at tt and 34.2 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. A step from no load to 20 mA undershoots by up to 218 mV (ff_hot). The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 568840c, with the core extracted. Every binding row held there. The stretch row on supply rejection at 1 MHz was missed hot at either end of the supply (9.9 dB at ff_hot_low_supply, 19.0 dB at ss_hot_high_supply), and the least margin near the switchover over the 30 samples at ff_hot was 45.6 degrees (sample 14). The model's records at the crossing corners and over temperature are on the page doc/records.md, from an earlier circuit (commit b48b5b4), before the enable buffer and the reference switch.
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 568840c, with the core extracted. Every binding row held there. The stretch row on supply rejection at 1 MHz was missed hot at either end of the supply (9.9 dB at ff_hot_low_supply, 19.0 dB at ss_hot_high_supply), and the least margin near the switchover over the 30 samples at ff_hot was 45.6 degrees (sample 14). The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md (make records on commit 9590ce3).
 
 The open items, which no row judges, are listed in `signoff/pending`, which CI prints.
 

@@ -8,10 +8,10 @@ The model bench builds Mustep's loop, regulation, supply rejection and noise fro
 
 | Record | Configuration | Core | Command |
 |---|---|---|---|
-| Crossing corners | crossings/mustep_crossings.toml | schematic | `signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER` |
+| Crossing corners | crossings/mustep_crossings.toml | schematic | `signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --schematic --out build/records/crossings/CORNER` |
 | Temperature at tt | signoff/mustep.toml | extracted | `signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` |
 
-Both ran on commit b48b5b4. In each, the core's four blocks are also simulated alone, as schematics, for the model's block runs.
+Both ran on commit 9590ce3. In each, the core's four blocks are also simulated alone, as schematics, for the model's block runs.
 
 ## Where the figures come from
 
@@ -28,7 +28,7 @@ The model's figures come from mustep/model.py, with parameters taken from the bl
 
 ## Crossing corners
 
-`signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --out build/records/crossings/CORNER` ran for every corner below, on commit b48b5b4. The crossing configuration serves the core as its schematic, without the wiring capacitance of its layout (the top level keeps its wire-load estimates), so these figures are not those of the extracted core. The tt column is there for comparison with the extracted core at 27 C below.
+`signoff sim crossings/mustep_crossings.toml model --corner CORNER --samples 0 -j 1 --schematic --out build/records/crossings/CORNER` ran for every corner below, on commit 9590ce3. The crossing configuration serves the core as its schematic, without the wiring capacitance of its layout (the top level keeps its wire-load estimates), so these figures are not those of the extracted core. The tt column is there for comparison with the extracted core at 27 C below.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -48,22 +48,22 @@ The model's figures come from mustep/model.py, with parameters taken from the bl
 | Phase margin at 0.1 mA (deg) | model | 65.24 | 67.16 | 64.33 | 67.87 | 63.51 | 63.75 |
 | Phase margin at 0.1 mA (deg) | transistors | 64.91 | 67.09 | 64.02 | 67.24 | 63.8 | 63.57 |
 | Unity-gain frequency at 20 mA (MHz) | model | 103.8 | 102.6 | 26.35 | 112 | 91.29 | 108.7 |
-| Unity-gain frequency at 20 mA (MHz) | transistors | 100.9 | 97.54 | 22.69 | 106.2 | 90.59 | 107.8 |
+| Unity-gain frequency at 20 mA (MHz) | transistors | 100.9 | 97.54 | 22.92 | 106.2 | 90.6 | 107.8 |
 | Phase margin at 20 mA (deg) | model | 110.4 | 115.3 | 150.5 | 116.3 | 104.3 | 99.86 |
 | Phase margin at 20 mA (deg) | transistors | 111.4 | 117.4 | 151.8 | 118.7 | 104.1 | 99.92 |
 | Load regulation, 0.1 to 20 mA (mV) | model | -0.4975 | -0.6425 | -3.71 | -0.6 | -2.365 | -0.33 |
-| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.48 | -0.6 | -3.41 | -0.57 | -2.18 | -0.3 |
+| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.48 | -0.6 | -3.54 | -0.57 | -2.29 | -0.31 |
 | Line regulation at 0.1 mA (mV/V) | model | -1.012 | -1.438 | -0.6375 | -1.25 | -0.7625 | -0.65 |
 | Line regulation at 0.1 mA (mV/V) | transistors | -1.05 | -1.4 | -0.6 | -1.25 | -0.75 | -0.65 |
 | Line regulation at 20 mA (mV/V) | model | 0.3625 | 0.0375 | 6.275 | 0.0875 | 6.338 | 0.475 |
-| Line regulation at 20 mA (mV/V) | transistors | 0.35 | -0.1 | 5.7 | 0 | 5.7 | 0.45 |
+| Line regulation at 20 mA (mV/V) | transistors | 0.35 | -0.1 | 5.8 | 0 | 5.8 | 0.45 |
 | Switchover current (mA) | model | 0.4714 | 0.5199 | 0.4328 | 0.5182 | 0.4213 | 0.4746 |
-| Supply rejection at 10 kHz (dB) | model | 54.7 | 49.61 | 38.35 | 49.78 | 31.27 | 52.74 |
-| Supply rejection at 10 kHz (dB) | transistors | 54.43 | 49.77 | 38.39 | 49.81 | 31.75 | 53.26 |
-| Supply rejection at 1 MHz (dB) | model | 34.73 | 25.36 | 10.54 | 21.97 | 20.7 | 19.24 |
-| Supply rejection at 1 MHz (dB) | transistors | 40.63 | 26.07 | 10.52 | 22.7 | 20.55 | 19.48 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | model | 364 | 309.1 | 311.2 | 331.5 | 409.1 | 442.5 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 377.1 | 319.9 | 329.8 | 342.8 | 424.9 | 459.8 |
+| Supply rejection at 10 kHz (dB) | model | 54.5 | 49.62 | 31.7 | 49.78 | 55.16 | 64.03 |
+| Supply rejection at 10 kHz (dB) | transistors | 54.2 | 49.74 | 32.44 | 49.77 | 55.19 | 63.59 |
+| Supply rejection at 1 MHz (dB) | model | 34.66 | 25.36 | 10.68 | 21.97 | 21.64 | 19.24 |
+| Supply rejection at 1 MHz (dB) | transistors | 40.76 | 26.07 | 10.7 | 22.7 | 21.73 | 19.51 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | model | 364 | 309.1 | 311.2 | 331.4 | 409.1 | 442.4 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 377 | 319.9 | 329.9 | 342.8 | 424.8 | 459.8 |
 
 ### Spectra
 
@@ -74,31 +74,31 @@ Both plots are at 20 mA and the corner's supply. Solid lines are the model and d
 
 ## Temperature at tt
 
-`signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` ran once on commit b48b5b4, with signoff sweeping the temperature at the tt corner (tt process, 1.8 V supply, nominal resistors and capacitors). This configuration simulates the extracted core (capacitance only) inside the regulator, and the rest of the regulator from its schematics.
+`signoff sim signoff/mustep.toml model --corner tt --samples 0 -j 1 --at temp=-40,0,27,70,105 --out build/records/temperature` ran once on commit 9590ce3, with signoff sweeping the temperature at the tt corner (tt process, 1.8 V supply, nominal resistors and capacitors). This configuration simulates the extracted core (capacitance only) inside the regulator, and the rest of the regulator from its schematics.
 
 | Figure | From | -40 C | 0 C | 27 C | 70 C | 105 C |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency at 0.1 mA (MHz) | model | 5.414 | 4.921 | 4.642 | 4.282 | 4.048 |
-| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.492 | 5.028 | 4.756 | 4.401 | 4.17 |
-| Phase margin at 0.1 mA (deg) | model | 67.89 | 66.77 | 65.83 | 64.71 | 64.29 |
-| Phase margin at 0.1 mA (deg) | transistors | 66.42 | 65.53 | 64.7 | 63.74 | 63.32 |
-| Unity-gain frequency at 20 mA (MHz) | model | 124.9 | 112.2 | 103.8 | 90.36 | 79.35 |
-| Unity-gain frequency at 20 mA (MHz) | transistors | 122.6 | 109.8 | 101.3 | 87.75 | 76.94 |
-| Phase margin at 20 mA (deg) | model | 106.2 | 108.5 | 110.7 | 115 | 119.6 |
-| Phase margin at 20 mA (deg) | transistors | 106.8 | 109.4 | 111.8 | 116.7 | 121.3 |
+| Unity-gain frequency at 0.1 mA (MHz) | model | 5.287 | 4.804 | 4.53 | 4.179 | 3.95 |
+| Unity-gain frequency at 0.1 mA (MHz) | transistors | 5.36 | 4.905 | 4.638 | 4.29 | 4.064 |
+| Phase margin at 0.1 mA (deg) | model | 68.1 | 66.9 | 65.97 | 64.79 | 64.38 |
+| Phase margin at 0.1 mA (deg) | transistors | 66.67 | 65.72 | 64.88 | 63.88 | 63.49 |
+| Unity-gain frequency at 20 mA (MHz) | model | 124.7 | 112 | 103.5 | 90.13 | 79.11 |
+| Unity-gain frequency at 20 mA (MHz) | transistors | 122.3 | 109.6 | 101.1 | 87.52 | 76.72 |
+| Phase margin at 20 mA (deg) | model | 106.3 | 108.7 | 110.8 | 115.2 | 119.7 |
+| Phase margin at 20 mA (deg) | transistors | 106.9 | 109.6 | 112 | 116.8 | 121.5 |
 | Load regulation, 0.1 to 20 mA (mV) | model | -0.7125 | -0.55 | -0.4975 | -0.5475 | -0.91 |
-| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.69 | -0.53 | -0.48 | -0.52 | -0.85 |
+| Load regulation, 0.1 to 20 mA (mV) | transistors | -0.69 | -0.53 | -0.48 | -0.53 | -0.88 |
 | Line regulation at 0.1 mA (mV/V) | model | -1.675 | -1.212 | -1.012 | -0.8375 | -0.7125 |
 | Line regulation at 0.1 mA (mV/V) | transistors | -1.7 | -1.2 | -1.05 | -0.85 | -0.7 |
 | Line regulation at 20 mA (mV/V) | model | 0.3625 | 0.3375 | 0.3625 | 0.6125 | 1.5 |
-| Line regulation at 20 mA (mV/V) | transistors | 0.3 | 0.3 | 0.35 | 0.6 | 1.45 |
+| Line regulation at 20 mA (mV/V) | transistors | 0.3 | 0.3 | 0.35 | 0.65 | 1.45 |
 | Switchover current (mA) | model | 0.4885 | 0.4772 | 0.4714 | 0.4633 | 0.4567 |
-| Supply rejection at 10 kHz (dB) | model | 53.14 | 52.04 | 51.32 | 49.3 | 42.52 |
-| Supply rejection at 10 kHz (dB) | transistors | 55.1 | 53.69 | 52.78 | 50.52 | 43.29 |
-| Supply rejection at 1 MHz (dB) | model | 27.78 | 31.64 | 30.96 | 25.08 | 20.83 |
-| Supply rejection at 1 MHz (dB) | transistors | 28.67 | 35.21 | 34.63 | 25.95 | 21.34 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | model | 334.9 | 350.2 | 358.8 | 372.7 | 383.5 |
-| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 341.8 | 357.3 | 366 | 380.2 | 392.1 |
+| Supply rejection at 10 kHz (dB) | model | 52.73 | 51.65 | 50.87 | 49.22 | 47.04 |
+| Supply rejection at 10 kHz (dB) | transistors | 54.77 | 53.35 | 52.36 | 50.41 | 47.99 |
+| Supply rejection at 1 MHz (dB) | model | 27.4 | 30.3 | 29.28 | 24.23 | 20.54 |
+| Supply rejection at 1 MHz (dB) | transistors | 29.27 | 36.5 | 34.39 | 25.73 | 21.54 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | model | 334.3 | 349.5 | 358 | 371.7 | 382.3 |
+| Output noise, 10 kHz to 10 MHz (uVrms) | transistors | 340.9 | 356.2 | 364.8 | 378.9 | 390.5 |
 
 ## Misses and failed runs
 
@@ -106,5 +106,5 @@ Each figure of these runs is held to the limit of the specification's row that i
 
 | Row | Limit | Kind | From | Missed at | Worst |
 |---|---|---|---|---|---|
-| psr_1mhz | at least 20 dB | stretch | model | ff_hot_low_supply, ss_hot_high_supply | 10.54 dB at ff_hot_low_supply |
-| psr_1mhz | at least 20 dB | stretch | transistors | ff_hot_low_supply, ss_hot_high_supply | 10.52 dB at ff_hot_low_supply |
+| psr_1mhz | at least 20 dB | stretch | model | ff_hot_low_supply, ss_hot_high_supply | 10.68 dB at ff_hot_low_supply |
+| psr_1mhz | at least 20 dB | stretch | transistors | ff_hot_low_supply, ss_hot_high_supply | 10.7 dB at ff_hot_low_supply |
