@@ -29,11 +29,8 @@ meas ac psr_10k_db find rejection at=10k
 meas ac psr_1m_db find rejection at=1meg
 meas ac psr_worst_db min rejection
 
-* Mp1 at the corner's supply and at the low end of the supply range, where it carries most
-* The kit model reports a PMOS drain current as positive.
-op
-let mp1_20ma_ma = 1e3*(20m + i(vsense) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id])
-echo "mp1_20ma_ma = $&mp1_20ma_ma"
+* Mp1 at the low end of the supply range, where it carries most; the stability bench
+* prints it at the corner's supply. The kit model reports a PMOS drain current as positive.
 alter vsup dc = 1.75
 alter ven dc = 1.75
 op

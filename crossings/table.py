@@ -42,7 +42,7 @@ BLOCK_FIGURES = {
 LOOP_FIGURES = {
     "stability": ["switch_ma", "mp1_20ma_ma", "pm_noload_deg", "pm_ring_0ma_deg"],
     "startup": ["settle_us", "peak_v"],
-    "psr": ["psr_10k_db", "psr_1m_db", "mp1_20ma_ma", "mp1_20ma_1p75v_ma"],
+    "psr": ["psr_10k_db", "psr_1m_db", "mp1_20ma_1p75v_ma"],
 }
 CROSSING_BENCHES = list(LOOP_FIGURES) + list(BLOCK_FIGURES)
 

@@ -4,7 +4,7 @@
 * enable buffer, from vin
 * Every enable switch of the regulator takes enh or enb, never the pin. A PMOS switch whose source
 * sits at vin and whose gate sees a 1.62 V logic high stays partly on and pulls g1 or g2 off their level.
-* 0.42/1 against 1/0.15: the first stage switches near 0.6 V, so a high of 1.2 V holds enb at vss
+* 0.42/1 against 1/0.15: the first stage switches near 0.65 V, so a high of 1.2 V holds enb at vss
 XMenp1 enb en vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMenn1 enb en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives the three PMOS switch gates and the soft-start's reference switch

@@ -46,7 +46,6 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 | startup | peak_v | 1.5 to 1.501 | 1.5 to 1.501 | 1.494 to 1.499 | 1.5 to 1.501 | 1.495 to 1.499 | 1.5 |
 | psr | psr_10k_db | 52.36 | 48.44 | 32.23 | 48.51 | 54.3 | 60.46 |
 | psr | psr_1m_db | 34.39 | 24.85 | 9.917 | 22.13 | 20.79 | 18.95 |
-| psr | mp1_20ma_ma | 1.311 | 1.335 | 1.708 | 1.336 | 1.13 | 1 |
 | psr | mp1_20ma_1p75v_ma | 1.538 | 1.335 | 1.708 | 1.336 | 1.705 | 1.427 |
 
 ### Block benches
