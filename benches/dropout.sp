@@ -23,7 +23,7 @@ Awarm [sup] [warm] warm_bridge
 .control
 let supply = @vsup[dc]
 * the core is simulated as its flat extraction, where the EA's tail is xea_tail
-save v(vin) v(vout) v(xdut.xcore.xea_tail)
+save v(vin) v(vout) v(xdut.xcore.xea_tail) v(xdut.xcore.xea_fb) v(xdut.xcore.xea_s4)
 * a warm-started point stops within reltol of the last one, which moves a crossing
 option reltol=1e-5
 dc vsup 1.45 $&supply 1m
@@ -36,9 +36,13 @@ let headroom = v(vin) - v(vout)
 let tail_sd = v(vin) - v(xdut.xcore.xea_tail)
 meas dc drop find headroom when v(vout)=$&limit cross=last
 meas dc tail find tail_sd when v(vout)=$&limit cross=last
+let sink_vds = v(xdut.xcore.xea_fb) - v(xdut.xcore.xea_s4)
+meas dc sink find sink_vds when v(vout)=$&limit cross=last
 let dropout = drop*1e3
 let tail_mv = tail*1e3
 echo "dropout_mv = $&dropout"
 echo "tail_sd_mv = $&tail_mv"
+let sink_vds_mv = sink*1e3
+echo "sink_vds_mv = $&sink_vds_mv"
 .endc
 .end

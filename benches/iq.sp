@@ -24,5 +24,19 @@ meas tran vout_v avg v(vout) from=40u to=60u
 * ibias counts: the pin takes 1 uA less what the 100 MOhm source resistance returns
 let iq = (-isup + 1e-6 - vbias/100e6)*1e6
 echo "iq_ua = $&iq"
+
+* shutdown current with en low and at VIL, ibias included
+foreach level 0 0.4
+  alter @ven[pwl] = [ 0 $level 1u $level ]
+  tran 10n 20u 0 50n
+  meas tran isup avg i(vsup) from=10u to=20u
+  meas tran vbias avg v(ibias) from=10u to=20u
+  let off_ua = (-isup + 1e-6 - vbias/100e6)*1e6
+  if $level = 0
+    echo "shutdown_ua = $&off_ua"
+  else
+    echo "shutdown_vil_ua = $&off_ua"
+  end
+end
 .endc
 .end

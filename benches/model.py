@@ -123,8 +123,26 @@ def stage_block(runner, supply, gate, g2, tag):
 KINDS = {"xm1": "pfet", "xm2": "pfet", "xm3": "nfet", "xm4": "nfet", "xm7": "pfet", "xm8": "pfet"}
 
 
+def held_reference(log, name):
+    """Amplifier reference (A) of an EA run, once the bias hold is seen at the filter's level.
+
+    A hold that missed the filter's node would leave the dynamic bias free in the sweep, so its
+    level must match the filter's to a millivolt.
+    """
+    rows = echoed(log, "bias", ["held", "filter", "reference"])
+    if rows.shape[0] != 1:
+        raise SimulationError(f"{name}: {rows.shape[0]} bias lines")
+    held, level, reference = rows[0]
+    if abs(held - level) > 1e-3:
+        raise SimulationError(f"{name}: the bias hold sits at {held:.4f} V, the filter at {level:.4f} V")
+    if reference <= 0:
+        raise SimulationError(f"{name}: amplifier reference is {reference:.3g} A")
+    return float(reference)
+
+
 def ea_block(runner, supply, gate, vfb, tag, sources):
-    """EA parameters, and each offset device's gm, drain current and source voltage at the balance."""
+    """EA parameters at the bias that the load sets, its reference current, and each offset
+    device's gm, drain current and source voltage at the balance."""
     ports = ["vfeedback", "vsense", "vgate", "vin"]
     probes = {}
     for name, kind in KINDS.items():
@@ -158,7 +176,7 @@ def ea_block(runner, supply, gate, vfb, tag, sources):
         if len(found) != 1:
             raise SimulationError(f"ea_ac_{tag}: {probe} printed {len(found)} times")
         values[key] = float(found[0])
-    return ea, values, y["g1", "vin"]
+    return ea, held_reference(log, f"ea_ac_{tag}"), values, y["g1", "vin"]
 
 
 # Netlist reading
@@ -331,10 +349,11 @@ def report(runner, vdd, header, netlist, folder):
     sizes, resistors = ea_sizes(netlist)
     sources = {name: source for name, (_, _, source) in sizes.items()}
     loops = {}
+    references = {}
     for tag, (load, _) in LOOP_LOADS.items():
         gate, g2, vfb = operating[vdd, load]
         stage_params, stage_freq, stage_supply = stage_block(runner, vdd, gate, g2, tag)
-        ea, values, ea_supply = ea_block(runner, vdd, gate, vfb, tag, sources)
+        ea, references[tag], values, ea_supply = ea_block(runner, vdd, gate, vfb, tag, sources)
         loops[tag] = model.Loop(ea=ea, stage=stage_params, divider=divider, capacitors=capacitors)
         if tag == "20ma":
             supply_columns = dict(stage_supply, g1=stage_supply["g1"] + ea_supply)
@@ -360,6 +379,7 @@ def report(runner, vdd, header, netlist, folder):
         figure(f"pm_textbook_{tag}_deg", pm_textbook)
         if tag in ("0p1ma", "20ma"):
             figure(f"ugf_error_{tag}_pct", 100 * abs(ugf_model - ugf_measured) / ugf_measured)
+        figure(f"ea_reference_{tag}_ua", references[tag] * 1e6)
 
     # DC error shares
     constants = kit_constants(header)

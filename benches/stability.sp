@@ -37,7 +37,8 @@ set xtrtol=7
 option keepopinfo
 
 * switchover current: the load where Mp2 carries a tenth of it
-save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+* the core is simulated as its flat extraction, where the EA's nets are xea_fb and xea_s4
+save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id] v(xdut.xcore.xea_fb) v(xdut.xcore.xea_s4)
 * A point that starts from the last one stops within reltol of it, which at the default moves the
 * crossing by 0.02%; 1e-5 gives the same crossing as a solve from scratch at a few more iterations.
 option reltol=1e-5
@@ -57,6 +58,8 @@ op
 let mp1_20 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 let mp1_20ma_ma = mp1_20*1e3
 echo "mp1_20ma_ma = $&mp1_20ma_ma"
+let sink_vds_20ma_mv = 1e3*(v(xdut.xcore.xea_fb) - v(xdut.xcore.xea_s4))
+echo "sink_vds_20ma_mv = $&sink_vds_20ma_mv"
 
 * loads around the switchover, and 1 mA
 let s1 = 0.7*$switch

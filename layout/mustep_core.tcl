@@ -44,7 +44,104 @@ proc place {name x y} {
 # MOSFET geometry measured on the kit's generator (sky130A.tcl)
 proc pitch_of {l} {expr {$l < 0.185 ? 0.48 : $l + 0.29}}
 
+# Device sizes, as in the schematics under ip/
+# MOSFET: type, total W, L and fingers. Resistor: body width class and length. MIM: side.
+# All in um. Every call below takes its size from here.
+set size {
+    mp1/XMp1 {p 200 0.35 50}
+    mp1/XMs {p 4 0.35 1}
+    mp1/XMsc {p 20 0.25 4}
+    dyn/XMr {p 4 0.35 1}
+    dyn/XMrc {p 20 0.25 4}
+    dyn/XMrn {n 25 4 25}
+    dyn/XMrl {n 40 4 10}
+    dyn/XCf1 {n 20 15 1}
+    dyn/XCf2 {n 20 15 1}
+    dyn/XCf3 {n 20 15 1}
+    dyn/XCf4 {n 20 15 1}
+    dyn/XMdn {n 1 4 1}
+    dyn/XMdl {n 1.6 4 1}
+    ea/XMenp1 {p 0.42 1 1}
+    ea/XMenn1 {n 1 0.15 1}
+    ea/XMenp2 {p 0.84 0.15 1}
+    ea/XMenn2 {n 0.42 0.15 1}
+    ea/XMb {n 2 4 1}
+    ea/XMboff {n 0.42 0.15 1}
+    ea/XMbn1 {n 0.7 4 1}
+    ea/XMbp {p 2.5 1 1}
+    ea/XMbd {p 2.5 1 1}
+    ea/XMbn {n 2 4 1}
+    ea/XMinj1 {n 0.42 8 1}
+    ea/XMinj2 {n 0.42 8 1}
+    ea/XMinj3 {n 0.42 8 1}
+    ea/XMinj4 {n 0.42 8 1}
+    ea/XMtail {p 5 1 2}
+    ea/XM1 {p 220 0.25 20}
+    ea/XM2 {p 220 0.25 20}
+    ea/XM3 {n 23 8 4}
+    ea/XM4 {n 23 8 4}
+    ea/XM5 {n 10 0.5 2}
+    ea/XM6 {n 10 0.5 2}
+    ea/XM7 {p 19.5 6 3}
+    ea/XM8 {p 19.5 6 3}
+    ea/XM9 {p 20 0.5 4}
+    ea/XM10 {p 20 0.5 4}
+    ea/XMcp {p 1.25 1 1}
+    ea/XMcn {n 0.42 5 1}
+    ea/XMpn {n 1 4 1}
+    ea/XMpp {p 0.42 8 1}
+    ea/XMthr {n 1 4 1}
+    ea/XMvc {p 0.5 0.25 1}
+    ea/XMvn {n 1 4 1}
+    ea/XMoff {p 1 0.15 1}
+    ea/XMrdn {n 0.42 5 1}
+    ea/XMrdp {p 0.42 3 1}
+    ea/XMrdr {p 0.42 0.15 1}
+    ea/XMrin {n 0.42 0.15 1}
+    ea/XMrip {p 0.42 0.15 1}
+    ea/XMhold {p 1 0.15 1}
+    sense/XMn1 {n 4 1 2}
+    sense/XMn2 {n 8 1 4}
+    sense/XMtd {p 1 1 1}
+    sense/XMt {p 72 1 72}
+    sense/XMd {p 0.5 0.15 1}
+    sense/XMoff {p 1 0.15 1}
+    ea/XRb {0p35 99.5}
+    ea/XRbn1 {0p35 284}
+    ea/XRbn {0p35 99.5}
+    ea/XR3 {1p41 56.6}
+    ea/XR4 {1p41 56.6}
+    ea/XRcn {0p35 199}
+    ea/XRpn {0p35 199}
+    ea/XRthr {0p35 229}
+    ea/XRvn {0p35 199}
+    ea/XRrdn {0p35 199}
+    dyn/XRrl {1p41 20}
+    dyn/XRf1 {0p35 249}
+    dyn/XRf2 {0p35 249}
+    dyn/XRf3 {0p35 249}
+    dyn/XRf4 {0p35 249}
+    dyn/XRdl {0p35 124}
+    ea/XCb 23.1
+    ea/XCnc 22
+    sense/XCff 20
+    sense/XCm1 25.5
+    sense/XCm2 25.5
+    sense/XCm3 25.5
+    sense/XCm4 25.5
+}
+proc kind {key} {global size; lindex [dict get $size $key] 0}
+proc nf {key} {global size; lindex [dict get $size $key] 3}
+proc gl {key} {global size; lindex [dict get $size $key] 2}
+# width of one finger
+proc fw {key} {global size; lassign [dict get $size $key] - w - n; expr {$w / double($n)}}
+proc rw {key} {global size; lindex [dict get $size $key] 0}
+proc rl {key} {global size; lindex [dict get $size $key] 1}
+
 set dev [dict create]
+# lowest and highest device edge so far, for the next row's base
+set ymin 0.0
+set ymax 0.0
 
 proc mos {name type w l nf x y} {
     global dev
@@ -61,6 +158,9 @@ proc mos {name type w l nf x y} {
     }
     dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y pitch $pitch \
         half $half pad $pad bar $bar hx $hx hy $hy]
+    global ymin ymax
+    set ymin [expr {min($ymin, $y - $hy)}]
+    set ymax [expr {max($ymax, $y + $hy)}]
 }
 
 proc d {name key} {global dev; dict get $dev $name $key}
@@ -91,8 +191,8 @@ set supply_vertical 1.2
 set supply_track 4.5
 
 # Wiring of one transistor strip
-# cols: net of each diffusion column; gates: net of each finger, "-" for a dummy,
-# whose gate goes to the end column beside it. The row side is where the channel lies.
+# cols: net of each diffusion column, "." for a series node left on the diffusion alone;
+# gates: net of each finger, "-" for a dummy, whose gate goes to the end column beside it. The row side is where the channel lies.
 # wide: net -> {verticals near far}, a supply strip from near to far off the centre line
 # (positive away from the channel) with that many verticals of the supply width
 proc wire_mos {name cols gates side bulk {wide {}}} {
@@ -109,7 +209,7 @@ proc wire_mos {name cols gates side bulk {wide {}}} {
     set stacked {}
     set ends {}
     set nets {}
-    foreach n $cols {if {$n ni $nets} {lappend nets $n}}
+    foreach n $cols {if {$n ni $nets && $n ne "."} {lappend nets $n}}
     foreach n $nets {
         set idx [lsearch -all -exact $cols $n]
         if {$idx eq "0" || $idx eq $nf || ($nf == 1)} {
@@ -292,14 +392,14 @@ proc put {name type w l nf base side} {
 }
 
 # Simple device: source left, drain right
-proc single {name type w l base side s g dn b} {
-    put $name $type $w $l 1 $base $side
+proc single {name key base side s g dn b} {
+    put $name [kind $key] [fw $key] [gl $key] 1 $base $side
     wire_mos $name [list $s $dn] [list $g] $side $b
 }
 
 # Channel tracks, one per net
-set tracks {vss s3 s4 sb sbn1 spn sthr svn scn srdn ibias en enb enh ncas notready ready isense fa fb
-    da ithr pcas pbias vcas g1 g2 tail vfb vrefs pa pb sense vsense vin vout}
+set tracks {vss s3 s4 sb sbn sbn1 spn sthr svn scn srdn srn srl sdn sdl ibias nbias en enb enh ncas notready
+    ready isense fa fb da ithr pcas pbias vcas nrep nslow g1 g2 tail vfb vrefs pa pb sense rs vsense vin vout}
 set track_width [dict create vin $supply_track vout $supply_track]
 set track_pos [dict create]
 set top 0.0
@@ -319,49 +419,68 @@ proc track_y {net} {
 set base_b [expr {$channel_top + 2.0}]
 set base_c -2.0
 
-# Row B, PMOS beside the channel: Mp1 with Ms, sense cascode, input pair, threshold source
+# Row B, PMOS beside the channel: Mp1 with Ms and XMr, sense cascodes, input pair, threshold source
+# Ms and the replica XMr sit side by side at the centre of Mp1, each on its own diffusion with a
+# dummy on the inner side, so the pair is mirror symmetric. Their drains leave sideways through
+# the gap between Mp1's vin and vout strips, Ms's to the left and XMr's to the right.
+# Without the dummies the two source stubs reached over each other's drain column, and the
+# guard ring contacts of two single-finger rings came 0.17 um apart where the rings meet.
 set gap 7.0
+set mp1_w [fw mp1/XMp1]
+set mp1_l [gl mp1/XMp1]
+set mp1_half [expr {[nf mp1/XMp1] / 2}]
 row_start 0
-set x [next_x p 4 0.35 26]
-mos mp1l p 4 0.35 26 $x [row_y p 4 0.35 26 $base_b above]
-set x [abut mp1l p 4 0.35 1]
-mos ms p 4 0.35 1 $x [d mp1l y]
-set x [abut ms p 4 0.35 26]
-mos mp1r p 4 0.35 26 $x [d mp1l y]
+set x [next_x p $mp1_w $mp1_l [expr {$mp1_half + 1}]]
+mos mp1l p $mp1_w $mp1_l [expr {$mp1_half + 1}] $x [row_y p $mp1_w $mp1_l [expr {$mp1_half + 1}] $base_b above]
+set x [abut mp1l p [fw mp1/XMs] [gl mp1/XMs] 2]
+mos ms p [fw mp1/XMs] [gl mp1/XMs] 2 $x [d mp1l y]
+set x [abut ms p [fw dyn/XMr] [gl dyn/XMr] 2]
+mos xmr p [fw dyn/XMr] [gl dyn/XMr] 2 $x [d mp1l y]
+set x [abut xmr p $mp1_w $mp1_l [expr {$mp1_half + 1}]]
+mos mp1r p $mp1_w $mp1_l [expr {$mp1_half + 1}] $x [d mp1l y]
 join_bars mp1l ms
-join_bars ms mp1r
-# vout on the channel side and vin beyond it, with a gap between them for Ms's stubs.
+join_bars ms xmr
+join_bars xmr mp1r
+# vout on the channel side and vin beyond it, with a gap between them for the stubs of Ms and XMr.
 # The vout strip stops at -1.95, which keeps it 0.17 um clear of the g1 via pads.
 set mp1_strips {vin {2 0.35 2.9} vout {2 -1.95 -0.35}}
 set cols {vin}
-for {set i 1} {$i <= 26} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
-wire_mos mp1l $cols [concat - [lrepeat 25 g1]] above vin $mp1_strips
-wire_mos ms {vin sense} {g1} above ""
+for {set i 1} {$i <= $mp1_half + 1} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
+wire_mos mp1l $cols [concat - [lrepeat $mp1_half g1]] above vin $mp1_strips
+wire_mos ms {sense vin vin} {g1 -} above ""
+wire_mos xmr {vin vin rs} {- g1} above ""
 set cols {}
-for {set i 0} {$i <= 25} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
+for {set i 0} {$i <= $mp1_half} {incr i} {lappend cols [expr {$i % 2 ? "vin" : "vout"}]}
 lappend cols vin
-wire_mos mp1r $cols [concat [lrepeat 25 g1] -] above vin $mp1_strips
+wire_mos mp1r $cols [concat [lrepeat $mp1_half g1] -] above vin $mp1_strips
 set cursor [expr {[d mp1r x] + [d mp1r hx] + $gap}]
 
-put xmsc p 5 0.25 4 $base_b above
+# sense cascode and the replica's cascode, side by side
+set gap 2.4
+put xmsc p [fw mp1/XMsc] [gl mp1/XMsc] [nf mp1/XMsc] $base_b above
 wire_mos xmsc {sense isense sense isense sense} [lrepeat 4 vcas] above vin
+set gap 7.0
+put xmrc p [fw dyn/XMrc] [gl dyn/XMrc] [nf dyn/XMrc] $base_b above
+wire_mos xmrc {rs nrep rs nrep rs} [lrepeat 4 vcas] above vin
 
 # input pair, ABBA, its own well at tail
+set pair_w [fw ea/XM1]
+set pair_l [gl ea/XM1]
 set cols {tail}
 for {set i 1} {$i <= 11} {incr i} {lappend cols [expr {$i % 2 ? "tail" : "fa"}]}
-set x [next_x p 11 0.25 11]
-mos xa1 p 11 0.25 11 $x [row_y p 11 0.25 11 $base_b above]
+set x [next_x p $pair_w $pair_l 11]
+mos xa1 p $pair_w $pair_l 11 $x [row_y p $pair_w $pair_l 11 $base_b above]
 wire_mos xa1 $cols [concat - [lrepeat 10 vfb]] above tail
-set x [abut xa1 p 11 0.25 10]
-mos xb1 p 11 0.25 10 $x [d xa1 y]
+set x [abut xa1 p $pair_w $pair_l 10]
+mos xb1 p $pair_w $pair_l 10 $x [d xa1 y]
 set colsb {}
 for {set i 0} {$i <= 10} {incr i} {lappend colsb [expr {$i % 2 ? "fb" : "tail"}]}
 wire_mos xb1 $colsb [lrepeat 10 vrefs] above ""
-set x [abut xb1 p 11 0.25 10]
-mos xb2 p 11 0.25 10 $x [d xa1 y]
+set x [abut xb1 p $pair_w $pair_l 10]
+mos xb2 p $pair_w $pair_l 10 $x [d xa1 y]
 wire_mos xb2 $colsb [lrepeat 10 vrefs] above ""
-set x [abut xb2 p 11 0.25 11]
-mos xa2 p 11 0.25 11 $x [d xa1 y]
+set x [abut xb2 p $pair_w $pair_l 11]
+mos xa2 p $pair_w $pair_l 11 $x [d xa1 y]
 set cols {}
 for {set i 0} {$i <= 10} {incr i} {lappend cols [expr {$i % 2 ? "fa" : "tail"}]}
 lappend cols tail
@@ -371,76 +490,97 @@ join_bars xb1 xb2
 join_bars xb2 xa2
 set cursor [expr {[d xa2 x] + [d xa2 hx] + $gap}]
 
-# threshold source: 18 fingers of XMt, then its diode XMtd
+# threshold source: the fingers of XMt, then its diode XMtd
+set t_count [nf sense/XMt]
 set cols {}
-for {set i 0} {$i <= 18} {incr i} {lappend cols [expr {$i % 2 ? "g2" : "vin"}]}
+for {set i 0} {$i <= $t_count} {incr i} {lappend cols [expr {$i % 2 ? "g2" : "vin"}]}
 lappend cols ithr
-put xmt p 1 1 19 $base_b above
-wire_mos xmt $cols [lrepeat 19 ithr] above vin
-single xmd p 0.5 0.15 $base_b above vin g2 g2 vin
-single xmoffs p 1 0.15 $base_b above vin enh g2 vin
+put xmt p [fw sense/XMt] [gl sense/XMt] [expr {$t_count + 1}] $base_b above
+wire_mos xmt $cols [lrepeat [expr {$t_count + 1}] ithr] above vin
+single xmd sense/XMd $base_b above vin g2 g2 vin
+single xmoffs sense/XMoff $base_b above vin enh g2 vin
+set row_b_top $ymax
 
 # Row A, PMOS: mirror load, cascodes, bias and wake-up devices
-set base_a [expr {$base_b + 2 * [lindex [extent p 11 0.25 11] 1] + 3.0}]
+set base_a [expr {$row_b_top + 3.0}]
 # small devices over Mp1, the mirror load over the input pair, the rest over the threshold source
-# 4.4 um apart: their verticals pass down over Mp1, and each gap leaves a supply vertical room
-set gap 4.4
+# 5.6 um apart: their verticals pass down over Mp1, and each gap leaves a supply vertical room
+set gap 5.6
 row_start 0
-single xmoffe p 1 0.15 $base_a above vin enh g1 vin
-single xmhold p 1 0.15 $base_a above vin ready g1 vin
-single xmrip p 0.42 0.15 $base_a above vin notready ready vin
-single xmrdr p 0.42 0.15 $base_a above vin enh notready vin
-single xmvc p 0.5 0.25 $base_a above vsense vcas vcas vin
+single xmoffe ea/XMoff $base_a above vin enh g1 vin
+single xmhold ea/XMhold $base_a above vin ready g1 vin
+single xmrip ea/XMrip $base_a above vin notready ready vin
+single xmrdr ea/XMrdr $base_a above vin enh notready vin
+single xmvc ea/XMvc $base_a above vsense vcas vcas vin
 # mirror load, ABBAAB
+set load_w [fw ea/XM7]
+set load_l [gl ea/XM7]
 set pair_mid [expr {([d xa1 x] - [d xa1 hx] + [d xa2 x] + [d xa2 hx]) / 2.0}]
-set cursor [expr {$pair_mid - [lindex [extent p 6.5 6 6] 0]}]
-put xm78 p 6.5 6 6 $base_a above
+set cursor [expr {$pair_mid - [lindex [extent p $load_w $load_l 6] 0]}]
+put xm78 p $load_w $load_l 6 $base_a above
 wire_mos xm78 {pa vin pb vin pa vin pb} [lrepeat 6 da] above vin
 set gap 2.2
-single xmrdp p 0.42 3 $base_a above vin pbias notready vin
-single xmbp p 2.5 1 $base_a above vin pbias pbias vin
-put xmtail p 2.5 1 2 $base_a above
+single xmrdp ea/XMrdp $base_a above vin pbias notready vin
+single xmbp ea/XMbp $base_a above vin pbias pbias vin
+single xmbd ea/XMbd $base_a above vin pbias nbias vin
+put xmtail p [fw ea/XMtail] [gl ea/XMtail] 2 $base_a above
 wire_mos xmtail {vin tail vin} {pbias pbias} above vin
-single xmcp p 1.25 1 $base_a above vin pbias ncas vin
-single xmpp p 0.42 8 $base_a above vin pcas pcas vin
-put xm9 p 5 0.5 4 $base_a above
+single xmcp ea/XMcp $base_a above vin pbias ncas vin
+single xmpp ea/XMpp $base_a above vin pcas pcas vin
+put xm9 p [fw ea/XM9] [gl ea/XM9] 4 $base_a above
 wire_mos xm9 {pa da pa da pa} [lrepeat 4 pcas] above vin
-put xm10 p 5 0.5 4 $base_a above
+put xm10 p [fw ea/XM10] [gl ea/XM10] 4 $base_a above
 wire_mos xm10 {pb g1 pb g1 pb} [lrepeat 4 pcas] above vin
 # the enable buffer sits past the end, since Mp1's supply verticals leave little room over it
-single xmenp1 p 0.42 1 $base_a above vin en enb vin
-single xmenp2 p 0.84 0.15 $base_a above vin enb enh vin
+single xmenp1 ea/XMenp1 $base_a above vin en enb vin
+single xmenp2 ea/XMenp2 $base_a above vin enb enh vin
+set row_a_top $ymax
 
-# Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror
+# Row C, NMOS beside the channel: folding sinks, cascodes, sense mirror, replica diode
 set gap 8.0
+set sink_w [fw ea/XM3]
+set sink_l [gl ea/XM3]
 row_start 0
 # folding sinks, ABBA over three strips, since each sink has its own source
-set x [next_x n 5.75 8 3]
-mos xm3l n 5.75 8 3 $x [row_y n 5.75 8 3 $base_c below]
-wire_mos xm3l {s3 s3 fa s3} [concat - [lrepeat 2 ibias]] below vss
-set x [abut xm3l n 5.75 8 4]
-mos xm4 n 5.75 8 4 $x [d xm3l y]
-wire_mos xm4 {s4 fb s4 fb s4} [lrepeat 4 ibias] below ""
-set x [abut xm4 n 5.75 8 3]
-mos xm3r n 5.75 8 3 $x [d xm3l y]
-wire_mos xm3r {s3 fa s3 s3} [concat [lrepeat 2 ibias] -] below ""
+set x [next_x n $sink_w $sink_l 3]
+mos xm3l n $sink_w $sink_l 3 $x [row_y n $sink_w $sink_l 3 $base_c below]
+wire_mos xm3l {s3 s3 fa s3} [concat - [lrepeat 2 nbias]] below vss
+set x [abut xm3l n $sink_w $sink_l 4]
+mos xm4 n $sink_w $sink_l 4 $x [d xm3l y]
+wire_mos xm4 {s4 fb s4 fb s4} [lrepeat 4 nbias] below ""
+set x [abut xm4 n $sink_w $sink_l 3]
+mos xm3r n $sink_w $sink_l 3 $x [d xm3l y]
+wire_mos xm3r {s3 fa s3 s3} [concat [lrepeat 2 nbias] -] below ""
 join_bars xm3l xm4
 join_bars xm4 xm3r
 set cursor [expr {[d xm3r x] + [d xm3r hx] + $gap}]
-put xm5 n 5 0.5 2 $base_c below
+put xm5 n [fw ea/XM5] [gl ea/XM5] 2 $base_c below
 wire_mos xm5 {fa da fa} {ncas ncas} below ""
-put xm6 n 5 0.5 2 $base_c below
+put xm6 n [fw ea/XM6] [gl ea/XM6] 2 $base_c below
 wire_mos xm6 {fb g1 fb} {ncas ncas} below ""
-# sense mirror, ABBA
-put xmn12 n 2 1 4 $base_c below
-wire_mos xmn12 {isense vss g2 vss isense} [lrepeat 4 isense] below vss
+# sense mirror, BBAABB between two dummies: XMn1 (A) in the middle, XMn2 (B) on both sides
+put xmn12 n [fw sense/XMn1] [gl sense/XMn1] 8 $base_c below
+wire_mos xmn12 {vss vss g2 vss isense vss g2 vss vss} [concat - [lrepeat 6 isense] -] below vss
+# replica diode and the dynamic bias output, side by side at one width and length
+set rn_count [nf dyn/XMrn]
+set cols {}
+for {set i 0} {$i <= $rn_count} {incr i} {lappend cols [expr {$i % 2 ? "nrep" : "srn"}]}
+set gap 3.0
+put xmrn n [fw dyn/XMrn] [gl dyn/XMrn] $rn_count $base_c below
+wire_mos xmrn $cols [lrepeat $rn_count nrep] below vss
+single xmdn dyn/XMdn $base_c below sdn nslow pbias vss
+set row_c_bottom $ymin
 
 # Degeneration resistors, bodies along the row
 # One generator call holds a matched set. Each body's far end goes to the guard ring on li,
 # and a dummy ("-") has both ends there. The end pads are short, so a met2 strip along the
 # body gives the vertical room to find a free line.
-proc res {name size l nets} {
+# With series set, the bodies between the dummies form one chain from the first net to the
+# last, joined on li at alternate ends.
+proc res {name key nets {series 0}} {
     global cursor gap base_e
+    set size [rw $key]
+    set l [rl $key]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_$size $name l $l nx [llength $nets]
     select cell $name
@@ -459,8 +599,25 @@ proc res {name size l nets} {
     set count [llength $nets]
     set span [expr {min(12.0, $length / 2.0 - 4.0)}]
     set k 0
+    set chain 0
     foreach net $nets {
         set by [expr {$y + (($count - 1) / 2.0 - $k) * $pitch}]
+        if {$series && $net ne "-"} {
+            # chain: the first and last bodies take their pins on the left, the joins alternate
+            set next [expr {$by - $pitch}]
+            if {$k + 1 < $count && [lindex $nets [expr {$k + 1}]] ne "-"} {
+                set ex [expr {$chain % 2 ? $left + 2.5 : $right - 2.1}]
+                rect li [expr {$ex - 0.3}] $next [expr {$ex + 0.3}] $by
+            }
+            incr chain
+            if {$net ne "."} {
+                via12 [expr {$left + 1.9}] $by
+                rect m2 [expr {$left + 1.74}] [expr {$by - 0.16}] [expr {$left + 1.9 + $span}] [expr {$by + 0.16}]
+                pin "$name/$net/0" $net m2 [expr {$left + 2.1}] [expr {$left + 1.7 + $span}] $by below
+            }
+            incr k
+            continue
+        }
         rect li [expr {$right - 0.9}] [expr {$by - $w / 2.0}] [expr {$right - 0.2}] [expr {$by + $w / 2.0}]
         if {$net eq "-"} {
             rect li [expr {$left + 0.2}] [expr {$by - $w / 2.0}] [expr {$left + 0.9}] [expr {$by + $w / 2.0}]
@@ -478,40 +635,69 @@ proc res {name size l nets} {
     return $height
 }
 
-# Row D, NMOS: bias references and logic
-set base_d [expr {$base_c - 2 * [lindex [extent n 5.75 8 3] 1] - 3.0}]
+# Row D, NMOS: bias references, logic, the replica's clamp and the filter capacitors
+set base_d [expr {$row_c_bottom - 3.0}]
 set gap 3.0
 row_start 0
-single xmb n 2 4 $base_d below sb ibias ibias vss
-single xmbn1 n 2 4 $base_d below sbn1 ibias pbias vss
-single xmpn n 1 4 $base_d below spn ibias pcas vss
-single xmthr n 1 4 $base_d below sthr ibias ithr vss
-single xmvn n 1 4 $base_d below svn ibias vcas vss
-single xmcn n 0.42 8 $base_d below scn ncas ncas vss
-single xmrdn n 0.42 8 $base_d below srdn ncas notready vss
-single xmboff n 0.42 0.15 $base_d below vss enb ibias vss
-single xmenn1 n 1 0.15 $base_d below vss en enb vss
-single xmenn2 n 0.42 0.15 $base_d below vss enb enh vss
-single xmrin n 0.42 0.15 $base_d below vss notready ready vss
-# the ncas pair fits beside the devices it serves
-set base_e [expr {$base_d - 0.5}]
-res xrcn 0p35 68 {scn srdn}
+single xmb ea/XMb $base_d below sb ibias ibias vss
+single xmbn ea/XMbn $base_d below sbn nbias nbias vss
+single xmbn1 ea/XMbn1 $base_d below sbn1 ibias pbias vss
+single xmpn ea/XMpn $base_d below spn nbias pcas vss
+single xmthr ea/XMthr $base_d below sthr ibias ithr vss
+single xmvn ea/XMvn $base_d below svn ibias vcas vss
+single xmcn ea/XMcn $base_d below scn ncas ncas vss
+single xmrdn ea/XMrdn $base_d below srdn ncas notready vss
+single xmboff ea/XMboff $base_d below vss enb ibias vss
+single xmenn1 ea/XMenn1 $base_d below vss en enb vss
+single xmenn2 ea/XMenn2 $base_d below vss enb enh vss
+single xmrin ea/XMrin $base_d below vss notready ready vss
+# bias-loop offset, four fingers in series on one diffusion from g1 down to XMb's source
+put xminj n [fw ea/XMinj1] [gl ea/XMinj1] 4 $base_d below
+wire_mos xminj {g1 . . . sb} [lrepeat 4 ibias] below vss
+# clamps of the replica and of the output, side by side
+set rl_count [nf dyn/XMrl]
+set cols {}
+for {set i 0} {$i <= $rl_count} {incr i} {lappend cols [expr {$i % 2 ? "srn" : "srl"}]}
+put xmrl n [fw dyn/XMrl] [gl dyn/XMrl] $rl_count $base_d below
+wire_mos xmrl $cols [lrepeat $rl_count ibias] below vss
+single xmdl dyn/XMdl $base_d below sdl ibias sdn vss
+# filter capacitors
+# A single finger with vss on both columns brings only its left column out, so a met2 bar
+# over the gate joins the right column to it.
+foreach {name key} {xcf1 dyn/XCf1 xcf2 dyn/XCf2 xcf3 dyn/XCf3 xcf4 dyn/XCf4} {
+    single $name $key $base_d below vss nslow vss vss
+    set cy [d $name y]
+    set c0 [col_x $name 0]
+    set c1 [col_x $name 1]
+    via12 $c1 $cy
+    rect m2 $c0 [expr {$cy - 0.16}] [expr {$c1 + 0.16}] [expr {$cy + 0.16}]
+}
+set row_d_bottom $ymin
 
-# Row E, the other resistors under row D
-set base_e [expr {$base_d - 2 * [lindex [extent n 2 4 1] 1] - 3.0}]
+# Row E, the resistors under row D
+set base_e [expr {$row_d_bottom - 3.0}]
 set gap 2.4
 row_start 0
-set height [res xr34 1p41 56.6 {- s3 s4 -}]
-res xrb 0p35 99.5 {sb sbn1}
+set height [res xr34 ea/XR3 {- s3 s4 -}]
+res xrb ea/XRb {sb sbn}
+res xrdl dyn/XRdl {sdl}
 set base_e [expr {$base_e - $height - 2.4}]
 row_start 0
-set height [res xrpn 0p35 199 {spn svn}]
+set height [res xrpn ea/XRpn {spn svn scn srdn}]
 set base_e [expr {$base_e - $height - 2.4}]
 row_start 0
-res xrthr 0p35 229 {sthr}
+set height [res xrthr ea/XRthr {sthr}]
+res xrrl dyn/XRrl {srl}
+set base_e [expr {$base_e - $height - 2.4}]
+row_start 0
+set height [res xrbn1 ea/XRbn1 {sbn1}]
+set base_e [expr {$base_e - $height - 2.4}]
+row_start 0
+# filter, XRf1 to XRf4 in series from nrep to nslow between two dummies
+res xrf dyn/XRf1 {- nrep . . nslow -} 1
 
 # MIM capacitors above row A: Cb, the four Cm units, the feed-forward and ncas filter caps
-set base_m [expr {$base_a + 2 * [lindex [extent p 6.5 6 6] 1] + 3.0}]
+set base_m [expr {$row_a_top + 3.0}]
 set cursor 0
 proc mim {name size top bottom} {
     global cursor base_m
@@ -533,13 +719,13 @@ proc mim {name size top bottom} {
     rect m4 $tx0 [expr {$ty - 0.2}] $tx1 [expr {$y - $size / 2.0 + 0.5}]
     pin "$name/$top/0" $top m4 [expr {$tx0 + 0.2}] [expr {$tx1 - 0.2}] $ty above
 }
-mim xcb 22 fb vsense
-mim xcm1 25.5 g2 vsense
-mim xcm2 25.5 g2 vsense
-mim xcm3 25.5 g2 vsense
-mim xcm4 25.5 g2 vsense
-mim xcff 27 ithr vss
-mim xcnc 22 ncas vss
+mim xcb [dict get $size ea/XCb] fb vsense
+mim xcm1 [dict get $size sense/XCm1] g2 vsense
+mim xcm2 [dict get $size sense/XCm2] g2 vsense
+mim xcm3 [dict get $size sense/XCm3] g2 vsense
+mim xcm4 [dict get $size sense/XCm4] g2 vsense
+mim xcff [dict get $size sense/XCff] ithr vss
+mim xcnc [dict get $size ea/XCnc] ncas vss
 
 # Routing: each pin group gets a met3 vertical to its track
 set verticals {}

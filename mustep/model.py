@@ -84,6 +84,14 @@ def mirror_pole(freq, h, fmax):
 
 @dataclass
 class ErrorAmplifier:
+    """Folded cascode at the bias that its load sets.
+
+    The dynamic bias follows Mp1's current only below a few tens of kHz, so over the loop's band
+    its filter holds the amplifier's reference. The amplifier is then a fixed-bias one, with the gm,
+    output conductance and buffer pole of the reference at that load, and the block runs read it
+    with the filter's output held.
+    """
+
     gm: float            # input pair, vfb to g1 (S)
     mirror_pole: float   # PMOS mirror load (rad/s)
     buffer_pole: float   # NMOS cascode that carries Cb's current (rad/s)

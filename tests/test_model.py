@@ -240,6 +240,38 @@ def test_netlist_capacitors_and_divider_units(tmp_path):
         bench.divider_units(broken)
 
 
+def test_held_reference_reads_the_amplifier_reference():
+    log = "op done\nbias held = 0.913162 filter = 0.913162 reference = 1.04287E-06\n"
+    assert bench.held_reference(log, "ea_ac_2ma") == pytest.approx(1.04287e-6, rel=1e-6)
+
+
+def test_held_reference_refuses_a_missed_hold_and_garbled_logs():
+    with pytest.raises(SimulationError):
+        bench.held_reference("bias held = 0 filter = 0.913162 reference = 1.04287E-06\n", "ea_ac_2ma")
+    with pytest.raises(SimulationError):
+        bench.held_reference("op done\n", "ea_ac_2ma")
+    with pytest.raises(SimulationError):
+        bench.held_reference("bias held = 0.9 filter = 0.9\n", "ea_ac_2ma")
+    with pytest.raises(SimulationError):
+        bench.held_reference("bias held = 0.9 filter = 0.9 reference = nan\n", "ea_ac_2ma")
+    with pytest.raises(SimulationError):
+        bench.held_reference("bias held = 0.9 filter = 0.9 reference = -1u\n", "ea_ac_2ma")
+    twice = "bias held = 0.9 filter = 0.9 reference = 1u\n" * 2
+    with pytest.raises(SimulationError):
+        bench.held_reference(twice, "ea_ac_2ma")
+
+
+def test_ea_decks_carry_the_dynamic_bias_and_pass_decks_do_not():
+    for name in ("ea_ac.sp", "ea_balance.sp", "ea_noise.sp"):
+        lines = [line.split() for line in (bench.DECKS / name).read_text().splitlines()]
+        ea = next(fields for fields in lines if fields and fields[-1] == "mustep_ea")
+        dyn = next(fields for fields in lines if fields and fields[-1] == "mustep_dynbias")
+        # replica on the EA's g1 and vcas, its current into the EA's pbias
+        assert (dyn[3], dyn[4], dyn[6]) == (ea[7], ea[10], ea[13])
+    for name in ("pass_ac.sp", "pass_dc.sp"):
+        assert "mustep_dynbias" not in (bench.DECKS / name).read_text()
+
+
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -1,6 +1,7 @@
 Error amplifier block bench
 .include ip/mustep_ea.spice
 .include ip/mustep_mp1.spice
+.include ip/mustep_dynbias.spice
 
 * Supply, enable and bias
 Vin vin 0 {vdd}
@@ -16,7 +17,9 @@ Rreference reference vrefs 10k
 Vfeedback feedback 0 dc 0.6 ac 1
 Rfeedback feedback vfb 10k
 
-Xea vin_ea 0 en vrefs vfb vsense g1 ibias ithr vcas enh enb mustep_ea
+Xea vin_ea 0 en vrefs vfb vsense g1 ibias ithr vcas enh enb pbias mustep_ea
+* its dynamic bias, the replica's gate on the same g1
+Xdyn vin_ea 0 g1 vcas ibias pbias mustep_dynbias
 
 * Mp1 with its sense path as the load
 Vout vout 0 1.5

@@ -1,6 +1,5 @@
 Sense stage block bench
 .include ip/mustep_sense.spice
-.include ip/mustep_dynbias.spice
 .include ip/mustep_mp2.spice
 
 * Supply, enable and output
@@ -14,7 +13,6 @@ Ithreshold ithr 0 0.5u
 Isense vin isense dc 0
 
 Xsense vin 0 en isense ithr vsense g2 mustep_sense
-Xdynbias vin g2 mustep_dynbias
 Xmp2 vin g2 vout mustep_mp2
 
 .control

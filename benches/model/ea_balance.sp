@@ -8,7 +8,9 @@ Vsense vsense 0 @vout@
 Vreference vrefs 0 0.6
 Vfeedback vfb 0 0.6
 Vgate g1 0 0
-Xea vin 0 en vrefs vfb vsense g1 ibias ithr vcas enh enb mustep_ea
+Xea vin 0 en vrefs vfb vsense g1 ibias ithr vcas enh enb pbias mustep_ea
+* dynamic bias, the replica on the EA's g1 and vcas
+Xdyn vin 0 g1 vcas ibias pbias mustep_dynbias
 
 * 1/1: the sense stage's threshold diode
 XMthreshold ithr ithr vin vin sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,7 +16,6 @@ Ithreshold ithr 0 0.5u
 * output stage
 Xmp1 vin g1 vout vcas isense mustep_mp1
 Xsense vin 0 en isense ithr vsense g2 mustep_sense
-Xdynbias vin g2 mustep_dynbias
 Xmp2 vin g2 vout mustep_mp2
 
 .control

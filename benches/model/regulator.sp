@@ -19,6 +19,10 @@ Iinj 0 junction dc 0 ac 0
 Vload vout load 0
 Iload load 0 dc 0.1m
 
+* warm start, as in the row decks (note on bench traps)
+Awarm [sup] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -54,21 +58,24 @@ foreach load @loads@
 end
 
 * line: the output at the lowest and highest supply
-foreach load 0.1m 20m
-  alter iload dc = $load
-  foreach supply 1.75 1.95
-    alter vsup dc = $supply
-    alter ven dc = $supply
-    op
-    let output = v(vout)
-    echo "line load = $load supply = $supply vout = $&output"
-    destroy all
-  end
+* The load is swept up from 0.1 mA at each supply, so every point starts from the last one. An
+* operating point solved from scratch at 20 mA and 1.75 V falls back to source stepping on the
+* extracted core.
+foreach supply 1.75 1.95
+  alter vsup dc = $supply
+  alter ven dc = $supply
+  dc iload 0.1m 20m 0.1m
+  let last = length(v(vout)) - 1
+  let light = v(vout)[0]
+  let full = v(vout)[last]
+  echo "line load = 0.1m supply = $supply vout = $&light"
+  echo "line load = 20m supply = $supply vout = $&full"
+  destroy all
 end
-
-* rejection and noise at full load
 alter vsup dc = @supply@
 alter ven dc = @supply@
+
+* rejection and noise at full load
 alter iload dc = 20m
 alter vsup acmag = 1
 ac dec 20 1k 100meg

@@ -112,3 +112,45 @@ The first cut failed met2 spacing in both tools (m2.2 in KLayout), because the v
 The EA's enable inverter became a two-stage buffer from vin. XMenp1 (0.42/1) and XMenn1 (1/0.15) make enb from en, and XMenp2 (0.84/0.15) and XMenn2 (0.42/0.15) make enh from enb. The PMOS switches XMoff on g1, XMrdr and XMoff on g2 take enh, and XMboff keeps enb. The two PMOS sit at the right end of row A, clear of Mp1's verticals, and the two NMOS take the inverter's place in row D. enh gets a channel track, and enh and enb are the core's last two ports, as in the schematic.
 
 The core is 235.8 x 130.7 um (30,825 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2`, SIGNOFF PASS, with the planted fault on Ms's drain caught by LVS). The wide tracks and the enh track add 7.3 um of channel height. The core_vout row read 1.5006 V at tt, 1.5008 V at ss_cold and 1.4977 V at ff_hot in that run. The regulator's benches were not run on this core.
+
+## Dynamic bias
+
+The dynamic-bias change brings the new dynbias block with its Mp1 replica, the NMOS copy of the amplifier's reference, the bias-loop offset stack, a wider sense mirror and a threshold source of 72 fingers. Every W, L and resistor length in the script now comes from one size table at its top, keyed by block and schematic name, so a change of value in the schematics is one edit there.
+
+| Devices | Drawn as | Place |
+|---|---|---|
+| XMr | two fingers with a dummy on the inner side, its own diffusion at the centre of Mp1 next to Ms, which got the mirrored dummy | row B |
+| XMrc | four fingers beside XMsc | row B |
+| XMbd | beside XMbp | row A |
+| XMbn | beside XMb, where the sinks' reference sat | row D, left |
+| XMinj1 to XMinj4 | one strip of four fingers, the series nodes left on the diffusion | row D |
+| XMrn, XMdn | a strip of 25 fingers with XMdn beside it | row C, right |
+| XMrl, XMdl | a strip of 10 fingers with XMdl beside it | row D |
+| XCf1 to XCf4 | single 20/15 fingers, source and drain joined by a met2 bar | row D, right |
+| XMn1, XMn2 | BBAABB between two dummies, XMn1 in the middle | row C |
+| XMt, XMtd | one strip of 73 fingers, XMtd's on the end | row B |
+
+| Cell | Bodies, top first | Size | Place |
+|---|---|---|---|
+| xrb | XRb, XRbn | w = 0.35 um, l = 99.5 um | row E, beside xr34 |
+| xrdl | XRdl | w = 0.35 um, l = 124 um | row E, right |
+| xrpn | XRpn, XRvn, XRcn, XRrdn | w = 0.35 um, l = 199 um | second resistor row |
+| xrthr | XRthr | w = 0.35 um, l = 229 um | third resistor row |
+| xrrl | XRrl | w = 1.41 um, l = 20 um | third resistor row, right |
+| xrbn1 | XRbn1 | w = 0.35 um, l = 284 um | fourth resistor row |
+| xrf | dummy, XRf1 to XRf4, dummy | w = 0.35 um, l = 249 um | fifth resistor row |
+
+XRcn and XRrdn grew from 68 to 199 um and no longer fit in row D, so they joined XRpn and XRvn in one generator call. The filter bodies are joined in series on li at alternate ends, and both ends of the chain lie on the left, where nrep and nslow take their pins. Its two dummies tie the ring to vss, since no body of the chain ends there. The new nets nbias, nrep, nslow and rs and the five new source nets each get a channel track.
+
+Mp1's supply path is unchanged, with 25 working fingers a half and the strips, verticals and tracks of the section above. The new branches carry at most about 40 uA (XMr carries a fiftieth of Mp1's current), so their wires are of minimum width, and one via1 cut carries any of them within its 0.07 mA.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS, sense and rs joined to vin | With single fingers abutted, each source stub of Ms and XMr ran 1 um past its ring and over the other's drain via. | A dummy on the inner side of each, with the sources on a strip over the two inner columns. |
+| mcon.2 in Magic, ct.2 in KLayout | The guard ring contacts of two single-finger rings came 0.17 um apart where the rings meet. | The two-finger rings of the same fix put them 0.45 um apart. |
+| No free line for XMrdr's vin vertical | The two sense devices widen Mp1's row and add verticals under the wake-up devices of row A. | Those devices sit 5.6 um apart instead of 4.4 um. |
+| No free line for XM6's fb vertical | XMinj first sat in row D under the sinks, where the verticals are densest. | It moved past the enable and wake-up gates. |
+
+The planted fault's patch now changes Ms's new column list, and it still lands Ms's drain on vout.
+
+The first cut of this drawing, with two filter capacitors and three injection fingers, was 292.3 x 169.7 um. With the final values (four filter capacitors, four injection fingers, the clamp at 40/4) the core is 303.3 x 168.2 um (51,008 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on the working tree of commit 0be6c78 with the dynamic-bias change, SIGNOFF PASS, with the planted fault caught by LVS). Row D sets the width now, with XRbn1 close behind, and most of the 37 um of added height comes from the filter capacitors in row D and the two added resistor rows. The regulator's rows on this core are in the README, from the sign-off run named there.

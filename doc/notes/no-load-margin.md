@@ -18,3 +18,5 @@ Every attempt below ran the stability bench (and where named the psr bench) with
 Attempt 3 came closest on the margins, because the output branch carries the buffer current while the mirror's 2.875:1 gain keeps the effective input transconductance with half the tail current. It gives up the 10 kHz supply rejection at ss_cold, where the output branch's lower resistance and Mp1's gate drive at full load both cost gain, and Mp1 on narrow fingers costs the most.
 
 None was kept. The design stays at Cb = 1 pF with equal branches, and the no-load margin stays on the pending list with its best figure of 27.4 deg at ff_hot. A dynamic bias of the buffer current that scales with the load is the fix that would reach it, and it is open work (see the note on the dynamic bias that latched).
+
+The dynamic bias closed this case. With 0.35 uA of fixed reference and Cb at 1.1 pF the no-load margin reads 46.8 deg at ff_hot on the extracted core, and the bias that the switchover needs comes from the load itself (note 'Dynamic bias of the error amplifier').
