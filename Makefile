@@ -8,7 +8,7 @@ SHELL := bash
 CONFIG := signoff/mustep.toml
 CORNER ?= tt
 JOBS ?= 1
-BENCHES ?= loadsweep iq loadstep loadsteps stability dropout psr startup noise
+BENCHES ?= loadsweep iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch
 BLOCKS ?= blk_divider blk_softstart blk_cout blk_mp2 blk_ea blk_sense blk_dynbias blk_mp1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CONFIG := crossings/mustep_crossings.toml
@@ -131,7 +131,7 @@ mismatch: | tools
 # Every run goes ahead after a failure, and the table and plots are drawn only from a full set.
 # Generated pages from an earlier run do not count as changes, so they are left out of the change test.
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise model
+DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch model
 
 datasheet: layout | tools
 	@$(call fresh_runs,build/datasheet,':!doc/img' ':!doc/datasheet_figures.rst')

@@ -31,7 +31,7 @@ MISMATCH = Path("build/mismatch")
 # Figures shown at each corner
 BLOCK_FIGURES = {
     "blk_ea": ["g1_max_v", "g1_min_v", "ea_offset_mv", "ea_iq_ua", "mp1_ma", "ea_gain_db", "ea_ugf_mhz"],
-    "blk_dynbias": ["ratio_1ma", "ratio_20ma"],
+    "blk_dynbias": ["ratio_0p1ma", "ratio_0p5ma", "dyn_clamp_ua", "clamp_mp1_ma"],
     "blk_sense": ["g2_off_v", "g2_off_drop_mv", "threshold_ua", "mp2_ma_at_40ua"],
     "blk_mp1": ["sense_ratio_0p1ma", "sense_ratio_1ma", "vsg_8ua_v"],
     "blk_mp2": ["ion_ma", "ileak_ua", "bias_ma", "cgate_pf", "cgd_pf", "gm_ms"],

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 RUNS = Path("build/datasheet")
-LIMITS = Path("signoff/mustep.limits.toml")
+LIMITS = [Path("signoff/mustep.limits.toml"), Path("signoff/mustep.toml")]
 OUTPUT = Path("doc/datasheet_figures.rst")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -16,6 +16,17 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 TABLE = [
     ("Output error, 0.1 to 20 mA, worst of 30 mismatch samples", "loadsweep", "error_pct", "%", "extracted"),
     ("Quiescent current, no load, ibias included", "iq", "iq_ua", "uA", "extracted"),
+    ("Shutdown current, en at 0 V, ibias included", "iq", "shutdown_ua", "uA", "extracted"),
+    ("Shutdown current, en at VIL (0.4 V), ibias included", "iq", "shutdown_vil_ua", "uA", "extracted"),
+    ("Amplifier tail current, no load", "biasloop", "tail_0ma_ua", "uA", "schematic"),
+    ("Amplifier tail current, 1 mA", "biasloop", "tail_1ma_ua", "uA", "schematic"),
+    ("Amplifier tail current, 20 mA", "biasloop", "tail_20ma_ua", "uA", "schematic"),
+    ("Bias-loop gain, worst of 0, 0.1, 0.3, 1, 2 and 20 mA", "biasloop", "bias_loop_gain", "", "schematic"),
+    ("Folding sinks above saturation, no load", "biasloop", "sink_headroom_0ma_mv", "mV", "schematic"),
+    ("Folding sinks above saturation, 20 mA", "biasloop", "sink_headroom_20ma_mv", "mV", "schematic"),
+    ("Folding sinks' drain-source voltage, 20 mA", "stability", "sink_vds_20ma_mv", "mV", "extracted"),
+    ("Folding sinks' drain-source voltage, dropout point", "dropout", "sink_vds_mv", "mV", "extracted"),
+    ("Output difference, load ramped up and down", "nolatch", "latch_diff_pct", "%", "extracted"),
     ("Dropout at 20 mA", "dropout", "dropout_mv", "mV", "extracted"),
     ("Load regulation, 0.1 to 20 mA", "model", "load_regulation_transistors_mv", "mV", "extracted"),
     ("Load regulation, 0.1 to 20 mA", "model", "load_regulation_model_mv", "mV", "model"),
@@ -115,7 +126,11 @@ def corner_values(bench, figure, corner):
 def worst(values, figure, limits):
     """The sample that is worst against the limit of figure (BENCH.NAME), or the largest with no limit."""
     limit = limits.get(figure, {})
-    return min(values) if "min" in limit and "max" not in limit else max(values, key=abs)
+    if "min" in limit and "max" not in limit:
+        return min(values)
+    if "max" in limit and "min" not in limit:
+        return max(values)
+    return max(values, key=abs)
 
 
 def limit_text(limit):
@@ -131,9 +146,10 @@ def limit_text(limit):
 def main():
     try:
         limits = {}
-        with LIMITS.open("rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                limits[row["figure"]] = row
+        for path in LIMITS:
+            with path.open("rb") as handle:
+                for row in tomllib.load(handle).get("spec", []):
+                    limits[row["figure"]] = row
         commit = (RUNS / "commit").read_text().strip()
         command = (RUNS / "command").read_text().strip()
 

@@ -26,6 +26,13 @@ def test_worst_sample_against_the_limit_in_either_order():
     assert figures.worst([52.0, 60.0], "stability.pm_2ma_deg", limits) == 52.0
 
 
+def test_worst_of_a_signed_figure_with_a_lone_max_is_its_largest():
+    limits = {"biasloop.bias_loop_gain": {"max": 0.5}}
+    assert figures.worst([-9.5, 0.37], "biasloop.bias_loop_gain", limits) == 0.37
+    assert figures.worst([0.37, -9.5], "biasloop.bias_loop_gain", limits) == 0.37
+    assert figures.worst([-9.5, -0.5], "biasloop.bias_loop_gain", limits) == -0.5
+
+
 def test_missing_run_or_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(figures, "RUNS", tmp_path)
     with pytest.raises(figures.InputError):
