@@ -129,6 +129,7 @@ mismatch: | tools
 
 # Datasheet figures and plots from the extracted core
 # Every run goes ahead after a failure, and the table and plots are drawn only from a full set.
+# A missed row is a result, so a run counts as the crossing pages count it.
 # Generated pages from an earlier run do not count as changes, so they are left out of the change test.
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch model
@@ -136,22 +137,18 @@ DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise b
 datasheet: layout | tools
 	@$(call fresh_runs,build/datasheet,':!doc/img' ':!doc/datasheet_figures.rst')
 	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
-	failed=""
 	for corner in $(DATASHEET_CORNERS); do
 		for bench in $(DATASHEET_BENCHES) loadsweep; do
-			log=build/datasheet/logs/$$corner.$$bench.log
+			log=build/datasheet/logs/$$corner.$$bench
 			samples="--samples 0 -j 1"
 			if [ $$bench = loadsweep ]; then samples="--samples 30 -j $(JOBS)"; fi
 			echo "== $$bench at $$corner"
-			if ! signoff sim $(CONFIG) $$bench --corner $$corner $$samples --out build/datasheet/$$corner/$$bench > $$log 2>&1; then
-				failed="$$failed $$bench@$$corner"
-			fi
-			grep -E "^(row |$$bench )" $$log || true
+			$(call logged_sim,$$log,$(CONFIG),$$bench --corner $$corner $$samples --out build/datasheet/$$corner/$$bench)
+			grep -E "^(row |$$bench )" $$log.log || true
 		done
 	done
-	if [ -n "$$failed" ]; then echo "make: failed:$$failed, logs in build/datasheet/logs" >&2; exit 1; fi
-	python3 doc/plots.py
 	python3 doc/figures.py
+	python3 doc/plots.py
 
 # Model records, outside CI
 # The crossing corners run on the schematic core (--schematic, since the crossing configuration

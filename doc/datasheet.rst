@@ -10,16 +10,16 @@ How it works
 
 The pass device is split in two. At light load a small PMOS, Mp1 (200 um), carries the whole current, so
 the gate g1 that the error amplifier drives is small and the two-stage loop stays fast and stable. A sense
-device Ms, one finger of Mp1, carries 1/50 of Mp1's current into a 1:1 NMOS mirror. While that current is
-below a 9 uA threshold, the threshold source holds g2 at vin and the large device Mp2 (1000 um) is off.
-Above the threshold, at about 0.4 mA of load, the mirror pulls g2 down and Mp2 takes over most of the load.
+device Ms, one finger of Mp1, carries 1/50 of Mp1's current into a 1:2 NMOS mirror. While twice that current
+is below a 36 uA threshold, the threshold source holds g2 at vin and the large device Mp2 (1000 um) is off.
+Above the threshold, at about 0.85 mA of load, the mirror pulls g2 down and Mp2 takes over most of the load.
 A small replica of Mp2, wired as a diode on g2, turns the enable stage into a current mirror, so Mp2
 carries a fixed multiple of the sense current above the threshold and g2 stays a low-impedance node. At
-20 mA, Mp1 carries 1.1 to 1.7 mA over the supply range and Mp2 the rest. Mp1 carries most at the low end of
-the supply, 1.71 mA at ff, 105 C and 1.75 V (mp1_20ma_1p75v_ma of the psr bench, extracted, commit c82bff5),
-and the core's supply tracks are drawn for 2.5 mA at 105 C.
+20 mA, Mp1 carries 1.2 to 1.6 mA over the supply range and Mp2 the rest (mp1_20ma_ma of the stability
+bench and mp1_20ma_1p75v_ma of the psr bench in the table below), and the core's supply tracks are drawn for
+2.5 mA at 105 C.
 
-The error amplifier is a folded cascode with a PMOS input pair. Its compensation capacitor Cb (1 pF) runs
+The error amplifier is a folded cascode with a PMOS input pair. Its compensation capacitor Cb (1.1 pF) runs
 from vsense into the output-side NMOS cascode, which acts as the current buffer of cascode (Ahuja)
 compensation. With Mp2 on, the loop has a third stage, and the nested Miller capacitor Cm (5 pF) from g2 to
 vsense sets the crossover, near 100 MHz at 20 mA. Both capacitors and the divider return to the vsense pin,
@@ -29,26 +29,39 @@ current from a reference that other lanes share, and the output is discharged. T
 of two inverters from vin, and every enable switch takes the buffer's outputs, so a logic high below vin
 leaves no switch partly on.
 
-Two details keep the output quiet. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (34 mV
-under the ncas diode), which halves the noise power of the folding sinks, and a 1 pF capacitor filters
-ncas, which otherwise carries the whole bias chain's noise through Cb into g1. A 1.5 pF capacitor holds the
-gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into
-g2. Mp2 then turns down against its own drain conductance, which is large because Mp2 runs in triode at full
-load, and the supply rejection at 1 MHz stays above 20 dB at the three corners of this datasheet. Hot at
-either end of the supply range it falls below 20 dB (the page Crossing corners and mismatch gives the figures).
+The amplifier's bias follows the load. Its reference carries a fixed 0.35 uA from the ibias pin, which
+gives the loop its margin with no load, plus a dynamic part from a replica of one Mp1 finger whose gate is on
+g1. A 25th of the replica's current, clamped where Mp1 carries about 1 mA and filtered at about 16 kHz,
+joins the reference, so the tail and both cascode branches grow about three times from no load to the
+switchover, and the buffer of Cb stays fast as Mp1's transconductance grows. The clamp fixes the bias at
+full load and in dropout, the filter holds it still over the loop's band, and a small fixed current pulled
+from g1 keeps the gain round that bias loop below 0.4 at every corner. The threshold and the cascode bias of
+Ms stay on a fixed copy of the pin current, so the switchover does not move with the bias.
+
+Two details keep the output quiet. Every NMOS mirror of the bias has 0.1 V of source degeneration at a 1 uA
+reference, the ncas diode included, which halves the noise power of the folding sinks, and a 1 pF
+capacitor filters ncas, which otherwise carries the whole bias chain's noise through Cb into g1. A 0.8 pF
+capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current
+that follows vin into g2, and Mp2 turns down against its own drain conductance. With the threshold source
+at 72 fingers this feed-forward no longer brings the supply rejection at 1 MHz to 20 dB, and that stretch
+row is missed at every corner of this datasheet.
 
 .. code-block:: text
 
     vref --> soft-start --vrefs--> +-------------+  g1   +---------+
-                                   | folded-     |------>| Mp1, Ms |--isense--+
-    vsense --> divider --vfb-----> | cascode EA  |       +----+----+          v
-                                   | Cb to vsense|            |     +---------------+ g2 +-----+
-    ibias ------------------------>+-------------+            |     | sense mirror, |--->| Mp2 |--+
-                                                              |     | threshold, Cm |    +-----+  |
-    en ------------ every block                               |     | Mp2 replica   |             |
-                                                              |     +---------------+             |
-                                                              +----------- vout <-----------------+
-                                                                          Cout 100 pF to vss
+                                   | folded-     |--+--->| Mp1, Ms |--isense--+
+    vsense --> divider --vfb-----> | cascode EA  |  |    +----+----+          v
+                                   | Cb to vsense|<-+-vcas----+     +---------------+ g2 +-----+
+    ibias ------------------------>+-+-------^---+  |         |     | sense mirror, |--->| Mp2 |--+
+                                     | pbias ^      |         |     | threshold, Cm |    +-----+  |
+                                     |   +---+------v----+    |     | Mp2 replica   |             |
+                                     |   | dynamic bias: |    |     +-------^-------+             |
+                                     |   | Mp1 replica,  |    |             |                     |
+                                     |   | clamp, filter |    |             |                     |
+                                     |   +---------------+    |             |                     |
+                                     +-------- ithr ----------+-------------+                     |
+    en ------------ every block                               +----------- vout <-----------------+
+                                                                      Cout 100 pF to vss
 
 Pins
 ====

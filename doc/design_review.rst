@@ -71,7 +71,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - No binding row (the rows start at 0.1 mA), but a user sees ringing from idle
      - The kick is at most a tenth of Mp1's current at each load, and both readings now agree (28.2 degrees by ring-down at ff_hot). Three attempts on the compensation (Cb of 2 pF, Mp1 on narrow fingers, unequal folded branches) each lost pm_switchover, pm_0p1ma or the 10 kHz supply rejection, so none was kept. The no-load margin stays on the pending list with its best figure, 27.4 degrees at ff_hot.
      - Stability bench at 0 mA at every corner (pm_noload_deg, pm_ring_0ma_deg). The loadstep bench prints the step from no load (undershoot_0ma_mv, overshoot_0ma_mv).
-     - Open, on the pending list
+     - Closed by the dynamic bias (46.8 degrees at ff_hot, row no_load_margin); the step from no load is pending
    * - pm_switchover read only 0.7 to 1.5 times the switchover current, where the ring-down margin was still falling. Nothing between 0.6 and 2 mA was judged.
      - Could hide a miss near 1 mA
      - The stability bench reads the margin at 0.7, 0.85, 1, 1.2, 1.5, 2 and 2.5 times the switchover current and at 1 mA, and pm_switch_deg is the least of them.
@@ -81,7 +81,7 @@ Before any design work, reviewers who had no part in the plan read the specifica
      - The current efficiency at light load that sets the reference design apart is missing
      - No redesign in this round. The README says that the EA's bias is fixed (2 uA tail, 6.5 uA in each cascode branch), why, and what mustep_dynbias does instead. A load-scaled bias that avoids the latch is open work.
      - README and this table; iq_noload at every corner
-     - Open work, no row
+     - Closed by the dynamic bias (review of the later work below)
 
 Review of the drawn core
 ------------------------
@@ -138,7 +138,77 @@ A third review read the drawn core, its benches, the layout script and the pages
      - The page Crossing corners and mismatch
      - Exists now
 
+Review of the later work and of the dynamic bias
+------------------------------------------------
+
+The later work (the dynamic bias, the trim and the off-chip capacitor mode) changes the architecture, so it was reviewed in the same way, against the circuit as built, with short runs of the extracted core in decks of the reviewers' own. The first four rows below concern the off-chip mode, which is not built yet. The last six concern the dynamic bias, which is. Figures named "extracted" come from ``make datasheet`` on commit 34f4122 at tt, ss_cold and ff_hot, and mismatch figures from ``signoff run signoff/mustep.toml`` on the same commit, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 32 20 8
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - An RC soft-start cannot settle 4.7 uF in 500 us within a 40 mA inrush, and a linear ramp on the present 10 pF would need less current than the discharge switch leaks at ff, 105 C.
+     - The off-chip start-up row cannot be met as planned
+     - Open, the off-chip mode: a linear ramp of 400 to 450 us or a current limit on the pass devices near 35 mA.
+     - The mode's start-up bench, when it lands
+     - Open
+   * - With Cb and Cm taken out for an external capacitor, the amplifier's own output is a second low pole, and the loop crosses with 0 to 24 degrees.
+     - The off-chip margin rows fail
+     - Open, the off-chip mode: a gate drive that puts every other pole above the computed crossover.
+     - The mode's stability deck, when it lands
+     - Open
+   * - The capacitor-less compensation goes into a limit cycle near 380 kHz with 0.47 uF on the output, so a mode change while enabled, or a capacitor fitted in mode 0, is unsafe.
+     - A limit cycle in a user's hands
+     - Open, the off-chip mode: a latch that holds the mode while enabled, and the datasheet's largest load capacitance for mode 0.
+     - The mode's toggle bench, when it lands
+     - Open
+   * - The stability bench starts at 10 Hz and rings down for 6 us, so it cannot judge a loop near 1 Hz with 4.7 uF.
+     - The off-chip margin rows cannot be measured
+     - Open, the off-chip mode: a stability deck of its own, AC from 10 mHz and margins from the fitted closed-loop poles.
+     - The mode's stability deck, when it lands
+     - Open
+   * - The error amplifier's bias did not follow the load: 27.4 degrees with no load at ff_hot, 218 mV for the step from no load, the switchover at 0.39 to 0.41 mA and 27.4 of the 30 uA at tt spent.
+     - The specification's dynamic-bias block was missing, and a lane idling between bursts rang
+     - A replica of one Mp1 finger (gate on g1, cascoded on vcas) feeds a second, load-scaled reference for the tail, the folding sinks and both cascode biases, through a clamp and a 1 MOhm, 10 pF filter. The fixed part is 0.35 uA, and the reference reaches about 1.2 uA once Mp1 carries 1 mA. Without the filter the ring-down near the switchover read 20 degrees (note 'Dynamic bias of the error amplifier'). The sense mirror is 1:2 against a threshold of 36 uA, which puts the switchover near 0.85 mA. No load now reads 46.8 degrees at ff_hot, and the no-load current is 17.4 uA at tt.
+     - Rows of our own: no_load_margin (46.8 degrees least, ff_hot), switchover (0.83 to 0.87 mA), no_latch (0.01% or less), undershoot_no_load and overshoot_no_load; the iq bench's no-load and shutdown currents
+     - The step from no load is pending
+   * - The folding sinks left saturation once the reference passed about 1.5 uA, because the ncas diode's 68 kOhm rose slower than the sinks' sources.
+     - The output error row failed at tt with a shared reference
+     - The ncas diode has the sinks' own ratio of degeneration (200 kOhm at half the reference), so its level follows their sources, and the clamp keeps the reference under 1.3 uA. With no load the sinks then kept 25 to 30 mV of headroom with the diode at 0.42/4, and some mismatch samples fell into triode, so the diode is 0.42/5 (43 to 45 mV with no load, 77 to 86 mV at full load). Longer still cost the 10 kHz rejection at ss_cold.
+     - sink_headroom figures of the biasloop bench at every load, sink_vds figures of the stability and dropout benches, the output_error row (1.42% worst over 30 samples)
+     - Exists now
+   * - With one shared reference the threshold follows the load, so the switchover leaves its window or never comes.
+     - The switchover row cannot be met
+     - ithr, the vcas diode and the wake-up detector's fixed side stay on the pin's own reference. Only the tail, the sinks, ncas and pcas take the dynamic reference. The detector's pull-up follows the amplifier's reference, so its ratio to ncas holds at every bias, and while g1 is held at vin the replica is off.
+     - The switchover row at every corner
+     - Exists now
+   * - Dropout at ss, -40 C passes 200 mV as the bias grows or the threshold rises.
+     - The locked dropout row fails
+     - The clamp and the split reference, and a 1:2 sense mirror, so the doubled threshold does not hold g2 high in dropout. With a 1:1 mirror and the same threshold the dropout was 205 to 219 mV.
+     - The locked dropout row, 178.9 mV at ss_cold
+     - Exists now
+   * - The bias loop (replica, reference, the amplifier's currents, g1) is positive with a gain above 1 wherever the ratios are not exact.
+     - The amplifier opened at vsense is bistable, and the loop break refused the 2 mA and switchover loads at ff_hot and ss_cold (+1.77 at 1 mA, ff_hot, nominal)
+     - The filter holds the bias over the loop's band, and 20 to 27 nA pulled from g1 makes the amplifier hold an offset that grows with its bias, which brings the gain to +0.37 or less at every corner with no mismatch, for 0.5% more output with no load. Across mismatch it still reaches +7, because the amplifier's offset moves with its bias by a few tenths of a millivolt per e-fold. Three attempts are recorded (note 'Bias-loop gain across mismatch').
+     - The biasloop bench and its row bias_loop_gain, 30 samples at every corner (+6.98 worst, tt sample 20); every loop break reads negative feedback at every corner; the nolatch bench
+     - Pending
+   * - A lower fixed bias costs undershoot, and the dynamic part arrives after the step.
+     - The locked step rows lose margin, and the step from no load moves further from 200 mV
+     - The fixed part is 0.35 uA, and Cb is 1.1 pF. The locked step rows read 166 and 77 mV at ff_hot. The step from no load reads 277 mV at ff_hot and 213 mV at tt. A capacitor from vsense into the reference (attempt 1) brought it to 241 mV but cost 5 degrees of margin at no load and at 20 mA. Three attempts are recorded (note 'Step from no load').
+     - The locked undershoot and overshoot rows; undershoot_no_load at every corner
+     - Pending
+   * - Minor: no shutdown current in the datasheet.
+     - A user cannot budget a disabled lane
+     - The iq bench prints the supply current with en at 0 V and at 0.4 V, the ibias pin included. It is about 1.1 uA at tt. At ff, 105 C the pass devices leak into the discharged output, and the figure reaches tens of microamps.
+     - shutdown_ua and shutdown_vil_ua of the iq bench, in the datasheet
+     - Exists now
+
 Open points
 -----------
 
-At no load the loop break reads 28.0 to 34.5 degrees over the corners with the core extracted (pm_noload_deg of the stability bench, make datasheet on commit 8084f62), below the plan's budget of 55 degrees, and the small-signal ring-down agrees. The rows start at 0.1 mA, so no row judges 0 mA. Three recorded attempts did not reach 45 degrees without losing a binding row, and the case stays on the pending list.
+Two rows of our own stay pending after three recorded attempts each: the bias-loop gain across mismatch and the step from no load (see the rows above). The off-chip capacitor mode and the production trim are not built yet.

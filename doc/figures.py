@@ -6,6 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mustep.pages import PageError, read_status, read_table, run_counts  # noqa: E402
+
 RUNS = Path("build/datasheet")
 LIMITS = [Path("signoff/mustep.limits.toml"), Path("signoff/mustep.toml")]
 OUTPUT = Path("doc/datasheet_figures.rst")
@@ -123,6 +127,26 @@ def corner_values(bench, figure, corner):
     return values
 
 
+def check_runs(runs=None):
+    """Every run that make datasheet logged must count: exit 0, or exit 1 with its rows met or missed."""
+    runs = RUNS if runs is None else runs
+    statuses = sorted((runs / "logs").glob("*.status"))
+    if not statuses:
+        raise InputError(f"{runs}/logs holds no run status; make datasheet writes it")
+    failed = []
+    for path in statuses:
+        corner, bench = path.name[: -len(".status")].split(".", 1)
+        try:
+            rows = read_table(runs / corner / bench / "spec" / "table.md")
+            counts = run_counts(read_status(path), [row["Status"] for row in rows])
+        except PageError as error:
+            raise InputError(str(error)) from None
+        if not counts:
+            failed.append(f"{bench}@{corner}")
+    if failed:
+        raise InputError(f"failed runs: {' '.join(failed)}, logs in {runs}/logs")
+
+
 def worst(values, figure, limits):
     """The sample that is worst against the limit of figure (BENCH.NAME), or the largest with no limit."""
     limit = limits.get(figure, {})
@@ -145,6 +169,7 @@ def limit_text(limit):
 
 def main():
     try:
+        check_runs()
         limits = {}
         for path in LIMITS:
             with path.open("rb") as handle:

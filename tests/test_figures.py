@@ -46,3 +46,28 @@ def test_missing_run_or_figure_fails(tmp_path, monkeypatch):
     assert figures.corner_values("iq", "iq_ua", "tt") == [27.4]
     (folder / "post.log").write_text("iq_ua = 26.1\n")
     assert figures.corner_values("iq", "iq_ua", "tt") == [27.4, 26.1]
+
+
+def write_run(runs, corner, bench, status, statuses):
+    logs = runs / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    (logs / f"{corner}.{bench}.status").write_text(f"{status}\n")
+    spec = runs / corner / bench / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| r{i} | at most 1 | 0 | mV | tt | 0 | 0 | {text} |" for i, text in enumerate(statuses)]
+    (spec / "table.md").write_text("\n".join(lines) + "\n")
+
+
+def test_a_run_with_a_missed_row_counts_and_a_crashed_one_fails(tmp_path):
+    write_run(tmp_path, "tt", "iq", 0, ["met on the schematic"])
+    write_run(tmp_path, "tt", "loadstep", 1, ["met on the schematic", "missed on the schematic"])
+    figures.check_runs(tmp_path)
+    write_run(tmp_path, "ff_hot", "loadstep", 1, ["met on the schematic", "not measured"])
+    with pytest.raises(figures.InputError, match="loadstep@ff_hot"):
+        figures.check_runs(tmp_path)
+
+
+def test_no_run_status_fails(tmp_path):
+    with pytest.raises(figures.InputError):
+        figures.check_runs(tmp_path)

@@ -2,26 +2,34 @@
 
 Mustep is a capacitor-less 1.5 V low-dropout regulator for SKY130. It runs from a 1.75 to 1.95 V rail, delivers 0 to 20 mA, and has only 100 pF of on-chip MIM capacitance at its output. It is meant for the analog lanes of an optical-link transceiver.
 
-The pass device is split. A small device, Mp1, runs alone at light load, so the gate that the error amplifier drives stays small and the loop stays fast. A sense device Ms carries 1/50 of Mp1's current. Once that current passes a 9 uA threshold (about 0.45 mA of load), the enable stage pulls the gate of the large device Mp2 down, and Mp2 takes the rest of the load. The loop then has three stages instead of two. The stage in between is a current mirror: a small replica of Mp2 sits as a diode on g2, so Mp2 carries a fixed multiple of the sense current above the threshold and g2 never becomes a high-impedance node.
+The pass device is split. A small device, Mp1, runs alone at light load, so the gate that the error amplifier drives stays small and the loop stays fast. A sense device Ms carries 1/50 of Mp1's current into a 1:2 NMOS mirror. Once twice that current passes a 36 uA threshold (about 0.85 mA of load), the enable stage pulls the gate of the large device Mp2 down, and Mp2 takes the rest of the load. The loop then has three stages instead of two. The stage in between is a current mirror: a small replica of Mp2 sits as a diode on g2, so Mp2 carries a fixed multiple of the sense current above the threshold and g2 never becomes a high-impedance node.
 
 ```
  vref ─► softstart ─vrefs─► ┌─────────────┐  g1   ┌─────────┐
-                            │ folded-     ├──────►│ Mp1, Ms ├──isense──┐
- vsense ─► divider ─vfb───► │ cascode EA  │       └────┬────┘          ▼
-    │                       │ Cb to vsense│◄── vcas ───┤       ┌───────────────┐ g2 ┌─────┐
- ibias ───────────────────► └──────┬──────┘            │       │ sense mirror, ├───►│ Mp2 ├─┐
-                                   └──── ithr ─────────┼──────►│ threshold, Cm │    └─────┘ │
- en ──────────── every block                           │       │ Mp2 replica   │            │
-                                                       │       └───────────────┘            │
-                                                       └────────────── vout ◄───────────────┘
+                            │ folded-     ├──┬───►│ Mp1, Ms ├──isense──┐
+ vsense ─► divider ─vfb───► │ cascode EA  │  │    └────┬────┘          ▼
+    │                       │ Cb to vsense│◄─┼─ vcas ──┤       ┌───────────────┐ g2 ┌─────┐
+ ibias ───────────────────► └─┬────────▲──┘  │         │       │ sense mirror, ├───►│ Mp2 ├─┐
+                              │  pbias │     │         │       │ threshold, Cm │    └─────┘ │
+                              │  ┌─────┴─────▼───┐     │       │ Mp2 replica   │            │
+                              │  │ dynamic bias: │     │       └───────▲───────┘            │
+                              │  │ Mp1 replica,  │     │               │                    │
+                              │  │ clamp, filter │     │               │                    │
+                              │  └───────────────┘     │               │                    │
+                              └──────── ithr ──────────┼───────────────┘                    │
+ en ──────────── every block                           └────────────── vout ◄───────────────┘
                                                                       Cout 100 pF to vss
 ```
 
-The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop. Every NMOS mirror fed from ibias has 0.1 V of source degeneration (34 mV under the ncas diode), and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 1.5 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance, which brings the supply rejection at 1 MHz above 20 dB at the three locked corners. It does not hold over the whole supply and temperature range: hot at either end of the supply it reads well under 20 dB (see the page Crossing corners and mismatch), and the stretch row is judged at the locked corners only. The note 'Stretch rows: output noise and supply rejection at 1 MHz' gives the budgets and the attempts.
+The error amplifier is a folded cascode with a PMOS input pair, compensated through its output-side NMOS cascode (Cb, 1.1 pF, from vsense). Cm (5 pF) runs from g2 to vsense. Both compensation capacitors and the divider return to the `vsense` pin, so a loop break between `vout` and `vsense` outside the IP opens every loop.
+
+The amplifier's bias follows the load, as in the reference paper (CMOS low-dropout voltage regulator with adaptive pass-transistor control, sections 2 and 3). Its reference is a PMOS diode that carries a fixed 0.35 uA from the ibias pin plus a dynamic part. The dynamic part comes from `mustep_dynbias`, a replica of one Mp1 finger with its gate on g1, cascoded on vcas as Ms is. Its current runs into an NMOS diode over a clamp, through a 1 MOhm and 10 pF filter, and a 25th of it is sunk from the reference, so the reference grows from 0.35 uA with no load to about 1.2 uA once Mp1 carries 1 mA, where the clamp holds it. The tail (twice the reference), the folding sinks (7.5 times, through an NMOS copy of the reference) and both cascode biases follow, so each cascode branch carries 2.3 uA with no load and about 7.5 uA near the switchover. The low fixed part gives the no-load loop its margin, and the buffer current grows as Mp1's transconductance does. The threshold current, the vcas diode and the wake-up detector's fixed side stay on the pin's own copy, so the switchover is set by the threshold alone.
+
+Three details keep that bias loop in order. The filter holds the bias still over the loop's band, because a bias that moved with a load kick rang the loop near the switchover. The clamp sits below the full-load current at every corner, so at 20 mA and in dropout the bias no longer follows g1 or the supply. And a fixed 20 to 27 nA pulled from g1 makes the amplifier hold an offset that grows with its bias, which brings the DC gain round the bias loop (replica gate to g1, vsense held) to 0.37 or less at every corner. Across mismatch that gain still reaches about +7, and that row is pending (note 'Bias-loop gain across mismatch'). The notes 'Dynamic bias of the error amplifier' and 'Dynamic bias into the folding sinks latched the EA' give the history.
+
+Every NMOS mirror of the bias has 0.1 V of source degeneration at a 1 uA reference, the ncas diode included, so the sinks' headroom holds as the bias grows, and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 0.8 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance. With the threshold source at 72 fingers that feed-forward no longer brings the supply rejection at 1 MHz to 20 dB, and the stretch row is missed at every corner (note 'Stretch rows: output noise and supply rejection at 1 MHz').
 
 The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes.
-
-The error amplifier's bias is fixed: 2 uA in the tail and 6.5 uA in each cascode branch at every load. The plan scaled it with the load through a replica of Mp1 feeding the folding sinks, but that version latched in simulation, because the added current is common-mode for the folded cascode and the mirror load turns a small part of it into output current, which closes a loop from g1 back to g1 with a gain well above 1. The block called `mustep_dynbias` therefore does not bias the amplifier. It is a small replica of Mp2 wired as a diode at g2, which makes the enable stage a current mirror, so Mp2 carries a fixed multiple of the sense current above the threshold. The amplifier's current efficiency at light load, which a load-scaled bias would give, is open work.
 
 ## Pins
 
@@ -72,7 +80,7 @@ The open items, which no row judges, are listed in `signoff/pending`, which CI p
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 235.8 x 130.7 um (30,825 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 7fa5555) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter) and the nine degeneration resistors.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 303.3 x 168.2 um (51,008 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 34f4122) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter), four MOS capacitors of the dynamic bias's filter, twelve degeneration resistors and the four resistors of that filter.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 
@@ -80,20 +88,25 @@ The PMOS devices sit in two rows above a routing channel and the NMOS devices in
 
 | Group | Arrangement |
 |---|---|
-| Mp1 and Ms | Ms sits at the centre of the array in its own diffusion, between two halves of 25 Mp1 fingers, with a dummy tied to vin at each end |
+| Mp1, Ms and the replica XMr | Ms and XMr sit side by side at the centre of the array, each in its own diffusion with a dummy on its inner side, between two halves of 25 Mp1 fingers, with a dummy tied to vin at each end |
+| XMsc, XMrc | the two cascodes side by side |
 | XM1, XM2 | four 10-finger units in the order ABBA, each in its own diffusion, in one n-well tied to tail, a dummy tied to tail at each end |
 | XM3, XM4 | three abutted strips (XM3 with an end dummy, the four XM4 fingers, XM3 with the other end dummy), because their sources are now apart |
 | XR3, XR4 | side by side in one guard ring, same orientation, a dummy body on each side |
-| XRb and XRbn1, XRpn and XRvn, XRcn and XRrdn | each pair side by side in one guard ring |
+| XRb and XRbn; XRpn, XRvn, XRcn and XRrdn | side by side in one guard ring each |
+| XRf1 to XRf4 | one series chain in one guard ring, a dummy body on each side |
+| XMb and XMbn, XMbp and XMbd | side by side |
+| XMrn, XMdn | side by side, 25 fingers and one |
+| XMrl, XMdl | side by side, 10 fingers and one |
 | XM7, XM8 | one diffusion, fingers ABBAAB |
-| XMn1, XMn2 | one diffusion, fingers ABBA |
-| XMt, XMtd | one diffusion, the diode's finger beside the 18 source fingers |
+| XMn1, XMn2 | one diffusion, fingers BBAABB between two dummies |
+| XMt, XMtd | one diffusion, the diode's finger beside the 72 source fingers |
 
 `signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core (Magic, capacitance only) inside the regulator. The note 'Core layout' under doc/notes gives the drawing's history and the extracted figures of each stage.
 
 ## Model
 
-`mustep/model.py` is a small-signal and DC model of the regulator, and the bench `model` checks it against the transistors at every corner. The bench runs the blocks on their own at the corner, each biased where the regulator puts it: the error amplifier, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the soft-start filter. From those runs it takes every gm, conductance, capacitance, pole, offset sensitivity and noise density, and it reads the drawn core's wiring capacitance from the extracted netlist. The loop is the nodal equations of those blocks, broken at vsense by the same double injection as the stability bench. The same run measures the regulator's own loop with the extracted core at 0.1, 2 and 20 mA, and prints the unity-gain frequencies of both (`ugf_error_0p1ma_pct` and `ugf_error_20ma_pct` are the specification's model rows), the DC error shares, load and line regulation, the switchover, supply rejection and the noise estimate from .noise. A textbook form of the same loop, one transfer function in python-control, is printed beside it.
+`mustep/model.py` is a small-signal and DC model of the regulator, and the bench `model` checks it against the transistors at every corner. The bench runs the blocks on their own at the corner, each biased where the regulator puts it: the error amplifier with its dynamic bias, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the soft-start filter. From those runs it takes every gm, conductance, capacitance, pole, offset sensitivity and noise density, and it reads the drawn core's wiring capacitance from the extracted netlist. The dynamic bias follows the load only below some tens of kHz, so the amplifier's block runs hold the filter's output and read the amplifier at the bias that each load sets. The loop is the nodal equations of those blocks, broken at vsense by the same double injection as the stability bench. The same run measures the regulator's own loop with the extracted core at 0.1, 2 and 20 mA, and prints the unity-gain frequencies of both (`ugf_error_0p1ma_pct` and `ugf_error_20ma_pct` are the specification's model rows), the DC error shares, load and line regulation, the switchover, supply rejection and the noise estimate from .noise. A textbook form of the same loop, one transfer function in python-control, is printed beside it.
 
 The datasheet, doc/datasheet.rst, puts the model and the transistors side by side. The records too long for CI (supply rejection and noise spectra at the crossing corners, and regulation over temperature) are on the page doc/records.md, from `make records`.
 

@@ -15,7 +15,7 @@ The locked corners pair slow devices with cold, low supply and high resistance a
 | ff_hot_high_rc | ff | 1.95 | 105 | high | high |
 | ss_hot_high_supply | ss | 1.95 | 105 | nominal | nominal |
 
-The run is `make crossings` on commit 568840c, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, with the core as its extracted layout (capacitance only) and the other blocks as schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
+The run is `make crossings` on commit 34f4122, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH` for every bench and corner, with the core as its extracted layout (capacitance only) and the other blocks as schematics with the wire-load estimates that they hold at that commit. The tt column is there for comparison.
 
 ### Rows
 
@@ -23,14 +23,14 @@ Each cell is the worst value at that corner.
 
 | Row | Limit | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 64.88 | 67.41 | 63.84 | 67.48 | 63.76 | 63.36 |
-| pm_2ma | at least 45 deg | 56.31 | 58.85 | 54.82 | 57.94 | 53.3 | 51.75 |
-| pm_20ma | at least 45 deg | 74.5 | 71.99 | 76.35 | 72.94 | 68.89 | 65.97 |
-| pm_switchover | at least 45 deg | 50.67 | 52.4 | 50.06 | 51.43 | 49.64 | 47.98 |
-| startup_settle | at most 20 us | 8.4315 | 8.1382 | 9.4123 | 6.1554 | 11.738 | 8.7505 |
-| startup_peak | at most 1.6 V | 1.5009 | 1.501 | 1.4993 | 1.5009 | 1.4993 | 1.5004 |
-| psr_10khz | at least 30 dB | 52.357 | 48.443 | 32.23 | 48.506 | 54.304 | 60.459 |
-| psr_1mhz | at least 20 dB | 34.387 | 24.853 | **9.9166, missed** | 22.127 | 20.794 | **18.953, missed** |
+| pm_0p1ma | at least 45 deg | 59.48 | 60.75 | 59.2 | 62.18 | 57.81 | 57.75 |
+| pm_2ma | at least 45 deg | 59.95 | 62.75 | 60.36 | 62.44 | 58.7 | 55.95 |
+| pm_20ma | at least 45 deg | 70.19 | 67.72 | 68.97 | 66.58 | 62.9 | 60.62 |
+| pm_switchover | at least 45 deg | 47.82 | 51.02 | 50.83 | 50.54 | 47.74 | 46.84 |
+| startup_settle | at most 20 us | 8.0052 | 7.995 | 8.9756 | 7.0178 | 11.328 | 8.4268 |
+| startup_peak | at most 1.6 V | 1.5089 | 1.5089 | 1.5056 | 1.5155 | 1.5057 | 1.5078 |
+| psr_10khz | at least 30 dB | 53.393 | 41.362 | 35.67 | 47.377 | 58.401 | 60.863 |
+| psr_1mhz | at least 20 dB | **18.25, missed** | **16.017, missed** | **14.019, missed** | **15.476, missed** | **17.214, missed** | **14.704, missed** |
 
 ### Stability, supply rejection and start-up figures with no row
 
@@ -38,33 +38,35 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 
 | Bench | Figure | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| stability | switch_ma | 0.4059 | 0.4114 | 0.3985 | 0.4088 | 0.3881 | 0.3878 |
-| stability | mp1_20ma_ma | 1.311 | 1.335 | 1.708 | 1.336 | 1.13 | 1 |
-| stability | pm_noload_deg | 30.39 | 34.2 | 28.59 | 34.6 | 26.49 | 29.56 |
-| stability | pm_ring_0ma_deg | 32.24 | 36.31 | 29.93 | 36.67 | 27 | 31.21 |
-| startup | settle_us | 8.35 to 8.431 | 8.048 to 8.138 | 8.956 to 9.412 | 6.082 to 6.155 | 11.33 to 11.74 | 8.691 to 8.75 |
-| startup | peak_v | 1.5 to 1.501 | 1.5 to 1.501 | 1.494 to 1.499 | 1.5 to 1.501 | 1.495 to 1.499 | 1.5 |
-| psr | psr_10k_db | 52.36 | 48.44 | 32.23 | 48.51 | 54.3 | 60.46 |
-| psr | psr_1m_db | 34.39 | 24.85 | 9.917 | 22.13 | 20.79 | 18.95 |
-| psr | mp1_20ma_1p75v_ma | 1.538 | 1.335 | 1.708 | 1.336 | 1.705 | 1.427 |
+| stability | switch_ma | 0.8578 | 0.868 | 0.8819 | 0.8636 | 0.8332 | 0.8168 |
+| stability | mp1_20ma_ma | 1.304 | 1.345 | 1.624 | 1.343 | 1.181 | 1.095 |
+| stability | pm_noload_deg | 49.89 | 55.29 | 48.18 | 55.63 | 45.66 | 50.42 |
+| stability | pm_ring_0ma_deg | 54.92 | 60.95 | 51.94 | 61.12 | 49.17 | 55.86 |
+| startup | settle_us | 7.527 to 8.005 | 7.672 to 7.995 | 8.194 to 8.976 | 6.222 to 7.018 | 10.13 to 11.33 | 8.183 to 8.427 |
+| startup | peak_v | 1.503 to 1.509 | 1.503 to 1.509 | 1.498 to 1.506 | 1.508 to 1.515 | 1.499 to 1.506 | 1.506 to 1.508 |
+| psr | psr_10k_db | 53.39 | 41.36 | 35.67 | 47.38 | 58.4 | 60.86 |
+| psr | psr_1m_db | 18.25 | 16.02 | 14.02 | 15.48 | 17.21 | 14.7 |
+| psr | mp1_20ma_1p75v_ma | 1.484 | 1.345 | 1.624 | 1.343 | 1.621 | 1.461 |
 
 ### Block benches
 
 | Bench | Figure | tt | ss_cold_nominal_rc | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | ss_hot_high_supply |
 |---|---|---|---|---|---|---|---|
-| blk_ea | g1_max_v | 1.673 | 1.635 | 1.611 | 1.634 | 1.811 | 1.811 |
-| blk_ea | g1_min_v | 0.1298 | 0.1166 | 0.1503 | 0.1087 | 0.1603 | 0.1445 |
-| blk_ea | ea_offset_mv | 0.097 | 0.124 | -1.767 | 0.113 | -1.736 | -0.052 |
-| blk_ea | ea_iq_ua | 17.1 | 17.25 | 16.93 | 17.31 | 16.99 | 16.92 |
-| blk_ea | mp1_ma | 1.001 | 1.001 | 1 | 1 | 0.999 | 1.009 |
-| blk_ea | ea_gain_db | 60.85 | 57.36 | 46.48 | 58.03 | 47.03 | 64.48 |
-| blk_ea | ea_ugf_mhz | 5.501 | 5.298 | 5.175 | 5.322 | 5.363 | 5.423 |
-| blk_dynbias | ratio_1ma | 577.4 | 521.2 | 736.4 | 521.2 | 1136 | 1108 |
-| blk_dynbias | ratio_20ma | 1148 | 1218 | 952.3 | 1218 | 1290 | 1573 |
+| blk_ea | g1_max_v | 1.711 | 1.67 | 1.653 | 1.669 | 1.853 | 1.853 |
+| blk_ea | g1_min_v | 0.1399 | 0.1229 | 0.1637 | 0.114 | 0.1765 | 0.1558 |
+| blk_ea | ea_offset_mv | 1.201 | 1.106 | -0.308 | 1.094 | -0.28 | 0.94 |
+| blk_ea | ea_iq_ua | 38.92 | 37.71 | 37.32 | 37.63 | 40.09 | 38.88 |
+| blk_ea | mp1_ma | 1.001 | 1 | 0.9976 | 1.001 | 1 | 1.001 |
+| blk_ea | ea_gain_db | 47.64 | 52.58 | 52.38 | 48.64 | 53.87 | 48.62 |
+| blk_ea | ea_ugf_mhz | 5.032 | 4.723 | 4.927 | 4.721 | 5.004 | 4.894 |
+| blk_dynbias | ratio_0p1ma | 1218 | 1348 | 1134 | 1352 | 1132 | 1278 |
+| blk_dynbias | ratio_0p5ma | 1292 | 1346 | 1261 | 1353 | 1251 | 1315 |
+| blk_dynbias | dyn_clamp_ua | 0.7858 | 0.7773 | 0.792 | 0.7757 | 0.7946 | 0.7847 |
+| blk_dynbias | clamp_mp1_ma | 0.9564 | 0.9809 | 1.023 | 0.9855 | 0.9384 | 0.9523 |
 | blk_sense | g2_off_v | 1.8 | 1.75 | 1.75 | 1.75 | 1.95 | 1.95 |
-| blk_sense | g2_off_drop_mv | 1.636e-05 | 1.232e-05 | 0.000301 | 1.232e-05 | 0.0003074 | 0.0002067 |
-| blk_sense | threshold_ua | 8.77 | 9.51 | 8.179 | 9.51 | 7.973 | 8.697 |
-| blk_sense | mp2_ma_at_40ua | 33.94 | 32.94 | 27.54 | 32.94 | 39.36 | 46.24 |
+| blk_sense | g2_off_drop_mv | 4.477e-06 | 3.077e-06 | 0.0001453 | 3.077e-06 | 0.000148 | 9.919e-05 |
+| blk_sense | threshold_ua | 17.4 | 18.58 | 16.43 | 18.58 | 16.13 | 17.4 |
+| blk_sense | mp2_ma_at_40ua | 43.66 | 39.26 | 35.45 | 39.26 | 52.97 | 59.25 |
 | blk_mp1 | sense_ratio_0p1ma | 49.07 | 50.19 | 48.22 | 50.19 | 48.47 | 49.84 |
 | blk_mp1 | sense_ratio_1ma | 51.52 | 52.72 | 54.4 | 52.72 | 50.47 | 51.14 |
 | blk_mp1 | vsg_8ua_v | 0.816 | 0.9954 | 0.6193 | 0.9954 | 0.6149 | 0.6578 |
@@ -90,57 +92,26 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 
 ## Mismatch
 
-The run is `make mismatch` on commit 568840c, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER -j 4 --out build/mismatch/CORNER/BENCH` for stability at tt, startup at tt, stability at ff_hot. It draws 30 mismatch samples (seeds 1 to 30) with the core as its extracted layout, and runs the nominal deck once more.
+The run is `make mismatch` on commit 34f4122, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER -j 3 --out build/mismatch/CORNER/BENCH` for stability at tt, startup at tt, stability at ff_hot. It draws 30 mismatch samples (seeds unread) with the core as its extracted layout, and runs the nominal deck once more.
 
 A figure printed more than once in a run (pm_switch_deg at each load around the switchover, settle_us and peak_v for each start-up case) counts at its worse end, as named beside it. The statistics are over the samples, and 3 sigma is three standard deviations of the samples.
 
 | Bench | Corner | Figure | Nominal | Mean | 3 sigma | Least | Greatest |
 |---|---|---|---|---|---|---|---|
-| stability | tt | switch_ma (least) | 0.4059 | 0.4282 | 0.1255 | 0.3532 | 0.5135 |
-| stability | tt | mp1_20ma_ma (least) | 1.311 | 1.351 | 0.3348 | 1.161 | 1.689 |
-| stability | tt | pm_0p1ma_deg (least) | 64.88 | 64.48 | 4.858 | 57.03 | 66.59 |
-| stability | tt | pm_2ma_deg (least) | 56.31 | 56.34 | 4.295 | 54.09 | 59.83 |
-| stability | tt | pm_20ma_deg (least) | 74.5 | 74.52 | 2.992 | 71.39 | 76.35 |
-| stability | tt | pm_switch_deg (least) | 50.67 | 50.96 | 4.045 | 48.57 | 54.73 |
-| stability | tt | pm_noload_deg (least) | 30.39 | 30.36 | 3.302 | 27.54 | 32.34 |
-| stability | tt | pm_ring_0ma_deg (least) | 32.24 | 32.19 | 3.507 | 29.17 | 34.29 |
-| startup | tt | settle_us (greatest) | 8.431 | 8.4 | 1.485 | 7.422 | 9.368 |
-| startup | tt | peak_v (greatest) | 1.501 | 1.502 | 0.02186 | 1.49 | 1.519 |
-| stability | ff_hot | switch_ma (least) | 0.3881 | 0.4064 | 0.1061 | 0.344 | 0.478 |
-| stability | ff_hot | mp1_20ma_ma (least) | 1.132 | 1.155 | 0.234 | 1.013 | 1.363 |
-| stability | ff_hot | pm_0p1ma_deg (least) | 63.15 | 63 | 2.569 | 60.9 | 64.76 |
-| stability | ff_hot | pm_2ma_deg (least) | 51.06 | 51.15 | 3.82 | 49.16 | 54.28 |
-| stability | ff_hot | pm_20ma_deg (least) | 68.33 | 68.19 | 3.939 | 65.7 | 70.2 |
-| stability | ff_hot | pm_switch_deg (least) | 47.15 | 47.44 | 3.281 | 45.63 | 50.34 |
-| stability | ff_hot | pm_noload_deg (least) | 27.39 | 27.38 | 2.856 | 24.99 | 28.97 |
-| stability | ff_hot | pm_ring_0ma_deg (least) | 28.29 | 28.3 | 2.979 | 25.87 | 30 |
 
 Rows as signoff sim judged them in the same runs:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pm_0p1ma | at least 45 deg | 64.88 | tt | met on the schematic |
-| pm_2ma | at least 45 deg | 56.31 | tt | met on the schematic |
-| pm_20ma | at least 45 deg | 74.5 | tt | met on the schematic |
-| pm_switchover | at least 45 deg | 50.67 | tt | met on the schematic |
-| pm_0p1ma_mismatch | at least 45 deg | 57.03 | tt sample 13 | met on the schematic |
-| pm_2ma_mismatch | at least 45 deg | 54.09 | tt sample 8 | met on the schematic |
-| pm_20ma_mismatch | at least 45 deg | 71.39 | tt sample 4 | met on the schematic |
-| pm_switchover_mismatch | at least 45 deg | 48.57 | tt sample 14 | met on the schematic |
-| startup_settle | at most 20 us | 8.4315 | tt | met on the schematic |
-| startup_peak | at most 1.6 V | 1.5009 | tt | met on the schematic |
-| startup_settle_mismatch | at most 20 us | 9.3681 | tt sample 8 | met on the schematic |
-| startup_peak_mismatch | at most 1.6 V | 1.5188 | tt sample 27 | met on the schematic |
-| pm_0p1ma | at least 45 deg | 63.15 | ff_hot | met on the schematic |
-| pm_2ma | at least 45 deg | 51.06 | ff_hot | met on the schematic |
-| pm_20ma | at least 45 deg | 68.33 | ff_hot | met on the schematic |
-| pm_switchover | at least 45 deg | 47.15 | ff_hot | met on the schematic |
-| pm_0p1ma_mismatch | at least 45 deg | 60.9 | ff_hot sample 3 | met on the schematic |
-| pm_2ma_mismatch | at least 45 deg | 49.16 | ff_hot sample 8 | met on the schematic |
-| pm_20ma_mismatch | at least 45 deg | 65.7 | ff_hot sample 17 | met on the schematic |
-| pm_switchover_mismatch | at least 45 deg | 45.63 | ff_hot sample 14 | met on the schematic |
 
 ## Misses and failed runs
 
-- missed: psr_1mhz at ff_hot_low_supply: 9.9166 dB (at least 20)
-- missed: psr_1mhz at ss_hot_high_supply: 18.953 dB (at least 20)
+- missed: psr_1mhz at tt: 18.25 dB (at least 20)
+- missed: psr_1mhz at ss_cold_nominal_rc: 16.017 dB (at least 20)
+- missed: psr_1mhz at ff_hot_low_supply: 14.019 dB (at least 20)
+- missed: psr_1mhz at ss_cold_low_rc: 15.476 dB (at least 20)
+- missed: psr_1mhz at ff_hot_high_rc: 17.214 dB (at least 20)
+- missed: psr_1mhz at ss_hot_high_supply: 14.704 dB (at least 20)
+- failed: stability mismatch at tt: cannot read build/mismatch/logs/tt.stability.status: No such file or directory
+- failed: startup mismatch at tt: cannot read build/mismatch/logs/tt.startup.status: No such file or directory
+- failed: stability mismatch at ff_hot: cannot read build/mismatch/logs/ff_hot.stability.status: No such file or directory
