@@ -108,9 +108,11 @@ Model and transistors
 =====================
 
 The model (mustep/model.py, bench ``model``) takes every parameter from block runs at the corner: the
-error amplifier, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the
+error amplifier with its dynamic bias, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the
 soft-start filter, each biased where the regulator puts it. It reads the drawn core's wiring capacitance
-from the extracted netlist. The loop is the nodal equations of those blocks at g1, g2, vfb, vout and vsense,
+from the extracted netlist. The dynamic bias follows the load only below some tens of kHz, so the
+amplifier's block runs hold the bias filter's output and read the amplifier at the bias that each load sets.
+The loop is the nodal equations of those blocks at g1, g2, vfb, vout and vsense,
 broken at vsense by the same double injection as the stability bench. A second, textbook form collapses the
 blocks to one gm and one capacitance a node and gives the loop as one transfer function, which is the
 three-stage loop of the reference paper (CMOS low-dropout voltage regulator with adaptive pass-transistor
@@ -125,18 +127,22 @@ the reference filter's and the divider's .noise densities, carried to the output
 is an estimate from .noise in the same way as the noise bench.
 
 The figures of both, side by side, are in the table above (rows marked model and their transistor
-counterparts). In the run named there, the model's unity-gain frequency is within 3.4% of the transistors' at
-0.1 mA and within 4.4% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
+counterparts). In the run named there, the model's unity-gain frequency is within 1.7% of the transistors' at
+0.1 mA and within 5.9% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
 compares with the loop break, so its phase margins stand beside the transistors' loop-break margins. The
 phase-margin rows themselves take the lowest of the loop break, the least-damped closed-loop pole and the
 ring-down after a small load kick, which is why they read lower at 2 and 20 mA.
 
-A few figures of our own have no row. A step from no load to 20 mA undershoots by up to 218 mV at ff_hot,
-because the rows start at 0.1 mA and at no load Mp1 carries only the divider's 8 uA. The loop's phase
-margin with no load is 27 to 34 degrees.
+Some rows are our own, for the dynamic bias and the pins: the phase margin with no load (46.8 degrees at
+least), the switchover current (0.83 to 0.87 mA), the step from no load and back, the gain round the bias
+loop, and the output with the load stepped up and down again. The step from no load to 20 mA undershoots by
+up to 277 mV at ff_hot, because with no load the amplifier runs at its fixed bias and the dynamic part
+arrives through its filter some microseconds later. The bias-loop gain is 0.37 or less with no mismatch
+but reaches about +7 across 30 mismatch samples. Both stay open, with three recorded attempts each.
 
 The model is also what the long records use: supply rejection and noise spectra at the crossing corners,
-and regulation over temperature, are on the page Long records from the model.
+and regulation over temperature, are on the page Long records from the model. That page was made on the
+circuit before the dynamic bias and was not run again.
 
 Curves
 ======
@@ -174,9 +180,11 @@ Each plot names its run in its footer. doc/img/plots.txt lists the runs, and doc
 Open items
 ==========
 
-Every row of the specification is met at the three corners, the two stretch rows among them (supply
-rejection at 1 MHz and output noise). With no load, which no row judges, the loop's phase margin is below
-45 degrees, and the switchover sits near 0.4 mA rather than in the 0.5 to 2 mA window of the plan. Both are
-open items of our own, listed with their figures in signoff/pending, and the note 'No-load margin: three attempts, none kept' records the
-three attempts at the first. Mp2, the divider, the soft-start block and Cout are not drawn yet, so they are
-simulated from their schematics with estimated wire loads at the top level.
+Every binding row of the specification is met at the three corners, and so is the noise stretch row. The
+stretch row on supply rejection at 1 MHz is missed at every corner (16.4 to 18.3 dB), because the
+threshold source grew to 72 fingers and its feed-forward onto g2 no longer cancels the supply's path at
+1 MHz. Two rows of our own are open after three recorded attempts each: the step from no load (277 mV at
+ff_hot against 200 mV) and the bias-loop gain across mismatch (up to +7 against 0.5), with their figures
+in signoff/pending and the notes 'Step from no load' and 'Bias-loop gain across mismatch'. Mp2, the
+divider, the soft-start block and Cout are not drawn yet, so they are simulated from their schematics with
+estimated wire loads at the top level.

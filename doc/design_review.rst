@@ -141,7 +141,7 @@ A third review read the drawn core, its benches, the layout script and the pages
 Review of the later work and of the dynamic bias
 ------------------------------------------------
 
-The later work (the dynamic bias, the trim and the off-chip capacitor mode) changes the architecture, so it was reviewed in the same way, against the circuit as built, with short runs of the extracted core in decks of the reviewers' own. The first four rows below concern the off-chip mode, which is not built yet. The last six concern the dynamic bias, which is. Figures named "extracted" come from ``make datasheet`` on commit 34f4122 at tt, ss_cold and ff_hot, and mismatch figures from ``signoff run signoff/mustep.toml`` on the same commit, unless a row names another run.
+The later work (the dynamic bias, the trim and the off-chip capacitor mode) changes the architecture, so it was reviewed in the same way, against the circuit as built, with short runs of the extracted core in decks of the reviewers' own. The first four rows below concern the off-chip mode, which is not built yet. The last six concern the dynamic bias, which is. Figures named "extracted" come from ``make datasheet`` on commit f7d3bf9 at tt, ss_cold and ff_hot, and mismatch figures from ``signoff run signoff/mustep.toml`` on the same commit, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ The later work (the dynamic bias, the trim and the off-chip capacitor mode) chan
    * - The bias loop (replica, reference, the amplifier's currents, g1) is positive with a gain above 1 wherever the ratios are not exact.
      - The amplifier opened at vsense is bistable, and the loop break refused the 2 mA and switchover loads at ff_hot and ss_cold (+1.77 at 1 mA, ff_hot, nominal)
      - The filter holds the bias over the loop's band, and 20 to 27 nA pulled from g1 makes the amplifier hold an offset that grows with its bias, which brings the gain to +0.37 or less at every corner with no mismatch, for 0.5% more output with no load. Across mismatch it still reaches +7, because the amplifier's offset moves with its bias by a few tenths of a millivolt per e-fold. Three attempts are recorded (note 'Bias-loop gain across mismatch').
-     - The biasloop bench and its row bias_loop_gain, 30 samples at every corner (+6.98 worst, tt sample 20); every loop break reads negative feedback at every corner; the nolatch bench
+     - The biasloop bench and its row bias_loop_gain, 30 samples at every corner (+6.98 worst, tt sample 20); every loop break reads negative feedback at every corner with no mismatch; the nolatch bench. In make mismatch on commit 34f4122 the loop break near the switchover reads positive feedback in 3 samples at tt and 11 at ff_hot, whose ring-downs decay at 41.5 degrees or more
      - Pending
    * - A lower fixed bias costs undershoot, and the dynamic part arrives after the step.
      - The locked step rows lose margin, and the step from no load moves further from 200 mV

@@ -45,42 +45,55 @@ The enable pin drives one buffer, two inverters supplied from vin inside the err
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit 568840c, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit f7d3bf9, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level. The bias-loop bench needs the replica's gate on a net of its own, so it builds the regulator from the schematic blocks.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.32% | ss_cold, sample 27 |
-| No-load quiescent current (ibias included) | 30 uA | 27.4 uA | tt |
-| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 145 mV | ss_cold |
-| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 123 mV | ff_hot |
-| Phase margin at 0.1 mA | 45 deg | 63.2 deg | ff_hot |
-| Phase margin at 2 mA | 45 deg | 51.1 deg | ff_hot |
-| Phase margin at 20 mA | 45 deg | 68.3 deg | ff_hot |
-| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.2 deg | ff_hot |
-| Dropout at 20 mA | 200 mV | 182 mV | ss_cold |
-| Supply rejection at 10 kHz, 20 mA | 30 dB | 48.4 dB | ss_cold |
-| Start-up settling within 2% | 20 us | 10.3 us | ss_cold |
-| Start-up peak | 1.6 V | 1.501 V | ss_cold |
-| Settled error over the stepped load, tt | 1% | 0.042% | tt |
-| Output ripple at the end of every dwell | 5 mV | 0.038 mV | ff_hot |
-| Model against transistors, unity-gain frequency at 0.1 mA | 20% | 3.4% | ff_hot |
-| Model against transistors, unity-gain frequency at 20 mA | 20% | 4.3% | ss_cold |
-| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 22.9 dB | ff_hot |
-| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 476 uVrms | ff_hot |
+| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.42% | ss_cold, sample 2 |
+| No-load quiescent current (ibias included) | 30 uA | 17.4 uA | tt |
+| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 166 mV | ff_hot |
+| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 77 mV | ff_hot |
+| Phase margin at 0.1 mA | 45 deg | 59.3 deg | ss_cold |
+| Phase margin at 2 mA | 45 deg | 57.6 deg | ff_hot |
+| Phase margin at 20 mA | 45 deg | 63.1 deg | ff_hot |
+| Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.0 deg | ff_hot |
+| Dropout at 20 mA | 200 mV | 181 mV | ss_cold |
+| Supply rejection at 10 kHz, 20 mA | 30 dB | 35.2 dB | ss_cold |
+| Start-up settling within 2% | 20 us | 9.9 us | ss_cold |
+| Start-up peak | 1.6 V | 1.509 V | tt |
+| Settled error over the stepped load, tt | 1% | 0.53% | tt |
+| Output ripple at the end of every dwell | 5 mV | 1.22 mV | tt |
+| Model against transistors, unity-gain frequency at 0.1 mA | 20% | 1.7% | ss_cold |
+| Model against transistors, unity-gain frequency at 20 mA | 20% | 5.9% | ff_hot |
+| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 16.4 dB, missed | ss_cold |
+| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 461 uVrms | ff_hot |
 
-Two rows of our own guard the pins. One regulator's output moves by 0.1% or less when a second regulator on the same reference is switched off and on (twin bench), and the output with en high at 1.2, 1.62 or 1.75 V stays within 0.1% of the output with en at vin, at 1 and 20 mA (enlevel bench). Their figures are in the sign-off run that CI makes.
+Rows of our own judge the dynamic bias and the pins.
 
-Each phase-margin figure is the lowest of three readings: the margin of the loop gain at the vsense break, the margin of a second-order loop with the damping of the least-damped closed-loop pole, and the same with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). The closed-loop poles come from a rational fit of the measured loop gain, and the stability bench counts the encirclements of -1 at every load as well. Near the switchover the loop gain at the break has two right-half-plane poles, because Cm closes a loop through the enable path on the vsense side of the break, and the Nyquist count shows the closed loop stable there (note 'Right-half-plane poles in the loop gain near the switchover'). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run the switchover current was 0.39 to 0.41 mA, and Mp1 carried 1.13 to 1.34 mA at 20 mA of load, and 1.71 mA at ff, 105 C with vin at 1.75 V (psr bench).
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Phase margin with no load | 45 deg | 46.8 deg | ff_hot |
+| Switchover current | 0.7 to 1.5 mA | 0.834 to 0.871 mA | ff_hot, ss_cold |
+| Undershoot, 0 to 20 mA in 1 us | 200 mV | 277 mV, missed | ff_hot |
+| Overshoot, 20 to 0 mA in 1 us | 200 mV | 114 mV | ff_hot |
+| Bias-loop gain, vsense held, 0 to 20 mA, no mismatch | 0.5 | 0.37 | ff_hot, 2 mA |
+| Output difference, load stepped up to 20 mA and back | 0.1% | 0.0096% | ss_cold |
+| Shift of one regulator when a second on the same reference switches (twin) | 0.1% | 0.0047% | ss_cold |
+| Output with en high at 1.2, 1.62 or 1.75 V against en at vin (enlevel) | 0.1% | 0.0009% | ss_cold |
 
-With no load, which no row judges, the loop break reads 27.4 degrees at ff_hot, 30.4 at tt and 34.2 at ss_cold in the same run. Three attempts to raise it to 45 degrees each cost a binding row, so it stays on the pending list. A step from no load to 20 mA undershoots by up to 218 mV (ff_hot). The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
+The bias-loop row is judged over 30 mismatch samples at every corner, and there it reads up to +6.98 (tt, sample 20), so it stays on the pending list with the step from no load, each after three recorded attempts (notes 'Bias-loop gain across mismatch' and 'Step from no load'). The twin, enlevel and mismatch figures come from `signoff run signoff/mustep.toml` on commit f7d3bf9.
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 568840c, with the core extracted. Every binding row held there. The stretch row on supply rejection at 1 MHz was missed hot at either end of the supply (9.9 dB at ff_hot_low_supply, 19.0 dB at ss_hot_high_supply), and the least margin near the switchover over the 30 samples at ff_hot was 45.6 degrees (sample 14). The model's records at the crossing corners and over temperature, on this circuit, are on the page doc/records.md (make records on commit 9590ce3).
+With no load the supply current is 17.4 uA at tt, ibias included, down from 27.4 uA with the fixed bias. The amplifier's tail carries 0.69 uA with no load, 1.84 uA at 1 mA and 2.23 uA at 20 mA (tt), and the folding sinks keep 43 mV or more above saturation with no load and 77 mV or more at 20 mA. Disabled, the regulator draws 1.1 uA at tt with en at 0 V or at VIL, most of it the ibias pin's own 1 uA. At ff, 105 C the pass devices leak into the discharged output and the figure reaches 78 uA.
 
-The open items, which no row judges, are listed in `signoff/pending`, which CI prints.
+Each phase-margin figure is the lowest of three readings: the margin of the loop gain at the vsense break, the margin of a second-order loop with the damping of the least-damped closed-loop pole, and the same with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). The closed-loop poles come from a rational fit of the measured loop gain, and the stability bench counts the encirclements of -1 at every load as well. Near the switchover the loop gain at the break has two right-half-plane poles, because Cm closes a loop through the enable path on the vsense side of the break, and the Nyquist count shows the closed loop stable there (note 'Right-half-plane poles in the loop gain near the switchover'). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run Mp1 carried 1.19 to 1.35 mA at 20 mA of load, and 1.62 mA at ff, 105 C with vin at 1.75 V (psr bench). The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
+
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 34f4122 (the same circuit as f7d3bf9), with the core extracted. Every binding row held at the crossing corners, and the no-load margin read 45.7 degrees or more. The stretch row on supply rejection at 1 MHz was missed at every corner there too. Over the mismatch samples the margins are thinner. In 3 samples at tt and 11 at ff_hot the bias-loop gain passes 1, the loop break near the switchover reads positive feedback at 10 Hz, and the stability bench cannot measure those loads, so the page lists both runs as failed. Their ring-downs decay, the least at 41.5 degrees (tt, sample 19). The other samples read 44.1 degrees or more near the switchover and 44.0 or more with no load (ff_hot), against 45.6 degrees before the dynamic bias. The pending list carries this with the bias-loop row. The model's records at the crossing corners and over temperature (doc/records.md, make records on commit 9590ce3) are from the circuit before the dynamic bias and were not run again.
+
+The open items are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
-The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 303.3 x 168.2 um (51,008 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit 34f4122) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter), four MOS capacitors of the dynamic bias's filter, twelve degeneration resistors and the four resistors of that filter.
+The core (error amplifier, dynamic bias, sense stage, Mp1 with Ms and the sense cascode) is one Magic layout, written by `layout/mustep_core.tcl` from the kit's device generators. It is 303.3 x 168.2 um (51,008 um², mustep_core.area_um2 of `signoff run signoff/mustep_core.toml -j 2` on commit f7d3bf9) and holds the transistor fingers, seven MIM capacitors (Cb, the four Cm units, the feed-forward capacitor on ithr and the ncas filter), four MOS capacitors of the dynamic bias's filter, twelve degeneration resistors and the four resistors of that filter.
 
 ![Mustep core layout](doc/img/mustep_core_layout.png)
 

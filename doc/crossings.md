@@ -92,17 +92,23 @@ A figure printed more than once (settle_us and peak_v for each start-up case) is
 
 ## Mismatch
 
-The run is `make mismatch` on commit 34f4122, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER -j 3 --out build/mismatch/CORNER/BENCH` for stability at tt, startup at tt, stability at ff_hot. It draws 30 mismatch samples (seeds unread) with the core as its extracted layout, and runs the nominal deck once more.
+The run is `make mismatch` on commit 34f4122, which runs `signoff sim crossings/mustep_crossings.toml BENCH --corner CORNER -j 3 --out build/mismatch/CORNER/BENCH` for stability at tt, startup at tt, stability at ff_hot. It draws 30 mismatch samples (seeds 1 to 30) with the core as its extracted layout, and runs the nominal deck once more.
 
 A figure printed more than once in a run (pm_switch_deg at each load around the switchover, settle_us and peak_v for each start-up case) counts at its worse end, as named beside it. The statistics are over the samples, and 3 sigma is three standard deviations of the samples.
 
 | Bench | Corner | Figure | Nominal | Mean | 3 sigma | Least | Greatest |
 |---|---|---|---|---|---|---|---|
+| startup | tt | settle_us (greatest) | 8.005 | 8.241 | 1.805 | 7.473 | 10.28 |
+| startup | tt | peak_v (greatest) | 1.509 | 1.507 | 0.02777 | 1.485 | 1.523 |
 
 Rows as signoff sim judged them in the same runs:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| startup_settle | at most 20 us | 8.0052 | tt | met on the schematic |
+| startup_peak | at most 1.6 V | 1.5089 | tt | met on the schematic |
+| startup_settle_mismatch | at most 20 us | 10.281 | tt sample 19 | met on the schematic |
+| startup_peak_mismatch | at most 1.6 V | 1.5225 | tt sample 2 | met on the schematic |
 
 ## Misses and failed runs
 
@@ -112,6 +118,5 @@ Rows as signoff sim judged them in the same runs:
 - missed: psr_1mhz at ss_cold_low_rc: 15.476 dB (at least 20)
 - missed: psr_1mhz at ff_hot_high_rc: 17.214 dB (at least 20)
 - missed: psr_1mhz at ss_hot_high_supply: 14.704 dB (at least 20)
-- failed: stability mismatch at tt: cannot read build/mismatch/logs/tt.stability.status: No such file or directory
-- failed: startup mismatch at tt: cannot read build/mismatch/logs/tt.startup.status: No such file or directory
-- failed: stability mismatch at ff_hot: cannot read build/mismatch/logs/ff_hot.stability.status: No such file or directory
+- failed: stability mismatch at tt: signoff sim exited 1 (pm_0p1ma_mismatch not measured; pm_2ma_mismatch not measured; pm_20ma_mismatch not measured; pm_switchover_mismatch not measured)
+- failed: stability mismatch at ff_hot: signoff sim exited 1 (pm_0p1ma_mismatch not measured; pm_2ma_mismatch not measured; pm_20ma_mismatch not measured; pm_switchover_mismatch not measured)

@@ -32,3 +32,7 @@ We timed `signoff sim signoff/mustep.toml loadsweep --corner X --samples 2 -j 2`
 Run again at a load average near 1, the old decks took 68.7 s (stability, tt) and 19.0 s (loadsweep, tt). On the working tree at commit c82bff5 the old and new decks took 70.2 s and 49.0 s (stability, tt) and 23.7 s and 2.9 s (loadsweep, tt), and their figures agreed as closely as those below. A deck run twice gives the same digits, so we compared the figures directly. At all three corners every printed figure came out the same to five significant digits, except pm_ring_sw2_deg at ss_cold, which read 67.58 before and 67.59 after. The switchover current moved by 2 to 5 parts per million at ss_cold and ff_hot, so the loop files agree to 4e-8 at the fixed loads but only to 6e-5 at the switchover loads, and the ring-down files to 3e-8 V. The twelve ring-down transients are now nine tenths of the stability bench, 3.6 s each at tt for some 6,100 steps at the 1 ns maximum step. The dropout, loadstep, loadsteps and enlevel decks sweep the regulator the same way, so they carry the same bridge, with `xtrtol=7` where they run a transient and `reltol=1e-5` around a sweep that finds a crossing. On scratch copies of commit d53f8d2 at tt, dropout went from 26.0 to 2.6 s, loadsteps from 28.2 to 9.6 s and loadstep from 23.1 to 15.7 s with the same figures (two of loadstep's ripple figures moved at the 1e-7 mV level). With the working tree's decks on commit c82bff5, run side by side at tt, dropout took 3 s, enlevel 10 s, loadsteps 10 s, loadstep 16 s and stability 48 s.
 
 The whole of CI went from 27 min 10 s (`.ci/run` on a clean clone of commit d53f8d2, 8 cores, as the review of the drawn core measured it) to 109 s (`.ci/run` on a clean clone of commit 785771e beside the checkout, 8 cores, an empty HOME and the Python packages already installed, exit 0 with both configurations at SIGNOFF PASS). The spec rows of signoff/mustep.toml, the loadsweep's 90 mismatch runs among them, took 80 s of that.
+
+## Transient fallback in the enable-level bench
+
+With the dynamic bias, the enable-level bench's first operating point at ss_cold and 20 mA, with en low and the 20 mA load source pulling the disabled output down, fails gmin and source stepping and is found by ngspice's transient fallback (signoff prints a note on it). That point is the disabled state before the enable edge, and every figure is read 30 to 40 us after the edge, once the wake-up detector and the holds have come up from it, so the rows do not rest on it. The deck was left as it is.

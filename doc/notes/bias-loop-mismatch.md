@@ -12,4 +12,6 @@ The loop gain is the amplifier's gain times the change of its input offset with 
 
 The runs of attempts 1 and 2 were `signoff sim` of the biasloop bench on the schematic blocks of the working tree; attempt 3's 30-sample figures come from `signoff run signoff/mustep.toml` on the commit that the README names. The fixed pull-down makes the amplifier hold a systematic offset whose output current grows with its bias, a negative term that scales exactly as the random one does. To outweigh three sigma it would need about 3 mV more of offset, which is 0.5% more output error on a row whose worst sample already reads 1.4%. Shrinking the random term instead means mirrors in weak inversion with no degeneration, which gives back the noise that the degeneration bought, or a smaller dynamic range of the bias, which gives back the margin near the switchover. The row stays pending with its best figure.
 
+The mismatch run of the stability bench shows the cost (make mismatch on commit 34f4122, extracted core). In 3 of 30 samples at tt and 11 at ff_hot the loop break near the switchover reads 180 degrees at 10 Hz, the mark of an opened amplifier that is bistable, and the post-processor refuses those loads. The ring-downs of the same samples decay, at 41.5 degrees at least (tt, sample 19), so the closed loop is stable there, with less margin than the rows ask.
+
 What it means in use: the closed loop has no hysteresis (the nolatch bench reads 0.01% or less between the way up and the way down), and every loop break reads negative feedback at every corner with no mismatch. A sample with a gain above 1 is an amplifier that is bistable while the outer loop is open, which matters where the outer loop loses its gain. The clamp holds the bias still in dropout, so the exposed cases are a start-up or a recovery that passes slowly through light load.

@@ -176,3 +176,18 @@ At low supply Mp2 sits deeper in triode, so its drain conductance per unit of gm
 | 20 um | 33.9 | 32.8 | 22.4 | 10.8 | 18.9 |
 
 The worst corner did not move. A sweep of XCff alone at ff_hot_low_supply showed why: 8.7 dB at 0.75 pF, 10.7 dB at 1.5 pF, 11.5 dB at 3 pF and 11.5 dB at 5 pF (and 27.0, 19.5, 16.9 and 15.9 dB at ss_hot_high_supply). The rejection saturates near 11.5 dB there however strong the feed-forward is, so at ff, 105 C, 1.75 V what is left does not pass through Mp2's gate. Mp1 carries its largest current there (mp1_20ma_1p75v_ma of the psr bench, 1.69 mA on the schematic at ff_hot), and its drain conductance and the error amplifier's own supply gain are the likely paths. We did not analyse them further, and the capacitor was not kept.
+
+## Supply rejection at 1 MHz after the dynamic bias
+
+The switchover moved from 0.4 to about 0.85 mA with the dynamic bias, which took the threshold source from 18 to 72 fingers (36 uA against a 1:2 sense mirror). The feed-forward through its gate then overcorrected, and supply rejection at 1 MHz fell from 22.9 dB or more to 13.7 to 15.6 dB at the locked corners (psr bench, schematic core of the working tree). A sweep of the feed-forward capacitor's side, each run at tt, ss_cold and ff_hot with `signoff sim signoff/mustep.toml psr --corner C --samples 0 -j 1 --schematic`, gave no size that reaches 20 dB at every corner (the sweep ran with the ncas diode at 0.42/4, before its last change to 0.42/5).
+
+| XCff side (um) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| none | 16.3 | 12.0 | 23.4 |
+| 20 | 18.6 | 16.6 | 19.0 |
+| 27 | 15.3 | 13.7 | 15.6 |
+| 32 | 13.9 | 12.2 | 14.4 |
+| 38 | 12.9 | 11.1 | 13.5 |
+| 45 | 12.2 | 10.3 | 12.9 |
+
+The capacitor is 20 um a side (0.8 pF). On the extracted core the row reads 16.4 to 18.3 dB (make datasheet on commit f7d3bf9), and it stays a missed stretch row on the pending list. A feed-forward that scales with the threshold source's own current, rather than one fixed capacitor, is the next thing to try.
