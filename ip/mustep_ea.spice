@@ -24,7 +24,7 @@ XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 * The dynamic bias sinks its part from pbias too, so the diode carries 0.35 uA with no load and
 * about 1.2 uA once Mp1 carries 1 mA. Every current of the amplifier below is a multiple of it.
 * 0.35 uA: the no-load loop keeps 45 deg at ff_hot; 0.3 uA gains 2.5 deg and adds 10 mV to the
-* step from no load, 0.4 uA loses 4 deg
+* step from no load, 0.4 uA loses 2 deg
 XMbn1 pbias ibias sbn1 vss sky130_fd_pr__nfet_01v8 W=0.7 L=4 nf=1 ad=0.2 as=0.2 pd=2.28 ps=2.28
 XRbn1 sbn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=284
 XMbp pbias pbias vin vin sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
@@ -49,7 +49,7 @@ XMinj3 sinj2 ibias sinj3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=
 XMinj4 sinj3 ibias sb vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail, twice the reference
-* 0.7 uA with no load, 2.4 uA at full load: the outer loop's zero at beta*gm1/Cb stays below the
+* 0.7 uA with no load, 2.2 uA at full load: the outer loop's zero at beta*gm1/Cb stays below the
 * crossover at every load
 XMtail tail pbias vin vin sky130_fd_pr__pfet_01v8 W=5 L=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 
