@@ -73,7 +73,7 @@ blocks: | tools
 
 # CI
 # Only PASS and OPEN verdicts count, so a run cut short without a verdict line fails.
-# The core's GDS is not committed, so the layout is built first.
+# The GDS of the core and the divider are not committed, so the layout is built first.
 test: layout | tools
 	@status=0
 	mkdir -p build/test
@@ -133,15 +133,16 @@ mismatch: | tools
 # Generated pages from an earlier run do not count as changes, so they are left out of the change test.
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch model
+DATASHEET_MISMATCH := loadsweep trim
 
 datasheet: layout | tools
 	@$(call fresh_runs,build/datasheet,':!doc/img' ':!doc/datasheet_figures.rst')
 	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
 	for corner in $(DATASHEET_CORNERS); do
-		for bench in $(DATASHEET_BENCHES) loadsweep; do
+		for bench in $(DATASHEET_BENCHES) $(DATASHEET_MISMATCH); do
 			log=build/datasheet/logs/$$corner.$$bench
 			samples="--samples 0 -j 1"
-			if [ $$bench = loadsweep ]; then samples="--samples 30 -j $(JOBS)"; fi
+			case " $(DATASHEET_MISMATCH) " in *" $$bench "*) samples="--samples 30 -j $(JOBS)" ;; esac
 			echo "== $$bench at $$corner"
 			$(call logged_sim,$$log,$(CONFIG),$$bench --corner $$corner $$samples --out build/datasheet/$$corner/$$bench)
 			grep -E "^(row |$$bench )" $$log.log || true
@@ -184,6 +185,10 @@ layout: | tools
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mustep_core.tcl < /dev/null > build/magic.log 2>&1 || true
 	tail -n 1 build/magic.log
 	[ -s build/gds/mustep_core.gds ] || { echo "make: layout/mustep_core.tcl wrote no GDS, see build/magic.log" >&2; exit 1; }
+	rm -f build/gds/mustep_divider.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mustep_divider.tcl < /dev/null > build/magic_divider.log 2>&1 || true
+	tail -n 1 build/magic_divider.log
+	[ -s build/gds/mustep_divider.gds ] || { echo "make: layout/mustep_divider.tcl wrote no GDS, see build/magic_divider.log" >&2; exit 1; }
 
 clean:
 	rm -rf build

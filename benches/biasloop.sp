@@ -13,6 +13,12 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
+Rt4 sup trim4 1k
+Rt3 trim3 0 1k
+Rt2 trim2 0 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
@@ -22,7 +28,7 @@ Xdyn vin 0 gr vcas ibias pbias mustep_dynbias
 Xsense vin 0 enh isense ithr vsense g2 mustep_sense
 Xmp1 vin g1 vout vcas isense mustep_mp1
 Xmp2 vin g2 vout mustep_mp2
-Xdiv vsense vfb 0 mustep_divider
+Xdiv vsense vfb 0 vin trim4 trim3 trim2 trim1 trim0 mustep_divider
 Xss vin 0 enh enb vref vrefs vout mustep_softstart
 Xcout vout 0 mustep_cout
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,11 @@ VOUT = model.VOUT
 LOADS = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3]
 LOOP_LOADS = {"0p1ma": (0.1e-3, "0.1m"), "2ma": (2e-3, "2m"), "20ma": (20e-3, "20m")}
 LINE = (1.75, 1.95)
+
+# production trim: the point where it is applied, and the register's reset code
+TRIM_TEMPERATURE, TRIM_SUPPLY, TRIM_LOAD = 27.0, 1.8, 1e-3
+RESET_CODE = 16
+DIVIDER = ROOT / "ip" / "mustep_divider.spice"
 
 # extracted and top-level nets that the model keeps; every other net is AC ground to it
 MODEL_NETS = {"g1": "g1", "g2": "g2", "vout": "out", "vsense": "vs", "vfb": "vfb"}
@@ -54,12 +60,18 @@ def admittances(runner, prefix, ports, columns):
 
 # Blocks
 
-def divider_block(runner):
-    log = runner.run(DECKS / "divider.sp", "divider", vout=VOUT)
+def divider_block(runner, supply, temperature, tag):
+    """The divider at the reset code, its current and noise, and its ratio at the codes around it."""
+    log = runner.run(DECKS / "divider.sp", f"divider_{tag}", vout=VOUT, supply=supply,
+                     temperature=temperature, tag=tag)
     ratio, current = echoed(log, "divider", ["ratio", "current"])[0]
+    codes = echoed(log, "code", ["code", "ratio"])
+    ratios = {round(code): value for code, value in codes}
+    if len(ratios) != len(codes) or sorted(ratios) != [RESET_CODE - 1, RESET_CODE, RESET_CODE + 1]:
+        raise SimulationError(f"divider_{tag}: ratios at codes {sorted(codes[:, 0])}")
     freq, ratio_re, ratio_im, vs_re, vs_im = runner.table(
-        "divider_open.txt", ["frequency", "ratio_re", "ratio_im", "vs_re", "vs_im"])
-    _, z_re, z_im = runner.table("divider_source.txt", ["frequency", "z_re", "z_im"])
+        f"divider_open_{tag}.txt", ["frequency", "ratio_re", "ratio_im", "vs_re", "vs_im"])
+    _, z_re, z_im = runner.table(f"divider_source_{tag}.txt", ["frequency", "z_re", "z_im"])
     y_source = 1 / (z_re + 1j * z_im)
     y_open = vs_re + 1j * vs_im
     divider = model.Divider(
@@ -69,11 +81,11 @@ def divider_block(runner):
         g_load=model.conductance(freq, y_open),
         c_load=model.capacitance(freq, y_open),
     )
-    noise = runner.table("divider_noise.txt", ["frequency", "density"])
-    return divider, current, noise
+    noise = runner.table(f"divider_noise_{tag}.txt", ["frequency", "density"])
+    return divider, current, noise, ratios
 
 
-def stage_sweeps(runner, supplies):
+def stage_sweeps(runner, supplies, temperature, name):
     lines = []
     for k, supply in enumerate(supplies):
         lines += [
@@ -83,15 +95,27 @@ def stage_sweeps(runner, supplies):
             "let stage_a = i(vout)",
             "let mp2_a = @m.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]",
             "let g2_v = v(g2)",
-            f"wrdata pass_dc_{k}.txt stage_a mp2_a g2_v",
+            f"wrdata {name}_{k}.txt stage_a mp2_a g2_v",
             "destroy all",
         ]
-    runner.run(DECKS / "pass_dc.sp", "pass_dc", supply=supplies[0], vout=VOUT, sweeps="\n".join(lines))
+    runner.run(DECKS / "pass_dc.sp", name, supply=supplies[0], vout=VOUT, temperature=temperature,
+               sweeps="\n".join(lines))
     curves = {}
     for k, supply in enumerate(supplies):
-        gate, stage, mp2, g2 = runner.table(f"pass_dc_{k}.txt", ["v-sweep", "stage_a", "mp2_a", "g2_v"])
+        gate, stage, mp2, g2 = runner.table(f"{name}_{k}.txt", ["v-sweep", "stage_a", "mp2_a", "g2_v"])
         curves[supply] = (gate, stage, mp2, g2)
     return curves
+
+
+def balances(runner, supply, gates, temperature, name):
+    """vfb at which the EA holds g1 at each gate level."""
+    text = " ".join(f"{gate:.6f}" for gate in gates)
+    log = runner.run(DECKS / "ea_balance.sp", name, supply=supply, vout=VOUT, temperature=temperature,
+                     gates=text)
+    balance = echoed(log, "balance", ["gate", "vfb"])
+    if balance.shape[0] != len(gates):
+        raise SimulationError(f"{name}: {balance.shape[0]} balances for {len(gates)} gates")
+    return list(balance[:, 1])
 
 
 def stage_block(runner, supply, gate, g2, tag):
@@ -229,29 +253,95 @@ def kit_constants(header):
     return found
 
 
-def divider_units(netlist):
-    """Units from vsense to vfb and from vfb to ground, and the unit's width and length (um)."""
-    units = [fields for fields in subckt_lines(netlist, "mustep_divider") if fields[0].startswith("xr")]
-    edges = [(fields[1], fields[2]) for fields in units]
-    sizes = {instance_sizes(fields) for fields in units}
-    if len(sizes) != 1:
-        raise SimulationError(f"{netlist}: divider unit sizes {sorted(sizes)}")
+def selected_tap(lines, code, name):
+    """Resistor node that the divider's switch tree joins to vfb at a code."""
+    resistor_nodes = {node for fields in lines if fields[0].startswith("xr") for node in fields[1:3]}
+    complements, switches = {}, []
+    for fields in lines:
+        if not fields[0].startswith("xm"):
+            continue
+        drain, gate, source = fields[1:4]
+        bit = re.fullmatch(r"trim(\d)", gate)
+        if bit and source in ("vin", "vss"):
+            complements[drain] = int(bit.group(1))
+        else:
+            switches.append((fields[0], gate, drain, source))
 
-    used = set()
+    def closed(gate):
+        bit = re.fullmatch(r"trim(\d)", gate)
+        if bit:
+            return bool(code >> int(bit.group(1)) & 1)
+        if gate in complements:
+            return not code >> complements[gate] & 1
+        raise SimulationError(f"{name}: switch gate {gate} is neither a trim pin nor its complement")
 
-    def chain(start, end):
-        count, node = 0, start
-        while node != end:
-            step = [k for k, edge in enumerate(edges) if node in edge and k not in used]
-            if len(step) != 1:
-                raise SimulationError(f"{netlist}: divider is not one chain at {node}")
-            used.add(step[0])
-            a, b = edges[step[0]]
+    node, used = "vfb", set()
+    while node not in resistor_nodes:
+        step = [switch for switch in switches
+                if node in switch[2:] and switch[0] not in used and closed(switch[1])]
+        if len(step) != 1:
+            raise SimulationError(f"{name}: {len(step)} closed switches lead on from {node} at code {code}")
+        used.add(step[0][0])
+        node = step[0][3] if step[0][2] == node else step[0][2]
+    return node
+
+
+def divider_units(schematic, code=RESET_CODE):
+    """The divider's units above and below the window, the window, the fine string across it, and
+    the string's segments below the tap that the code selects."""
+    name = Path(schematic).name
+    lines = list(subckt_lines(schematic, "mustep_divider"))
+    resistors = {fields[0]: (fields[1], fields[2], instance_sizes(fields))
+                 for fields in lines if fields[0].startswith("xr")}
+
+    def at(node, names):
+        return [key for key in names if node in resistors[key][:2]]
+
+    def chain(start, names):
+        """Resistors in a row from start up to the first node that does not join two, and that node."""
+        row, node = [], start
+        while True:
+            onward = [key for key in at(node, names) if key not in row]
+            if row and len(at(node, names)) != 2:
+                return row, node
+            if len(onward) != 1:
+                raise SimulationError(f"{name}: divider branches or ends at {node}")
+            row.append(onward[0])
+            a, b, _ = resistors[onward[0]]
             node = b if a == node else a
-            count += 1
-        return count
 
-    return chain("vsense", "vfb"), chain("vfb", "vss"), sizes.pop()
+    # units, and the window's top and bottom where they stop
+    upper, top = chain("vsense", resistors)
+    lower, bottom = chain("vss", resistors)
+    if top == bottom or {top, bottom} & {"vsense", "vss"}:
+        raise SimulationError(f"{name}: divider has no window between its units")
+    rest = [key for key in resistors if key not in upper + lower]
+    window = [key for key in rest if set(resistors[key][:2]) == {top, bottom}]
+    if len(window) != 1:
+        raise SimulationError(f"{name}: {len(window)} windows from {top} to {bottom}")
+
+    # fine string from the window's bottom to its top, every resistor used once
+    string = [key for key in rest if key != window[0]]
+    segments, end = chain(bottom, string)
+    if end != top or len(segments) != len(string):
+        raise SimulationError(f"{name}: fine string runs from {bottom} to {end}, over "
+                              f"{len(segments)} of {len(string)} resistors")
+    taps = [bottom]
+    for key in segments:
+        a, b, _ = resistors[key]
+        taps.append(b if a == taps[-1] else a)
+    tap = selected_tap(lines, code, name)
+    if tap not in taps[1:-1]:
+        raise SimulationError(f"{name}: code {code} selects {tap}, not a tap inside the fine string")
+
+    unit_sizes = {resistors[key][2] for key in upper + lower}
+    segment_sizes = {resistors[key][2] for key in segments}
+    if len(unit_sizes) != 1 or len(segment_sizes) != 1:
+        raise SimulationError(f"{name}: unit sizes {sorted(unit_sizes)}, "
+                              f"segment sizes {sorted(segment_sizes)}")
+    return model.DividerUnits(upper=len(upper), lower=len(lower), segments=len(segments),
+                              tap=taps.index(tap), unit=unit_sizes.pop(), window=resistors[window[0]][2],
+                              segment=segment_sizes.pop())
 
 
 def wiring(netlist, top):
@@ -288,7 +378,7 @@ def regulator(runner, supply):
 
 
 def main():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print(f"model: {', '.join(missing)} not set", file=sys.stderr)
@@ -299,33 +389,39 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
         runner = Runner(folder, header, netlist, spiceinit=ROOT / ".spiceinit")
-        report(runner, vdd, header, netlist, folder)
+        report(runner, vdd, temperature, header, netlist, folder)
     except (SimulationError, MeasurementError, model.ModelError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
 
 
-def report(runner, vdd, header, netlist, folder):
+def trim_point(runner):
+    """Untrimmed output at the trim point, and the divider's ratios there around the reset code."""
+    divider, current, _, ratios = divider_block(runner, TRIM_SUPPLY, TRIM_TEMPERATURE, "trim")
+    curves = stage_sweeps(runner, [TRIM_SUPPLY], TRIM_TEMPERATURE, "pass_dc_trim")
+    gate_axis, stage, _, _ = curves[TRIM_SUPPLY]
+    gate = model.gate_for_current(gate_axis, stage, TRIM_LOAD + current)
+    vfb = balances(runner, TRIM_SUPPLY, [gate], TRIM_TEMPERATURE, "ea_balance_trim")[0]
+    return model.output_voltage(vfb, divider.ratio), ratios
+
+
+def report(runner, vdd, temperature, header, netlist, folder):
     supplies = sorted({LINE[0], vdd, LINE[1]})
 
     # divider and the stage's DC curves
-    divider, divider_current, divider_noise = divider_block(runner)
-    curves = stage_sweeps(runner, supplies)
+    divider, divider_current, divider_noise, ratios = divider_block(runner, vdd, temperature, "corner")
+    curves = stage_sweeps(runner, supplies, temperature, "pass_dc")
 
     # gate and g2 for every load at every supply, then the EA's balance there
     operating = {}
     for supply in supplies:
         gate_axis, stage, mp2, g2 = curves[supply]
         gates = [model.gate_for_current(gate_axis, stage, load + divider_current) for load in LOADS]
-        text = " ".join(f"{gate:.6f}" for gate in gates)
-        log = runner.run(DECKS / "ea_balance.sp", f"ea_balance_{supply:g}", supply=supply, vout=VOUT,
-                         gates=text)
-        balance = echoed(log, "balance", ["gate", "vfb"])
-        if balance.shape[0] != len(LOADS):
-            raise SimulationError(f"ea_balance_{supply:g}: {balance.shape[0]} balances for {len(LOADS)} loads")
-        for load, gate, vfb in zip(LOADS, gates, balance[:, 1]):
+        levels = balances(runner, supply, gates, temperature, f"ea_balance_{supply:g}")
+        for load, gate, vfb in zip(LOADS, gates, levels):
             operating[supply, load] = (gate, float(np.interp(gate, gate_axis, g2)), vfb)
 
     # DC figures
@@ -394,13 +490,14 @@ def report(runner, vdd, header, netlist, folder):
     offset = model.ea_offset_sigma(
         (devices["xm1"], devices["xm2"]), (devices["xm3"], devices["xm4"]), (devices["xm7"], devices["xm8"]),
         {"nfet": constants["nfet"], "pfet": constants["pfet"]})
-    upper, lower, (width, length) = divider_units(netlist)
-    unit_sigma = model.sigma_vth(constants["resistor"], width, length)
-    ratio_sigma = model.divider_ratio_sigma(divider.ratio, upper, lower, unit_sigma)
-    shares = model.error_shares(offset, ratio_sigma, systematic)
+    units = divider_units(DIVIDER)
+    share = model.window_share(ratios, units.segments)
+    ratio_sigma = model.divider_ratio_sigma(divider.ratio, units, share, constants["resistor"])
+    shares = model.error_shares(offset, ratio_sigma["total"], systematic)
     figure("offset_sigma_mv", offset * 1e3)
     figure("error_ea_3sigma_pct", shares["ea"])
     figure("error_divider_3sigma_pct", shares["divider"])
+    figure("error_divider_string_3sigma_pct", 300 * ratio_sigma["string"])
     figure("error_random_3sigma_pct", shares["random"])
     figure("error_systematic_pct", systematic)
     figure("error_model_pct", shares["total"])
@@ -417,6 +514,24 @@ def report(runner, vdd, header, netlist, folder):
         figure(f"line_regulation_transistors_{tag}_mv_per_v",
                (by_supply[LINE[1]] - by_supply[LINE[0]]) / (LINE[1] - LINE[0]) * 1e3)
     figure("switchover_model_ma", switch * 1e3)
+
+    # production trim, from the trim point to this corner
+    if temperature == TRIM_TEMPERATURE and vdd == TRIM_SUPPLY:
+        trimmed, trim_ratios = vout[TRIM_SUPPLY, TRIM_LOAD], ratios
+    else:
+        trimmed, trim_ratios = trim_point(runner)
+    step = max(model.trim_steps(trim_ratios))
+    at_trim_supply = model.output_at_supply(supplies, [vout[supply, TRIM_LOAD] for supply in supplies],
+                                            TRIM_SUPPLY)
+    drift, line, loads = model.trim_shifts(trimmed, at_trim_supply, vout[vdd, TRIM_LOAD],
+                                           [vout[vdd, load] for load in LOADS])
+    residual = model.trim_residual(step, drift, line, loads)
+    figure("trim_step_model_pct", step)
+    figure("trim_half_step_pct", residual["half_step"])
+    figure("trim_drift_pct", residual["drift"])
+    figure("trim_line_pct", residual["line"])
+    figure("trim_load_pct", residual["load"])
+    figure("trim_residual_model_pct", residual["total"])
 
     # supply rejection at full load
     loop = loops["20ma"]

@@ -9,12 +9,24 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
+Rt4 sup trim4 1k
+Rt3 trim3 0 1k
+Rt2 trim2 0 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator at 20 mA
-XDUT vin 0 en vref ibias vout vout mustep
+XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
 Iload vout 0 dc 20m
+
+* lone divider unit, so that a silent resistor model voids the run
+* The divider is drawn and extracted, so its devices have no fixed names to read their share by.
+XRcheck check 0 0 sky130_fd_pr__res_high_po w=1.41 l=155.9
+Icheck 0 check dc 1u
+Btemp temp 0 v=temper
 
 .control
 set wr_singlescale
@@ -25,13 +37,18 @@ wrdata noise.txt onoise_spectrum
 setplot noise2
 let total = onoise_total*1e6
 echo "noise_uvrms = $&total"
-* the divider's own share, so a silent resistor model shows up
-let divider = sqrt(onoise_total_r.xdut.xdiv.xr1.rbody^2 + onoise_total_r.xdut.xdiv.xr2.rbody^2 + onoise_total_r.xdut.xdiv.xr3.rbody^2 + onoise_total_r.xdut.xdiv.xr4.rbody^2 + onoise_total_r.xdut.xdiv.xr5.rbody^2)*1e6
-echo "divider_noise_uvrms = $&divider"
-* a silent resistor model would drop about 90 uV from the total, so the run is voided
-if divider < 10
-  echo "noise: the divider resistors make no noise"
-  let void = silent_divider
+
+* resistor check, 4kTR over the same band
+op
+let expected = sqrt(4 * 1.380649e-23 * (v(temp) + 273.15) * v(check) / 1u * (10e6 - 10e3))
+set opplot = $curplot
+noise v(check) vsup dec 20 10k 10meg 1
+setplot noise4
+let resistor_noise_ratio = onoise_total / {$opplot}.expected
+echo "resistor_noise_ratio = $&resistor_noise_ratio"
+if resistor_noise_ratio < 0.5
+  echo "noise: the poly resistor makes no noise"
+  let void = silent_resistor
 end
 .endc
 .end

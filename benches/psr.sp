@@ -9,12 +9,18 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
+Rt4 sup trim4 1k
+Rt3 trim3 0 1k
+Rt2 trim2 0 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator at 20 mA
 * vsense through a meter, so Mp1's current is the load and the divider less Mp2
-XDUT vin 0 en vref ibias vout vsense mustep
+XDUT vin 0 en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0 mustep
 Vsense vout vsense 0
 Iload vout 0 dc 20m
 

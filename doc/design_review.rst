@@ -141,7 +141,7 @@ A third review read the drawn core, its benches, the layout script and the pages
 Review of the later work and of the dynamic bias
 ------------------------------------------------
 
-The later work (the dynamic bias, the trim and the off-chip capacitor mode) changes the architecture, so it was reviewed in the same way, against the circuit as built, with short runs of the extracted core in decks of the reviewers' own. The first four rows below concern the off-chip mode, which is not built yet. The last six concern the dynamic bias, which is. Figures named "extracted" come from ``make datasheet`` on commit f7d3bf9 at tt, ss_cold and ff_hot, and mismatch figures from ``signoff run signoff/mustep.toml`` on the same commit, unless a row names another run.
+The later work (the dynamic bias, the trim and the off-chip capacitor mode) changes the architecture, so it was reviewed in the same way, against the circuit as built, with short runs of the extracted core in decks of the reviewers' own. The first four rows below concern the off-chip mode, which is not built yet. The next six concern the dynamic bias and the last two the trim, which are built. Figures named "extracted" come from ``make datasheet`` on commit f7d3bf9 at tt, ss_cold and ff_hot, and mismatch figures from ``signoff run signoff/mustep.toml`` on the same commit, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +207,18 @@ The later work (the dynamic bias, the trim and the off-chip capacitor mode) chan
      - The iq bench prints the supply current with en at 0 V and at 0.4 V, the ibias pin included. It is about 1.1 uA at tt. At ff, 105 C the pass devices leak into the discharged output, and the figure reaches tens of microamps.
      - shutdown_ua and shutdown_vil_ua of the iq bench, in the datasheet
      - Exists now
+   * - Checked by the review and holding: a trim of -3% to +3% covers the untrimmed worst case of 1.32%, and five bits around code 16 need steps of 0.20 to 0.25%.
+     - None
+     - The divider is trimmed over -3.4% to +3.4% in steps of 0.21 to 0.23% (divider alone at tt). A window carries a fine string of 40 segments, so no segment is shorter than 6.9 um, and a tree of NMOS switches, which carries no divider current, takes one of 32 taps to the EA.
+     - trim_step_max and trim_step_min over 30 mismatch samples at every corner; trimmed_error and trimmed_error_extremes
+     - Exists now
+   * - Checked by the review: up to 150 kOhm in series at vfb does not lower the margin at ff_hot from 0.1 to 2 mA. That held at those loads, but near the switchover it did not. The fine string and the tap selector raised the source at vfb from 47 to 72 kOhm, and the ring-down near the switchover at ff_hot fell from 47.0 to 44.7 degrees, with no load from 46.8 to 45.7 (schematic divider, stability bench at ff_hot on the working tree of commit 195cd62). Wider switches and a wider fine string lowered the resistance but added more capacitance and read 41.7 degrees.
+     - Fails pm_switchover at ff_hot
+     - A 170 fF MIM across the divider's upper leg, near the compensated value for the 190 fF at vfb. With 100, 135 and 170 fF the switchover margin read 46.6, 47.1 and 47.7 degrees at ff_hot (schematic divider, same run). The extracted divider reads 47.0 degrees near the switchover and 46.6 with no load at ff_hot.
+     - pm_switchover and no_load_margin at every corner, extracted divider
+     - Exists now
 
 Open points
 -----------
 
-Two rows of our own stay pending after three recorded attempts each: the bias-loop gain across mismatch and the step from no load (see the rows above). The off-chip capacitor mode and the production trim are not built yet.
+Two rows of our own stay pending after three recorded attempts each: the bias-loop gain across mismatch and the step from no load (see the rows above). The off-chip capacitor mode and the register that holds the trim code are not built yet.

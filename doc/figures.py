@@ -19,6 +19,14 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # A figure that the model prints beside its transistor counterpart follows it in the table.
 TABLE = [
     ("Output error, 0.1 to 20 mA, worst of 30 mismatch samples", "loadsweep", "error_pct", "%", "extracted"),
+    ("Output error after the trim, 0.1 to 20 mA, worst of 30 mismatch samples", "trim", "trimmed_error_pct", "%",
+     "extracted"),
+    ("Output error after the trim, residual", "model", "trim_residual_model_pct", "%", "model"),
+    ("Output error at code 16, 27 C, 1.8 V, 1 mA, worst of 30 samples", "trim", "untrimmed_error_pct", "%",
+     "extracted"),
+    ("Trim step, largest, worst of 30 samples", "trim", "trim_step_max_pct", "%", "extracted"),
+    ("Trim step, least, worst of 30 samples", "trim", "trim_step_min_pct", "%", "extracted"),
+    ("Trim step at code 16", "model", "trim_step_model_pct", "%", "model"),
     ("Quiescent current, no load, ibias included", "iq", "iq_ua", "uA", "extracted"),
     ("Shutdown current, en at 0 V, ibias included", "iq", "shutdown_ua", "uA", "extracted"),
     ("Shutdown current, en at VIL (0.4 V), ibias included", "iq", "shutdown_vil_ua", "uA", "extracted"),
@@ -167,14 +175,26 @@ def limit_text(limit):
     return text + (" (stretch)" if limit.get("stretch") else "")
 
 
+def limits_text(rows):
+    """Limits of every row on one figure; a row held at some corners only names them."""
+    texts = []
+    for row in rows:
+        text = limit_text(row)
+        if "corners" in row:
+            text += " at " + ", ".join(row["corners"])
+        texts.append(text)
+    return "; ".join(texts)
+
+
 def main():
     try:
         check_runs()
-        limits = {}
+        limits, rows_by_figure = {}, {}
         for path in LIMITS:
             with path.open("rb") as handle:
                 for row in tomllib.load(handle).get("spec", []):
                     limits[row["figure"]] = row
+                    rows_by_figure.setdefault(row["figure"], []).append(row)
         commit = (RUNS / "commit").read_text().strip()
         command = (RUNS / "command").read_text().strip()
 
@@ -184,7 +204,7 @@ def main():
             by_corner = {corner: worst(corner_values(bench, figure, corner), key, limits)
                          for corner in CORNERS}
             values = list(by_corner.values())
-            row_limit = limit_text(limits[key]) if key in limits else ""
+            row_limit = limits_text(rows_by_figure[key]) if key in limits else ""
             rows.append((label, f"{min(values):.4g}", f"{by_corner['tt']:.4g}", f"{max(values):.4g}",
                          unit, row_limit, source, key))
     except (OSError, InputError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:

@@ -1,9 +1,9 @@
 * Mustep: 1.5 V capacitor-less LDO
-.subckt mustep vin vss en vref ibias vout vsense
+.subckt mustep vin vss en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0
 
 Xcore vin vss en vrefs vfb vsense vout g2 ibias enh enb mustep_core
 Xmp2 vin g2 vout mustep_mp2
-Xdiv vsense vfb vss mustep_divider
+Xdiv vsense vfb vss vin trim4 trim3 trim2 trim1 trim0 mustep_divider
 Xss vin vss enh enb vref vrefs vout mustep_softstart
 Xcout vout vss mustep_cout
 

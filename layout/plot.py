@@ -1,4 +1,4 @@
-"""Generates doc/img/mustep_core_layout.png from build/gds/mustep_core.gds."""
+"""Draws a layout picture from a GDS, by default doc/img/mustep_core_layout.png from the core's."""
 import sys
 
 import klayout.db as db

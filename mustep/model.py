@@ -427,9 +427,62 @@ def ea_offset_sigma(pair, sinks, loads, slopes):
     return math.sqrt(variance)
 
 
-def divider_ratio_sigma(ratio, upper_units, lower_units, unit_sigma):
-    """Relative sigma of the divider ratio, from the relative sigma of one resistor unit."""
-    return (1 - ratio) * unit_sigma * math.sqrt(1 / upper_units + 1 / lower_units)
+@dataclass
+class DividerUnits:
+    """Resistors of the trimmed divider, as its schematic draws them."""
+
+    upper: int           # units from vsense to the window's top
+    lower: int           # units from the window's bottom to vss
+    segments: int        # fine string across the window
+    tap: int             # segments below the tap that the reset code selects
+    unit: tuple          # width, length (um)
+    window: tuple        # width, length (um)
+    segment: tuple       # width, length (um)
+
+
+def window_share(ratios, segments):
+    """Share W / (U + L + W) of the divider's resistance in the window, from the ratio's step.
+
+    A code step moves the tap by one segment, so the ratio steps by W / (U + L + W) / segments.
+    ratios maps three or more adjacent codes to their ratio; the mean step over them is taken.
+    """
+    codes = sorted(ratios)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise ModelError(f"ratios at codes {codes} are not adjacent codes")
+    step = (ratios[codes[0]] - ratios[codes[-1]]) / (codes[-1] - codes[0])
+    share = segments * step
+    if not 0 < share < 1:
+        raise ModelError(f"the ratio's step gives the window a share of {share:.3g}")
+    return share
+
+
+def divider_ratio_sigma(ratio, units, share, slope):
+    """Relative sigma of the ratio at the reset code: the units' part and the fine string's.
+
+    ratio = (L + k W) / (U + L + W), with U and L the units above and below the window, W the window
+    with the fine string across it, and k the tap's place on the string. With k equal to the ratio,
+    W drops out, and what is left is each unit and the tap's place k:
+        d ratio = ((1 - ratio) dL - ratio dU + W dk) / (U + L + W)
+    slope is the kit's resistor matching constant (um); share is W / (U + L + W).
+    """
+    k = units.tap / units.segments
+    if units.tap * (units.upper + units.lower) != units.lower * units.segments:
+        raise ModelError(f"the tap sits at {k:.4g} of the string, the window's bottom elsewhere")
+    unit_sigma = sigma_vth(slope, *units.unit)
+    segment_sigma = sigma_vth(slope, *units.segment)
+
+    # each unit's share of U + L + W
+    unit_share = (1 - share) / (units.upper + units.lower)
+    from_units = unit_share * unit_sigma * math.hypot((1 - ratio) * math.sqrt(units.lower),
+                                                      ratio * math.sqrt(units.upper))
+
+    # k = below / (below + above) on the string
+    below, above = units.tap, units.segments - units.tap
+    k_sigma = segment_sigma * math.hypot((1 - k) * math.sqrt(below), k * math.sqrt(above)) / units.segments
+    from_string = share * k_sigma
+
+    return {"units": from_units / ratio, "string": from_string / ratio,
+            "total": math.hypot(from_units, from_string) / ratio}
 
 
 def error_shares(offset_sigma, ratio_sigma, systematic_pct):
@@ -438,6 +491,70 @@ def error_shares(offset_sigma, ratio_sigma, systematic_pct):
     divider = 300 * ratio_sigma
     random = math.hypot(ea, divider)
     return {"ea": ea, "divider": divider, "random": random, "total": abs(systematic_pct) + random}
+
+
+# Production trim
+
+def trim_steps(ratios):
+    """Output steps (%) from each code to the next, from the divider ratio at each code.
+
+    vout = vfb / ratio, so going from code c to c + 1 moves the output by ratio(c) / ratio(c + 1) - 1.
+    A higher code must give a higher output.
+    """
+    codes = sorted(ratios)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise ModelError(f"ratios at codes {codes} are not adjacent codes")
+    steps = [100 * (ratios[code] / ratios[code + 1] - 1) for code in codes[:-1]]
+    if not all(step > 0 for step in steps):
+        raise ModelError(f"trim steps {steps} are not all positive")
+    return steps
+
+
+def output_at_supply(supplies, outputs, supply):
+    """Output at a supply, linear between the recorded supplies on either side of it."""
+    supplies = np.asarray(supplies, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if supplies.size < 2 or supplies.shape != outputs.shape or np.any(np.diff(supplies) <= 0):
+        raise ModelError("supplies are not ascending, or differ from the outputs in number")
+    if not supplies[0] <= supply <= supplies[-1]:
+        raise ModelError(f"{supply} V is outside the recorded supplies")
+    return float(np.interp(supply, supplies, outputs))
+
+
+def trim_shifts(trimmed, at_trim_supply, at_supply, over_load):
+    """Drift, line and load shifts (%) of the output after the trim, of the trimmed output.
+
+    trimmed is the output at the trim point. At the corner's temperature, at_trim_supply is the output
+    at the trim's supply and load, at_supply at the corner's supply and the trim's load, and over_load
+    at the corner's supply and each load. The three shifts add up to the output's whole move.
+    """
+    if not trimmed > 0:
+        raise ModelError(f"trimmed output is {trimmed}")
+
+    def shift(value, start):
+        return 100 * (value - start) / trimmed
+
+    drift = shift(at_trim_supply, trimmed)
+    line = shift(at_supply, at_trim_supply)
+    loads = [shift(value, at_supply) for value in over_load]
+    return drift, line, loads
+
+
+def trim_residual(step, drift, line, loads):
+    """Worst output error (%) after the trim, and its parts.
+
+    The trim leaves the output within half a step of the target at the trim point, of either sign,
+    so half a step adds to the size of the shifts that follow, which keep their signs:
+        residual = step / 2 + max over loads of |drift + line + load|
+    """
+    if not step > 0:
+        raise ModelError(f"trim step is {step}")
+    if not loads:
+        raise ModelError("no load shifts")
+    load = max(loads, key=lambda value: abs(drift + line + value))
+    half_step = step / 2
+    return {"half_step": half_step, "drift": drift, "line": line, "load": load,
+            "total": half_step + abs(drift + line + load)}
 
 
 def switchover(load, mp2_current, share=0.1, floor=0.2e-3):

@@ -71,3 +71,10 @@ def test_a_run_with_a_missed_row_counts_and_a_crashed_one_fails(tmp_path):
 def test_no_run_status_fails(tmp_path):
     with pytest.raises(figures.InputError):
         figures.check_runs(tmp_path)
+
+
+def test_limits_text_names_the_corners_of_each_row():
+    rows = [{"max": 0.5, "corners": ["tt"]}, {"max": 1.0, "corners": ["ss_cold", "ff_hot"]}]
+    assert figures.limits_text(rows) == "at most 0.5 at tt; at most 1 at ss_cold, ff_hot"
+    assert figures.limits_text(rows[::-1]) == "at most 1 at ss_cold, ff_hot; at most 0.5 at tt"
+    assert figures.limits_text([{"min": 45}]) == "at least 45"

@@ -182,8 +182,141 @@ def test_offset_sigma_with_degenerated_sinks():
         pair, (sink, sink), loads, slopes)
 
 
-def test_divider_ratio_sigma():
-    assert model.divider_ratio_sigma(0.4, 3, 2, 1e-3) == pytest.approx(0.6e-3 * math.sqrt(1 / 3 + 1 / 2))
+# divider ratio at the reset code
+
+DIVIDER = model.DividerUnits(upper=3, lower=2, segments=40, tap=16, unit=(1.0, 100.0), window=(1.0, 20.0),
+                             segment=(1.0, 4.0))
+
+
+def network_ratio(upper, lower, window, segments, tap):
+    """Exact ratio of the divider at a tap, from every resistor's value."""
+    string = sum(segments)
+    across = window * string / (window + string)
+    total = sum(upper) + sum(lower) + across
+    return (sum(lower) + across * sum(segments[:tap]) / string) / total
+
+
+def test_divider_ratio_sigma_without_a_window_is_the_plain_chain():
+    # slope 0.01 um on 1 x 100 um units is 1e-3 a unit
+    sigma = model.divider_ratio_sigma(0.4, DIVIDER, 0.0, 0.01)
+    assert sigma["total"] == pytest.approx(0.6e-3 * math.sqrt(1 / 3 + 1 / 2))
+    assert sigma["string"] == 0
+
+
+def test_divider_ratio_sigma_against_the_network():
+    # first-order spread of the exact network, one resistor at a time
+    unit, window, segment = 36e3, 7e3, 1.8e3
+    slope = 0.02
+    values = [unit] * 5 + [window] + [segment] * 40
+    sigmas = [slope / 10] * 5 + [slope / math.sqrt(20)] + [slope / 2] * 40
+
+    def ratio(scaled):
+        return network_ratio(scaled[:3], scaled[3:5], scaled[5], scaled[6:], 16)
+
+    nominal = ratio(values)
+    parts = {"units": 0.0, "window": 0.0, "string": 0.0}
+    for k, sigma in enumerate(sigmas):
+        moved = list(values)
+        moved[k] *= 1 + 1e-6
+        sensitivity = (ratio(moved) / nominal - 1) / 1e-6
+        part = "units" if k < 5 else "window" if k == 5 else "string"
+        parts[part] += (sensitivity * sigma) ** 2
+    string = 40 * segment
+    across = window * string / (window + string)
+    share = across / (5 * unit + across)
+
+    sigma = model.divider_ratio_sigma(nominal, DIVIDER, share, slope)
+    assert nominal == pytest.approx(0.4, abs=1e-12)
+    assert parts["window"] < 1e-20
+    assert sigma["units"] == pytest.approx(math.sqrt(parts["units"]), rel=1e-4)
+    assert sigma["string"] == pytest.approx(math.sqrt(parts["string"]), rel=1e-4)
+    assert sigma["total"] == pytest.approx(math.sqrt(parts["units"] + parts["string"]), rel=1e-4)
+
+
+def test_divider_ratio_sigma_refuses_a_tap_off_the_window_bottom():
+    off = model.DividerUnits(upper=3, lower=2, segments=40, tap=17, unit=(1.0, 100.0), window=(1.0, 20.0),
+                             segment=(1.0, 4.0))
+    with pytest.raises(model.ModelError):
+        model.divider_ratio_sigma(0.4, off, 0.03, 0.01)
+
+
+def test_window_share_from_the_step_in_either_order():
+    ratios = {15: 0.4 + 0.05 / 40, 16: 0.4, 17: 0.4 - 0.05 / 40}
+    assert model.window_share(ratios, 40) == pytest.approx(0.05)
+    assert model.window_share(dict(reversed(list(ratios.items()))), 40) == pytest.approx(0.05)
+
+
+def test_window_share_refuses_gaps_and_a_rising_ratio():
+    with pytest.raises(model.ModelError):
+        model.window_share({15: 0.401, 17: 0.399}, 40)
+    with pytest.raises(model.ModelError):
+        model.window_share({15: 0.399, 16: 0.4, 17: 0.401}, 40)
+    with pytest.raises(model.ModelError):
+        model.window_share({16: 0.4}, 40)
+
+
+# production trim
+
+def test_trim_steps_from_the_ratios():
+    ratios = {15: 0.402, 16: 0.4, 17: 0.398}
+    expected = [0.5, 100 * (0.4 / 0.398 - 1)]
+    assert model.trim_steps(ratios) == pytest.approx(expected)
+    assert model.trim_steps(dict(reversed(list(ratios.items())))) == pytest.approx(expected)
+
+
+def test_trim_steps_refuse_a_falling_output_and_gaps():
+    with pytest.raises(model.ModelError):
+        model.trim_steps({15: 0.398, 16: 0.4, 17: 0.402})
+    with pytest.raises(model.ModelError):
+        model.trim_steps({15: 0.402, 16: 0.4, 17: 0.4})
+    with pytest.raises(model.ModelError):
+        model.trim_steps({15: 0.402, 17: 0.398})
+    with pytest.raises(model.ModelError):
+        model.trim_steps({15: 0.402, 16: float("nan"), 17: 0.398})
+
+
+def test_output_at_supply():
+    assert model.output_at_supply([1.75, 1.95], [1.499, 1.503], 1.8) == pytest.approx(1.5)
+    assert model.output_at_supply([1.75, 1.8, 1.95], [1.499, 1.5007, 1.503], 1.8) == pytest.approx(1.5007)
+    with pytest.raises(model.ModelError):
+        model.output_at_supply([1.95, 1.75], [1.503, 1.499], 1.8)
+    with pytest.raises(model.ModelError):
+        model.output_at_supply([1.75, 1.95], [1.499, 1.503], 1.6)
+    with pytest.raises(model.ModelError):
+        model.output_at_supply([1.75, 1.95], [1.499], 1.8)
+
+
+def test_trim_shifts_keep_their_signs_and_add_up():
+    drift, line, loads = model.trim_shifts(1.5, 1.503, 1.5015, [1.503, 1.5])
+    assert drift == pytest.approx(0.2)
+    assert line == pytest.approx(-0.1)
+    assert loads == pytest.approx([0.1, -0.1])
+    assert drift + line + loads[0] == pytest.approx(100 * (1.503 - 1.5) / 1.5)
+    with pytest.raises(model.ModelError):
+        model.trim_shifts(0.0, 1.503, 1.5015, [1.503])
+
+
+def test_trim_residual_picks_the_worst_load_in_either_order():
+    # drift 0.1: loads -0.3 and 0.25 sum to -0.2 and 0.35, so 0.25 is the worst
+    for loads in ([-0.3, 0.25], [0.25, -0.3]):
+        residual = model.trim_residual(0.2, 0.1, 0.0, loads)
+        assert residual["load"] == pytest.approx(0.25)
+        assert residual["half_step"] == pytest.approx(0.1)
+        assert residual["total"] == pytest.approx(0.45)
+    # with the drift's sign turned, -0.3 is the worst
+    for loads in ([-0.3, 0.25], [0.25, -0.3]):
+        residual = model.trim_residual(0.2, -0.1, 0.05, loads)
+        assert residual["load"] == pytest.approx(-0.3)
+        assert residual["total"] == pytest.approx(0.1 + 0.35)
+
+
+def test_trim_residual_refuses_garbled_input():
+    with pytest.raises(model.ModelError):
+        model.trim_residual(0.0, 0.1, 0.0, [0.1])
+    with pytest.raises(model.ModelError):
+        model.trim_residual(float("nan"), 0.1, 0.0, [0.1])
+    with pytest.raises(model.ModelError):
+        model.trim_residual(0.2, 0.1, 0.0, [])
 
 
 def test_error_shares():
@@ -222,22 +355,103 @@ def test_echoed_lines():
         echoed(log, "operating", ["vout"])
 
 
-def test_netlist_capacitors_and_divider_units(tmp_path):
+def test_netlist_capacitors(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(
-        ".subckt mustep_core vin vss g2\nCw0 g1 g2 2f\nCw1 g1 vss 1e-15\nX0 a b c d nfet\n.ends\n"
-        ".subckt mustep_divider vsense vfb vss\n"
-        "XR1 vsense u1 vss res w=1 l=10\nXR2 u1 u2 vss res w=1 l=10\nXR3 u2 vfb vss res w=1 l=10\n"
-        "XR4 vfb l1 vss res w=1 l=10\nXR5 l1 vss vss res w=1 l=10\n.ends\n")
+    netlist.write_text(".subckt mustep_core vin vss g2\nCw0 g1 g2 2f\nCw1 g1 vss 1e-15\nX0 a b c d nfet\n.ends\n")
     assert read_netlist_capacitors(netlist, "mustep_core") == [("g1", "g2", 2e-15), ("g1", "vss", 1e-15)]
-    assert bench.divider_units(netlist) == (3, 2, (1.0, 10.0))
 
-    broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt mustep_divider vsense vfb vss\nXR1 vsense u1 vss res w=1 l=10\n"
-                      "XR2 vsense u1 vss res w=1 l=10\nXR3 u1 vfb vss res w=1 l=10\n"
-                      "XR4 vfb vss vss res w=1 l=10\n.ends\n")
+
+# divider schematic: units, window, fine string and a two-bit tree over its taps f1 to f4
+
+SMALL_DIVIDER = """.subckt mustep_divider vsense vfb vss vin trim1 trim0
+XRu1 vsense u1 vss res w=1 l=10
+XRu2 u1 u2 vss res w=1 l=10
+XRu3 u2 f5 vss res w=1 l=10
+XRw f5 f0 vss res w=1 l=3
+XRu4 f0 u4 vss res w=1 l=10
+XRu5 u4 vss vss res w=1 l=10
+XRf1 f0 f1 vss res w=1 l=2
+XRf2 f1 f2 vss res w=1 l=2
+XRf3 f2 f3 vss res w=1 l=2
+XRf4 f3 f4 vss res w=1 l=2
+XRf5 f4 f5 vss res w=1 l=2
+XMi0p t0b trim0 vin vin pfet w=1 l=1
+XMi0n t0b trim0 vss vss nfet w=1 l=1
+XMi1p t1b trim1 vin vin pfet w=1 l=1
+XMi1n t1b trim1 vss vss nfet w=1 l=1
+XMs0_0 a0 t0b f4 vss nfet w=1 l=1
+XMs0_1 a0 trim0 f3 vss nfet w=1 l=1
+XMs0_2 a1 t0b f2 vss nfet w=1 l=1
+XMs0_3 a1 trim0 f1 vss nfet w=1 l=1
+XMs1_0 vfb t1b a0 vss nfet w=1 l=1
+XMs1_1 vfb trim1 a1 vss nfet w=1 l=1
+.ends
+"""
+
+
+def test_divider_units_of_a_small_divider(tmp_path):
+    schematic = tmp_path / "divider.spice"
+    schematic.write_text(SMALL_DIVIDER)
+    units = bench.divider_units(schematic, code=0)
+    assert units == model.DividerUnits(upper=3, lower=2, segments=5, tap=4, unit=(1.0, 10.0),
+                                       window=(1.0, 3.0), segment=(1.0, 2.0))
+    # code c takes tap 4 - c, so trim0 is the low bit
+    assert [bench.divider_units(schematic, code=code).tap for code in range(4)] == [4, 3, 2, 1]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XRf3 f2 f3 vss res w=1 l=2\n", ""),                                 # fine string broken
+    ("XRw f5 f0 vss res w=1 l=3\n", ""),                                  # no window
+    ("XRu2 u1 u2 vss res w=1 l=10", "XRu2 u1 u2 vss res w=1 l=11"),        # a unit of another size
+    ("XRf2 f1 f2 vss res w=1 l=2", "XRf2 f1 f2 vss res w=2 l=2"),          # a segment of another size
+    ("XMs1_1 vfb trim1 a1", "XMs1_1 vfb t1b a1"),                          # two paths closed at once
+    ("XMs1_0 vfb t1b a0", "XMs1_0 vfb en a0"),                             # a gate on no trim pin
+    ("XMs0_0 a0 t0b f4", "XMs0_0 a0 t0b u1"),                              # a path onto a unit
+    ("XRu3 u2 f5 vss", "XRu3 u2 vfb vss"),                                 # the old chain's vfb
+    (".subckt mustep_divider", ".subckt mustep_divider_old"),              # no divider at all
+])
+def test_divider_units_refuse_a_garbled_divider(tmp_path, old, new):
+    assert old in SMALL_DIVIDER
+    schematic = tmp_path / "divider.spice"
+    schematic.write_text(SMALL_DIVIDER.replace(old, new))
     with pytest.raises(SimulationError):
-        bench.divider_units(broken)
+        bench.divider_units(schematic, code=0)
+
+
+def test_divider_units_of_the_schematic():
+    units = bench.divider_units(bench.DIVIDER)
+    assert (units.upper, units.lower, units.segments, units.tap) == (3, 2, 40, 16)
+    assert units.tap / units.segments == pytest.approx(units.lower / (units.upper + units.lower))
+    # code c takes tap 32 - c
+    assert [bench.divider_units(bench.DIVIDER, code=code).tap for code in (0, 15, 17, 31)] == [32, 17, 15, 1]
+
+
+class DividerRunner:
+    """Stands in for the runner with a divider log and flat tables."""
+
+    def __init__(self, log):
+        self.log = log
+
+    def run(self, template, name, **values):
+        return self.log
+
+    def table(self, name, columns):
+        freq = np.logspace(1, 9, 161)
+        return [freq] + [np.full_like(freq, 1e-6) for _ in columns[1:]]
+
+
+def test_divider_block_reads_the_codes_and_refuses_missing_ones():
+    lines = ["divider ratio = 0.4 current = 8e-06", "code code = 16 ratio = 0.4",
+             "code code = 15 ratio = 0.40088", "code code = 17 ratio = 0.39912"]
+    _, current, _, ratios = bench.divider_block(DividerRunner("\n".join(lines)), 1.8, 27, "corner")
+    assert current == pytest.approx(8e-6)
+    assert ratios == {15: pytest.approx(0.40088), 16: pytest.approx(0.4), 17: pytest.approx(0.39912)}
+    for missing in lines[1:]:
+        with pytest.raises(SimulationError):
+            bench.divider_block(DividerRunner("\n".join(line for line in lines if line != missing)),
+                                1.8, 27, "corner")
+    with pytest.raises(SimulationError):
+        bench.divider_block(DividerRunner("\n".join(lines + [lines[1]])), 1.8, 27, "corner")
 
 
 def test_held_reference_reads_the_amplifier_reference():
@@ -273,6 +487,11 @@ def test_ea_decks_carry_the_dynamic_bias_and_pass_decks_do_not():
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "1.8")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_TEMP not set" in capsys.readouterr().err
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1

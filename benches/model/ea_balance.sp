@@ -1,4 +1,6 @@
 Mustep model: EA input at balance against the g1 level
+* The corner's temperature, or 27 C at the trim point. This line wins over the header's.
+.temp @temperature@
 * supply, bias and ports
 Vin vin 0 @supply@
 Venable en 0 @supply@

@@ -1,4 +1,6 @@
 Mustep model: output stage against the Mp1 gate
+* The corner's temperature, or 27 C at the trim point. This line wins over the header's.
+.temp @temperature@
 * supply and ports
 Vin vin 0 @supply@
 Venable en 0 @supply@

@@ -31,6 +31,8 @@ Every NMOS mirror of the bias has 0.1 V of source degeneration at a 1 uA referen
 
 The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes.
 
+The output is trimmed in production through the divider. Three matched units above and two below a window set the ratio 0.4, and a fine string of 40 equal segments hangs across the window. A tree of NMOS switches, one level for each bit of `trim[4:0]`, takes one of 32 taps on that string to the amplifier's gate, so no switch carries the divider's current. Code 16 gives exactly the untrimmed ratio, because tap 16 and the window's bottom both sit at 0.4 of their strings, and each code step moves the output by 0.21 to 0.23% over -3.4% to +3.4%. A higher code gives a higher output. The fine string and the switches raise the source resistance at vfb from 47 to 72 kOhm, so a 170 fF capacitor across the divider's upper leg gives back the phase that this cost near the switchover. The trim is applied as a production tester would apply it, at 27 C, 1.8 V and 1 mA, and the code then holds at every temperature and supply. Every row bench drives code 16, the code that the trim register will reset to, through 1 kOhm a pin, so the locked rows are judged untrimmed.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -42,6 +44,7 @@ The enable pin drives one buffer, two inverters supplied from vin inside the err
 | ibias | input | 1 uA bias current, sourced into the pin |
 | vout | output | 1.5 V, 0 to 20 mA |
 | vsense | input | divider top and compensation return, tied to vout at the load |
+| trim[4:0] | input | output trim code, 1.8 V logic from vin, code 16 (10000) untrimmed; the SPICE views name the bits trim4 to trim0 |
 
 ## Results
 
