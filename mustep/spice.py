@@ -14,9 +14,13 @@ class SimulationError(RuntimeError):
 
 
 # ngspice exits 0 after most of these, so the log is read as well
+# Dynamic gmin stepping may fail where true gmin stepping then converges, which is a solution
+# like any other (the regulator deck at ff_hot with the divider extracted); past that, the
+# transient fallback is not one.
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small|iteration limit"
-    r"|gmin stepping failed|source stepping failed|could not find|unknown subckt|not converge",
+    r"|true gmin stepping failed|source stepping failed|transient op|could not find|unknown subckt"
+    r"|not converge",
     re.IGNORECASE | re.MULTILINE,
 )
 PLACEHOLDER = re.compile(r"@(\w+)@")

@@ -505,3 +505,11 @@ def test_supply_columns_interpolate_and_refuse_outside():
     assert value == pytest.approx(1.5e-3 + 0.5e-4j)
     with pytest.raises(model.ModelError):
         supply.columns(2j * math.pi * 1e6)
+
+
+def test_failure_accepts_true_gmin_after_dynamic_gmin_fails():
+    from mustep.spice import FAILURE
+    assert not FAILURE.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
+    assert FAILURE.search("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n")
+    assert FAILURE.search("Warning: source stepping failed\n")
+    assert FAILURE.search("Note: Transient op started\n")
