@@ -46,6 +46,13 @@ that follows vin into g2, and Mp2 turns down against its own drain conductance. 
 at 72 fingers this feed-forward no longer brings the supply rejection at 1 MHz to 20 dB, and that stretch
 row is missed at every corner of this datasheet.
 
+The output is trimmed through the feedback divider. Three matched units above and two below a window set
+the ratio 0.4, and a fine string of 40 equal segments across the window carries the taps. A tree of NMOS
+switches, one level for each trim bit, takes one of 32 taps to the amplifier's gate, so no switch carries
+the divider's current, and a 170 fF capacitor across the upper leg keeps the loop's phase near the
+switchover. Code 16 is the untrimmed ratio, because tap 16 and the window's bottom both sit at 0.4 of their
+strings.
+
 .. code-block:: text
 
     vref --> soft-start --vrefs--> +-------------+  g1   +---------+
@@ -76,6 +83,11 @@ vref    input      0.6 V reference, no load while en is low
 ibias   input      1 uA bias current, sourced into the pin
 vout    output     1.5 V, 0 to 20 mA
 vsense  input      divider top and compensation return, tied to vout at the load
+trim4   input      output trim code, bit 4 (trim[4]), 1.8 V logic from vin
+trim3   input      trim[3]
+trim2   input      trim[2]
+trim1   input      trim[1]
+trim0   input      trim[0]; code 16 (10000) is the untrimmed output
 ======  =========  =========================================================
 
 Operating conditions
@@ -98,11 +110,48 @@ Electrical characteristics
 Every figure below comes from one ``make datasheet`` run, named under the table, at three corners: tt
 (1.8 V, 27 C), ss_cold (ss devices, 1.75 V, -40 C, high R and C) and ff_hot (ff devices, 1.95 V, 105 C,
 low R and C). Min and max are taken over those corners, and typ is the tt figure. Each figure says what it
-comes from. "Extracted" means the regulator with its drawn core extracted (capacitance only), while Mp2,
-the divider, the soft-start block and Cout are simulated from their schematics with estimated wire loads.
+comes from. "Extracted" means the regulator with its drawn core and divider extracted (capacitance only),
+while Mp2, the soft-start block and Cout are simulated from their schematics with estimated wire loads.
+Every bench holds the trim at code 16, so these figures are untrimmed unless a row says otherwise.
 "Model" means the Python model in mustep/model.py, built from block runs at the same corner.
 
 .. include:: datasheet_figures.rst
+
+Production trim
+===============
+
+A production tester trims each part once, at 27 C, 1.8 V and 1 mA of load. It reads the output at every
+code and keeps the code whose output is nearest 1.5 V, and the code then holds at every temperature and
+supply. A higher code gives a higher output, by 0.21 to 0.23% a step. Until the register that holds the
+code is built, the code comes from the trim pins, which are 1.8 V logic from vin.
+
+The table gives the output at some codes, nominal at tt (``signoff sim signoff/mustep.toml trim --corner
+tt --samples 0`` on commit fdc1b6c, extracted core and divider). The nominal part reads 1.5034 V at code
+16 and is trimmed to code 15.
+
+====  ==========  ====================
+Code  Output (V)  Change from code 16
+====  ==========  ====================
+0     1.4523      -3.40%
+4     1.4647      -2.57%
+8     1.4774      -1.73%
+12    1.4903      -0.87%
+15    1.5001      -0.22%
+16    1.5034      0
+17    1.5067      +0.22%
+20    1.5167      +0.89%
+24    1.5303      +1.79%
+28    1.5441      +2.71%
+31    1.5546      +3.41%
+====  ==========  ====================
+
+The trim bench trims every mismatch sample in this way and then reads the output over load at the
+corner's own temperature and supply. Its figures (trimmed error, the largest and least step, and the
+error at code 16 under the trim conditions) are in the table above, beside the model's residual, which
+adds half a step, the drift from 27 C, the line shift from 1.8 V and the load regulation.
+Over 30 mismatch samples the trim leaves 0.49 to 0.64% over load at the three corners, and one sample
+at tt reads 0.509%, just over the 0.5% of our own row. The trim itself lands within 0.11% at 1 mA, and the
+rest is the output's fall from 0.1 to 1 mA as the amplifier's bias grows, up to 7 mV in the worst samples.
 
 Model and transistors
 =====================
@@ -128,15 +177,15 @@ is an estimate from .noise in the same way as the noise bench.
 
 The figures of both, side by side, are in the table above (rows marked model and their transistor
 counterparts). In the run named there, the model's unity-gain frequency is within 1.7% of the transistors' at
-0.1 mA and within 5.9% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
+0.1 mA and within 6.0% at 20 mA, where the crossover sits near 100 MHz on the Cm and Mp2 path. The model
 compares with the loop break, so its phase margins stand beside the transistors' loop-break margins. The
 phase-margin rows themselves take the lowest of the loop break, the least-damped closed-loop pole and the
 ring-down after a small load kick, which is why they read lower at 2 and 20 mA.
 
-Some rows are our own, for the dynamic bias and the pins: the phase margin with no load (46.8 degrees at
+Some rows are our own, for the dynamic bias, the pins and the trim: the phase margin with no load (46.6 degrees at
 least), the switchover current (0.83 to 0.87 mA), the step from no load and back, the gain round the bias
 loop, and the output with the load stepped up and down again. The step from no load to 20 mA undershoots by
-up to 277 mV at ff_hot, because with no load the amplifier runs at its fixed bias and the dynamic part
+up to 276 mV at ff_hot, because with no load the amplifier runs at its fixed bias and the dynamic part
 arrives through its filter some microseconds later. The bias-loop gain is 0.37 or less with no mismatch
 but reaches about +7 across 30 mismatch samples. Both stay open, with three recorded attempts each.
 
@@ -177,14 +226,20 @@ Each plot names its run in its footer. doc/img/plots.txt lists the runs, and doc
 
    The drawn core: error amplifier, dynamic bias, sense stage, and Mp1 with Ms (layout/plot.py).
 
+.. figure:: img/mustep_divider_layout.png
+
+   The drawn divider: units, window and fine string, the tap selector and the feed-forward capacitor
+   (layout/plot.py).
+
 Open items
 ==========
 
 Every binding row of the specification is met at the three corners, and so is the noise stretch row. The
-stretch row on supply rejection at 1 MHz is missed at every corner (16.4 to 18.3 dB), because the
+stretch row on supply rejection at 1 MHz is missed at every corner (16.9 to 18.0 dB), because the
 threshold source grew to 72 fingers and its feed-forward onto g2 no longer cancels the supply's path at
-1 MHz. Two rows of our own are open after three recorded attempts each: the step from no load (277 mV at
-ff_hot against 200 mV) and the bias-loop gain across mismatch (up to +7 against 0.5), with their figures
-in signoff/pending and the notes 'Step from no load' and 'Bias-loop gain across mismatch'. Mp2, the
-divider, the soft-start block and Cout are not drawn yet, so they are simulated from their schematics with
-estimated wire loads at the top level.
+1 MHz. Three rows of our own are open after three recorded attempts each: the step from no load (276 mV at
+ff_hot against 200 mV), the bias-loop gain across mismatch (up to +7 against 0.5) and the output error
+after the trim at tt (0.509% in one sample of 30 against 0.5%), with their figures in signoff/pending and
+the notes 'Step from no load', 'Bias-loop gain across mismatch' and 'Output error after the trim'. The
+register that holds the trim code is not built yet. Mp2, the soft-start block and Cout are not drawn yet,
+so they are simulated from their schematics with estimated wire loads at the top level.

@@ -13,25 +13,73 @@
      - From
      - Figure
    * - Output error, 0.1 to 20 mA, worst of 30 mismatch samples
-     - 1.325
-     - 1.325
-     - 1.418
+     - 1.261
+     - 1.261
+     - 1.372
      - %
-     - at most 2
+     - at most 2 at tt, ss_cold, ff_hot
      - extracted
      - loadsweep.error_pct
+   * - Output error after the trim, 0.1 to 20 mA, worst of 30 mismatch samples
+     - 0.4896
+     - 0.5086
+     - 0.6436
+     - %
+     - at most 0.5 at tt; at most 1 at ss_cold, ff_hot
+     - extracted
+     - trim.trimmed_error_pct
+   * - Output error after the trim, residual
+     - 0.3604
+     - 0.3604
+     - 0.4142
+     - %
+     - 
+     - model
+     - model.trim_residual_model_pct
+   * - Output error at code 16, 27 C, 1.8 V, 1 mA, worst of 30 samples
+     - 0.976
+     - 0.976
+     - 0.9919
+     - %
+     - 
+     - extracted
+     - trim.untrimmed_error_pct
+   * - Trim step, largest, worst of 30 samples
+     - 0.2398
+     - 0.2403
+     - 0.2403
+     - %
+     - at most 0.3
+     - extracted
+     - trim.trim_step_max_pct
+   * - Trim step, least, worst of 30 samples
+     - 0.2006
+     - 0.2012
+     - 0.2016
+     - %
+     - at least 0.05
+     - extracted
+     - trim.trim_step_min_pct
+   * - Trim step at code 16
+     - 0.2202
+     - 0.2202
+     - 0.2207
+     - %
+     - 
+     - model
+     - model.trim_step_model_pct
    * - Quiescent current, no load, ibias included
      - 16.39
      - 17.39
-     - 18.24
+     - 18.31
      - uA
-     - at most 30
+     - at most 30 at tt
      - extracted
      - iq.iq_ua
    * - Shutdown current, en at 0 V, ibias included
      - 1
      - 1.109
-     - 77.75
+     - 77.82
      - uA
      - 
      - extracted
@@ -39,7 +87,7 @@
    * - Shutdown current, en at VIL (0.4 V), ibias included
      - 1
      - 1.115
-     - 77.87
+     - 77.94
      - uA
      - 
      - extracted
@@ -54,7 +102,7 @@
      - biasloop.tail_0ma_ua
    * - Amplifier tail current, 1 mA
      - 1.824
-     - 1.844
+     - 1.843
      - 1.868
      - uA
      - 
@@ -69,8 +117,8 @@
      - schematic
      - biasloop.tail_20ma_ua
    * - Bias-loop gain, worst of 0, 0.1, 0.3, 1, 2 and 20 mA
-     - -0.007572
-     - -0.007572
+     - -0.007571
+     - -0.007571
      - 0.3682
      - 
      - at most 0.5
@@ -109,9 +157,9 @@
      - extracted
      - dropout.sink_vds_mv
    * - Output difference, load ramped up and down
-     - 0.003067
-     - 0.0068
-     - 0.0096
+     - 0.003
+     - 0.006733
+     - 0.009533
      - %
      - at most 0.1
      - extracted
@@ -121,7 +169,7 @@
      - 176.3
      - 181.2
      - mV
-     - at most 200
+     - at most 200 at ss_cold
      - extracted
      - dropout.dropout_mv
    * - Load regulation, 0.1 to 20 mA
@@ -157,7 +205,7 @@
      - model
      - model.line_regulation_model_0p1ma_mv_per_v
    * - Line regulation at 20 mA, 1.75 to 1.95 V
-     - -2.95
+     - -2.9
      - -0.5
      - 3.75
      - mV/V
@@ -173,49 +221,49 @@
      - model
      - model.line_regulation_model_20ma_mv_per_v
    * - Settled error at each level of the stepped load
-     - 0.1827
-     - 0.5294
-     - 0.5294
+     - 0.1849
+     - 0.5297
+     - 0.5297
      - %
-     - at most 1
+     - at most 1 at tt
      - extracted
      - loadsteps.settled_error_pct
    * - Ripple at the end of every dwell
-     - 0.922
-     - 1.218
-     - 1.218
+     - 0.912
+     - 1.209
+     - 1.209
      - mV
      - at most 5
      - extracted
      - loadsteps.ripple_mv
    * - Undershoot, 0.1 to 20 mA in 1 us
-     - 130.8
-     - 146.3
-     - 165.9
+     - 130
+     - 146.4
+     - 165.1
      - mV
      - at most 200
      - extracted
      - loadstep.undershoot_mv
    * - Overshoot, 20 to 0.1 mA in 1 us
-     - 50.66
-     - 61.85
-     - 76.79
+     - 49.98
+     - 61.31
+     - 76.46
      - mV
      - at most 200
      - extracted
      - loadstep.overshoot_mv
    * - Undershoot, 0 to 20 mA in 1 us
-     - 178.3
-     - 213.5
-     - 277
+     - 177.3
+     - 212.2
+     - 276.1
      - mV
      - at most 200
      - extracted
      - loadstep.undershoot_0ma_mv
    * - Overshoot, 20 to 0 mA in 1 us
-     - 96.43
-     - 104.1
-     - 114.3
+     - 95.58
+     - 103.5
+     - 113.9
      - mV
      - at most 200
      - extracted
@@ -245,81 +293,81 @@
      - extracted
      - stability.mp1_20ma_ma
    * - Phase margin at 0.1 mA
-     - 59.29
-     - 59.48
-     - 59.91
+     - 58.65
+     - 59.49
+     - 60.44
      - deg
      - at least 45
      - extracted
      - stability.pm_0p1ma_deg
    * - Phase margin at 2 mA
-     - 57.59
-     - 59.95
-     - 63.02
+     - 58.26
+     - 61.35
+     - 64.11
      - deg
      - at least 45
      - extracted
      - stability.pm_2ma_deg
    * - Phase margin at 20 mA
-     - 63.13
-     - 70.19
-     - 70.19
+     - 64.14
+     - 65.83
+     - 68.29
      - deg
      - at least 45
      - extracted
      - stability.pm_20ma_deg
    * - Phase margin, 0.7 to 2.5 x switchover and 1 mA
-     - 46.99
-     - 47.82
-     - 51.5
+     - 47.01
+     - 48.31
+     - 50.26
      - deg
      - at least 45
      - extracted
      - stability.pm_switch_deg
    * - Phase margin with no load
-     - 46.79
-     - 49.89
-     - 55.3
+     - 46.64
+     - 49.95
+     - 55.56
      - deg
      - at least 45
      - extracted
      - stability.pm_noload_deg
    * - Loop-break phase margin at 0.1 mA
-     - 59.29
-     - 59.48
-     - 59.91
+     - 58.66
+     - 59.49
+     - 60.44
      - deg
      - 
      - extracted
      - model.pm_transistors_0p1ma_deg
    * - Loop-break phase margin at 0.1 mA
-     - 58.56
-     - 59.76
-     - 60.87
+     - 58.76
+     - 60.23
+     - 61.47
      - deg
      - 
      - model
      - model.pm_model_0p1ma_deg
    * - Loop-break phase margin at 2 mA
-     - 70.31
-     - 70.31
-     - 70.86
+     - 70.13
+     - 70.13
+     - 70.79
      - deg
      - 
      - extracted
      - model.pm_transistors_2ma_deg
    * - Loop-break phase margin at 2 mA
-     - 57.06
-     - 61.51
-     - 63.42
+     - 56.76
+     - 61.13
+     - 62.99
      - deg
      - 
      - model
      - model.pm_model_2ma_deg
    * - Loop-break phase margin at 20 mA
      - 106.1
-     - 113
-     - 118.5
+     - 112.9
+     - 118.4
      - deg
      - 
      - extracted
@@ -333,73 +381,73 @@
      - model
      - model.pm_model_20ma_deg
    * - Unity-gain frequency at 0.1 mA
-     - 3.843
-     - 4.401
-     - 4.995
+     - 3.875
+     - 4.47
+     - 5.072
      - MHz
      - 
      - extracted
      - model.ugf_transistors_0p1ma_mhz
    * - Unity-gain frequency at 0.1 mA
-     - 3.888
-     - 4.454
-     - 5.081
+     - 3.89
+     - 4.472
+     - 5.106
      - MHz
      - 
      - model
      - model.ugf_model_0p1ma_mhz
    * - Unity-gain frequency at 2 mA
-     - 22.74
-     - 24.99
-     - 27.3
+     - 22.62
+     - 24.85
+     - 27.16
      - MHz
      - 
      - extracted
      - model.ugf_transistors_2ma_mhz
    * - Unity-gain frequency at 2 mA
-     - 23.93
-     - 26.56
-     - 30.85
+     - 23.92
+     - 26.53
+     - 30.8
      - MHz
      - 
      - model
      - model.ugf_model_2ma_mhz
    * - Unity-gain frequency at 20 mA
      - 85.62
-     - 97.56
-     - 106.4
+     - 97.49
+     - 106.2
      - MHz
      - 
      - extracted
      - model.ugf_transistors_20ma_mhz
    * - Unity-gain frequency at 20 mA
-     - 86.48
-     - 94.86
-     - 100
+     - 86.35
+     - 94.72
+     - 99.88
      - MHz
      - 
      - model
      - model.ugf_model_20ma_mhz
    * - Model against transistors, unity-gain frequency at 0.1 mA
-     - 1.164
-     - 1.191
-     - 1.723
+     - 0.04516
+     - 0.04516
+     - 0.6708
      - %
      - at most 20
      - model
      - model.ugf_error_0p1ma_pct
    * - Model against transistors, unity-gain frequency at 20 mA
-     - 0.9997
-     - 2.764
-     - 5.945
+     - 0.846
+     - 2.85
+     - 5.994
      - %
      - at most 20
      - model
      - model.ugf_error_20ma_pct
    * - Supply rejection at 10 kHz, 20 mA
-     - 35.16
-     - 53.39
-     - 58.64
+     - 35.22
+     - 55.42
+     - 60.8
      - dB
      - at least 30
      - extracted
@@ -413,65 +461,65 @@
      - model
      - model.psr_model_10k_db
    * - Supply rejection at 1 MHz, 20 mA
-     - 16.42
-     - 18.25
-     - 18.28
+     - 16.85
+     - 17.98
+     - 17.98
      - dB
      - at least 20 (stretch)
      - extracted
      - psr.psr_1m_db
    * - Supply rejection at 1 MHz, 20 mA
-     - 13.16
-     - 16.8
-     - 18.63
+     - 12.99
+     - 16.63
+     - 18.48
      - dB
      - 
      - model
      - model.psr_model_1m_db
    * - Output noise, 10 kHz to 10 MHz, 20 mA
-     - 283.9
-     - 358
-     - 460.7
+     - 284.2
+     - 359
+     - 463.4
      - uVrms
      - at most 500 (stretch)
      - extracted, .noise
      - noise.noise_uvrms
    * - Output noise, 10 kHz to 10 MHz, 20 mA
-     - 264.5
-     - 347.6
-     - 455.6
+     - 270.5
+     - 354.7
+     - 463.8
      - uVrms
      - 
      - model, .noise
      - model.noise_model_uvrms
    * - Output noise, error amplifier share
-     - 251.3
-     - 331.9
-     - 438.6
+     - 253.3
+     - 334.6
+     - 442.4
      - uVrms
      - 
      - model, .noise
      - model.noise_ea_uvrms
    * - Output noise, reference filter share
-     - 38.44
-     - 47.21
-     - 56.97
+     - 38.5
+     - 47.28
+     - 57.07
      - uVrms
      - 
      - model, .noise
      - model.noise_reference_uvrms
    * - Output noise, divider share
-     - 72.91
-     - 91.98
-     - 109.5
+     - 86.68
+     - 107.8
+     - 127.4
      - uVrms
      - 
      - model, .noise
      - model.noise_divider_uvrms
    * - Output error, systematic
-     - 0.1377
-     - 0.4622
-     - 0.4622
+     - 0.1404
+     - 0.4629
+     - 0.4629
      - %
      - 
      - model
@@ -485,15 +533,15 @@
      - model
      - model.error_ea_3sigma_pct
    * - Output error, divider share, 3 sigma
-     - 0.2242
-     - 0.2242
-     - 0.2242
+     - 0.2207
+     - 0.2207
+     - 0.2207
      - %
      - 
      - model
      - model.error_divider_3sigma_pct
    * - Output error, systematic plus 3 sigma
-     - 1.266
+     - 1.268
      - 1.649
      - 1.741
      - %
@@ -501,9 +549,9 @@
      - model
      - model.error_model_pct
    * - Start-up, enable to within 2%
-     - 6.823
-     - 8.005
-     - 9.88
+     - 6.82
+     - 8.006
+     - 9.883
      - us
      - at most 20
      - extracted
@@ -517,7 +565,7 @@
      - extracted
      - startup.peak_v
    * - Output 20 us after enable falls
-     - -1.446e-07
+     - -1.447e-07
      - 5.496e-05
      - 0.0477
      - V
@@ -525,6 +573,6 @@
      - extracted
      - startup.off_v
 
-Run: ``make datasheet`` on commit f7d3bf9, each bench by ``signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH``; the mismatch samples of
-loadsweep by the same command with ``--samples 30``. Min and max are over tt, ss_cold and ff_hot,
+Run: ``make datasheet`` on commit fdc1b6c, each bench by ``signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH``; the mismatch samples of
+loadsweep and trim by the same command with ``--samples 30``. Min and max are over tt, ss_cold and ff_hot,
 typ is tt, and a mismatch figure is the worst of its samples at each corner.

@@ -214,7 +214,7 @@ The later work (the dynamic bias, the trim and the off-chip capacitor mode) chan
      - Exists now
    * - Checked by the review: up to 150 kOhm in series at vfb does not lower the margin at ff_hot from 0.1 to 2 mA. That held at those loads, but near the switchover it did not. The fine string and the tap selector raised the source at vfb from 47 to 72 kOhm, and the ring-down near the switchover at ff_hot fell from 47.0 to 44.7 degrees, with no load from 46.8 to 45.7 (schematic divider, stability bench at ff_hot on the working tree of commit 195cd62). Wider switches and a wider fine string lowered the resistance but added more capacitance and read 41.7 degrees.
      - Fails pm_switchover at ff_hot
-     - A 170 fF MIM across the divider's upper leg, near the compensated value for the 190 fF at vfb. With 100, 135 and 170 fF the switchover margin read 46.6, 47.1 and 47.7 degrees at ff_hot (schematic divider, same run). The extracted divider reads 47.0 degrees near the switchover and 46.6 with no load at ff_hot.
+     - A 170 fF MIM across the divider's upper leg, near the compensated value for the 190 fF at vfb. With 100, 135 and 170 fF the switchover margin read 46.6, 47.1 and 47.7 degrees at ff_hot (schematic divider, same run). With the divider extracted the margins read 47.0 degrees near the switchover and 46.6 with no load at ff_hot (make datasheet on commit fdc1b6c).
      - pm_switchover and no_load_margin at every corner, extracted divider
      - Exists now
 

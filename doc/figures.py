@@ -226,7 +226,7 @@ def main():
     lines += [
         "",
         f"Run: ``make datasheet`` on commit {commit}, each bench by ``{command}``; the mismatch samples of",
-        "loadsweep by the same command with ``--samples 30``. Min and max are over tt, ss_cold and ff_hot,",
+        "loadsweep and trim by the same command with ``--samples 30``. Min and max are over tt, ss_cold and ff_hot,",
         "typ is tt, and a mismatch figure is the worst of its samples at each corner.",
         "",
     ]

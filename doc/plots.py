@@ -304,7 +304,7 @@ PLOTS = [
 def write_index(names, run):
     lines = [
         f"Written by doc/plots.py (make datasheet) from the runs in {RUNS}.",
-        "The core is simulated as its extracted layout (capacitance only). Mp2, the divider,",
+        "The core and the divider are simulated as their extracted layouts (capacitance only). Mp2,",
         "the soft-start block and the output capacitor are simulated from their schematics.",
         "",
     ]

@@ -48,49 +48,55 @@ The output is trimmed in production through the divider. Three matched units abo
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit f7d3bf9, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The core is simulated as its extracted layout (capacitance only) inside the regulator. Mp2, the divider, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level. The bias-loop bench needs the replica's gate on a net of its own, so it builds the regulator from the schematic blocks.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit fdc1b6c, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep and trim with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The model's run at ff_hot in it came after commit 5dec03b had changed the model runner's failure test, and figures do not depend on that test. The core and the divider are simulated as their extracted layouts (capacitance only) inside the regulator. Mp2, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level. The bias-loop bench needs the replica's gate on a net of its own, so it builds the regulator from the schematic blocks. Every row bench holds the trim at code 16.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.42% | ss_cold, sample 2 |
+| Output error, 0.1 to 20 mA, 30 mismatch samples | 2% | 1.37% | ff_hot, sample 19 |
 | No-load quiescent current (ibias included) | 30 uA | 17.4 uA | tt |
-| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 166 mV | ff_hot |
-| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 77 mV | ff_hot |
-| Phase margin at 0.1 mA | 45 deg | 59.3 deg | ss_cold |
-| Phase margin at 2 mA | 45 deg | 57.6 deg | ff_hot |
-| Phase margin at 20 mA | 45 deg | 63.1 deg | ff_hot |
+| Undershoot, 0.1 to 20 mA in 1 us | 200 mV | 165 mV | ff_hot |
+| Overshoot, 20 to 0.1 mA in 1 us | 200 mV | 76 mV | ff_hot |
+| Phase margin at 0.1 mA | 45 deg | 58.7 deg | ss_cold |
+| Phase margin at 2 mA | 45 deg | 58.3 deg | ff_hot |
+| Phase margin at 20 mA | 45 deg | 64.1 deg | ff_hot |
 | Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.0 deg | ff_hot |
-| Dropout at 20 mA | 200 mV | 181 mV | ss_cold |
+| Dropout at 20 mA | 200 mV | 179 mV | ss_cold |
 | Supply rejection at 10 kHz, 20 mA | 30 dB | 35.2 dB | ss_cold |
 | Start-up settling within 2% | 20 us | 9.9 us | ss_cold |
 | Start-up peak | 1.6 V | 1.509 V | tt |
 | Settled error over the stepped load, tt | 1% | 0.53% | tt |
-| Output ripple at the end of every dwell | 5 mV | 1.22 mV | tt |
-| Model against transistors, unity-gain frequency at 0.1 mA | 20% | 1.7% | ss_cold |
-| Model against transistors, unity-gain frequency at 20 mA | 20% | 5.9% | ff_hot |
-| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 16.4 dB, missed | ss_cold |
-| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 461 uVrms | ff_hot |
+| Output ripple at the end of every dwell | 5 mV | 1.21 mV | tt |
+| Model against transistors, unity-gain frequency at 0.1 mA | 20% | 0.67% | ss_cold |
+| Model against transistors, unity-gain frequency at 20 mA | 20% | 6.0% | ff_hot |
+| Supply rejection at 1 MHz, 20 mA (stretch) | 20 dB | 16.9 dB, missed | ss_cold |
+| Output noise, 10 kHz to 10 MHz, 20 mA (stretch) | 500 uVrms | 463 uVrms | ff_hot |
 
-Rows of our own judge the dynamic bias and the pins.
+Rows of our own judge the dynamic bias, the pins and the trim.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Phase margin with no load | 45 deg | 46.8 deg | ff_hot |
+| Phase margin with no load | 45 deg | 46.6 deg | ff_hot |
 | Switchover current | 0.7 to 1.5 mA | 0.834 to 0.871 mA | ff_hot, ss_cold |
-| Undershoot, 0 to 20 mA in 1 us | 200 mV | 277 mV, missed | ff_hot |
+| Undershoot, 0 to 20 mA in 1 us | 200 mV | 276 mV, missed | ff_hot |
 | Overshoot, 20 to 0 mA in 1 us | 200 mV | 114 mV | ff_hot |
 | Bias-loop gain, vsense held, 0 to 20 mA, no mismatch | 0.5 | 0.37 | ff_hot, 2 mA |
-| Output difference, load stepped up to 20 mA and back | 0.1% | 0.0096% | ss_cold |
-| Shift of one regulator when a second on the same reference switches (twin) | 0.1% | 0.0047% | ss_cold |
+| Output difference, load stepped up to 20 mA and back | 0.1% | 0.0095% | ss_cold |
+| Shift of one regulator when a second on the same reference switches (twin) | 0.1% | 0.0046% | ss_cold |
 | Output with en high at 1.2, 1.62 or 1.75 V against en at vin (enlevel) | 0.1% | 0.0009% | ss_cold |
+| Output error after the trim, 0.1 to 20 mA, 30 mismatch samples, tt | 0.5% | 0.509%, missed | tt, sample 16 |
+| Output error after the trim, 0.1 to 20 mA, 30 mismatch samples, ss_cold and ff_hot | 1% | 0.644% | ss_cold, sample 16 |
+| Largest output step between adjacent trim codes, 30 samples | 0.3% | 0.240% | tt, sample 8 |
+| Least output step between adjacent trim codes, 30 samples | 0.05% | 0.201% | ss_cold, sample 5 |
 
-The bias-loop row is judged over 30 mismatch samples at every corner, and there it reads up to +6.98 (tt, sample 20), so it stays on the pending list with the step from no load, each after three recorded attempts (notes 'Bias-loop gain across mismatch' and 'Step from no load'). The twin, enlevel and mismatch figures come from `signoff run signoff/mustep.toml` on commit f7d3bf9.
+The bias-loop row is judged over 30 mismatch samples at every corner, and there it reads up to +6.98 (tt, sample 20), so it stays on the pending list with the step from no load, each after three recorded attempts (notes 'Bias-loop gain across mismatch' and 'Step from no load'). The twin, enlevel and bias-loop mismatch figures come from `signoff run signoff/mustep.toml` on commit fdc1b6c.
+
+The trim takes each sample to within half a step (0.11%) of 1.5 V at 27 C, 1.8 V and 1 mA. Over load the output then moves as the dynamic bias does, falling by about 4 mV from 0.1 to 1 mA with no mismatch and by up to 7 mV in the worst samples, so one sample of 30 reads 0.509% at tt against the 0.5% of our own row. That row is on the pending list after three recorded attempts (note 'Output error after the trim'). Before the trim the same samples read up to 0.99% at the trim conditions. The model's residual, half a step plus the drift from 27 C, the line shift and the load regulation with no mismatch, is 0.36% at tt and 0.41% at ff_hot.
 
 With no load the supply current is 17.4 uA at tt, ibias included, down from 27.4 uA with the fixed bias. The amplifier's tail carries 0.69 uA with no load, 1.84 uA at 1 mA and 2.23 uA at 20 mA (tt), and the folding sinks keep 43 mV or more above saturation with no load and 77 mV or more at 20 mA. Disabled, the regulator draws 1.1 uA at tt with en at 0 V or at VIL, most of it the ibias pin's own 1 uA. At ff, 105 C the pass devices leak into the discharged output and the figure reaches 78 uA.
 
 Each phase-margin figure is the lowest of three readings: the margin of the loop gain at the vsense break, the margin of a second-order loop with the damping of the least-damped closed-loop pole, and the same with the damping seen in the ring-down after a small load kick (50 uA, or a tenth of Mp1's current at that load if that is less). The closed-loop poles come from a rational fit of the measured loop gain, and the stability bench counts the encirclements of -1 at every load as well. Near the switchover the loop gain at the break has two right-half-plane poles, because Cm closes a loop through the enable path on the vsense side of the break, and the Nyquist count shows the closed loop stable there (note 'Right-half-plane poles in the loop gain near the switchover'). A ring-down with no overshoot reads 76.4 degrees, the ceiling of that conversion. In the same run Mp1 carried 1.19 to 1.35 mA at 20 mA of load, and 1.62 mA at ff, 105 C with vin at 1.75 V (psr bench). The start-up bench also starts with no load from the off state and after 60 us low, and the output is 0.05 V or less 20 us after enable falls.
 
-The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 34f4122 (the same circuit as f7d3bf9), with the core extracted. Every binding row held at the crossing corners, and the no-load margin read 45.7 degrees or more. The stretch row on supply rejection at 1 MHz was missed at every corner there too. Over the mismatch samples the margins are thinner. In 3 samples at tt and 11 at ff_hot the bias-loop gain passes 1, the loop break near the switchover reads positive feedback at 10 Hz, and the stability bench cannot measure those loads, so the page lists both runs as failed. Their ring-downs decay, the least at 41.5 degrees (tt, sample 19). The other samples read 44.1 degrees or more near the switchover and 44.0 or more with no load (ff_hot), against 45.6 degrees before the dynamic bias. The pending list carries this with the bias-loop row. The model's records at the crossing corners and over temperature (doc/records.md, make records on commit 9590ce3) are from the circuit before the dynamic bias and were not run again.
+The crossing corners (slow and fast devices at the other end of the supply, temperature and RC ranges), a 30-sample mismatch run of the stability and start-up benches at tt, and one of the stability bench at ff_hot are recorded in the page Crossing corners and mismatch, under doc, from `make crossings` and `make mismatch` on commit 34f4122 (the same circuit as f7d3bf9), with the core extracted. Every binding row held at the crossing corners, and the no-load margin read 45.7 degrees or more. The stretch row on supply rejection at 1 MHz was missed at every corner there too. Over the mismatch samples the margins are thinner. In 3 samples at tt and 11 at ff_hot the bias-loop gain passes 1, the loop break near the switchover reads positive feedback at 10 Hz, and the stability bench cannot measure those loads, so the page lists both runs as failed. Their ring-downs decay, the least at 41.5 degrees (tt, sample 19). The other samples read 44.1 degrees or more near the switchover and 44.0 or more with no load (ff_hot), against 45.6 degrees before the dynamic bias. The pending list carries this with the bias-loop row. The model's records at the crossing corners and over temperature (doc/records.md, make records on commit 9590ce3) are from the circuit before the dynamic bias and were not run again. The crossing and mismatch page was made before the trim and was not run again. The drawn divider's block bench held at the five crossing corners (note 'Divider layout').
 
 The open items are listed in `signoff/pending`, which CI prints.
 
@@ -118,15 +124,21 @@ The PMOS devices sit in two rows above a routing channel and the NMOS devices in
 | XMn1, XMn2 | one diffusion, fingers BBAABB between two dummies |
 | XMt, XMtd | one diffusion, the diode's finger beside the 72 source fingers |
 
-`signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core (Magic, capacitance only) inside the regulator. The note 'Core layout' under doc/notes gives the drawing's history and the extracted figures of each stage.
+`signoff/mustep_core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, the planted layout fault, and one row (`core_vout`, the core's output at 0.1 mA with Mp2, a divider and 100 pF as its loads). `signoff/mustep.toml` simulates every row of the specification with the extracted core and divider (Magic, capacitance only) inside the regulator. The note 'Core layout' under doc/notes gives the drawing's history and the extracted figures of each stage.
+
+The divider is a layout of its own, written by `layout/mustep_divider.tcl`. It is 218.9 x 53.5 um (11,686 um², mustep_divider.area_um2 of `signoff run signoff/mustep_divider.toml` on commit fdc1b6c).
+
+![Mustep divider layout](doc/img/mustep_divider_layout.png)
+
+The five units lie along the top in one guard ring between dummies, in the order XRu1 XRu5 XRu2 XRu4 XRu3, so the three upper and the two lower units share one centroid. The window sits in a ring of its own beside them, since code 16 does not depend on its value. The 40 segments of the fine string stand side by side in one ring between two dummies, and the tap selector's 31 switch pairs lie in five rows under their taps, with the five inverters at the row ends. The feed-forward capacitor sits at the left. `signoff/mustep_divider.toml` checks the drawn divider alone (DRC in Magic and KLayout, LVS, extraction, a planted layout fault that draws one level-0 switch pair mirrored, and one row, `divider_ratio`, its ratio at code 16 loaded by the EA's input pair). The note 'Divider layout' gives the floorplan, the current-density rule and the extracted figures.
 
 ## Model
 
-`mustep/model.py` is a small-signal and DC model of the regulator, and the bench `model` checks it against the transistors at every corner. The bench runs the blocks on their own at the corner, each biased where the regulator puts it: the error amplifier with its dynamic bias, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the soft-start filter. From those runs it takes every gm, conductance, capacitance, pole, offset sensitivity and noise density, and it reads the drawn core's wiring capacitance from the extracted netlist. The dynamic bias follows the load only below some tens of kHz, so the amplifier's block runs hold the filter's output and read the amplifier at the bias that each load sets. The loop is the nodal equations of those blocks, broken at vsense by the same double injection as the stability bench. The same run measures the regulator's own loop with the extracted core at 0.1, 2 and 20 mA, and prints the unity-gain frequencies of both (`ugf_error_0p1ma_pct` and `ugf_error_20ma_pct` are the specification's model rows), the DC error shares, load and line regulation, the switchover, supply rejection and the noise estimate from .noise. A textbook form of the same loop, one transfer function in python-control, is printed beside it.
+`mustep/model.py` is a small-signal and DC model of the regulator, and the bench `model` checks it against the transistors at every corner. The bench runs the blocks on their own at the corner, each biased where the regulator puts it: the error amplifier with its dynamic bias, the output stage (Mp1, the sense stage, the Mp2 replica and Mp2), the divider, Cout and the soft-start filter. From those runs it takes every gm, conductance, capacitance, pole, offset sensitivity and noise density, and it reads the drawn core's wiring capacitance from the extracted netlist. The dynamic bias follows the load only below some tens of kHz, so the amplifier's block runs hold the filter's output and read the amplifier at the bias that each load sets. The loop is the nodal equations of those blocks, broken at vsense by the same double injection as the stability bench. The same run measures the regulator's own loop with the extracted core at 0.1, 2 and 20 mA, and prints the unity-gain frequencies of both (`ugf_error_0p1ma_pct` and `ugf_error_20ma_pct` are the specification's model rows), the DC error shares, load and line regulation, the switchover, supply rejection and the noise estimate from .noise. For the trim it prints the code step at code 16 from the divider's block run, and the residual that a trim at 27 C, 1.8 V and 1 mA leaves at the corner: half a step, the drift from 27 C, the line shift from 1.8 V and the load regulation over 0.1 to 20 mA (`trim_residual_model_pct`). The divider's mismatch share comes from its five units, with the fine string's segments as a small second term. A textbook form of the same loop, one transfer function in python-control, is printed beside it.
 
 The datasheet, doc/datasheet.rst, puts the model and the transistors side by side. The records too long for CI (supply rejection and noise spectra at the crossing corners, and regulation over temperature) are on the page doc/records.md, from `make records`.
 
-Mustep has no logic, so no logic bench, reset test or OpenROAD flow applies to it.
+Mustep has no logic yet, so no logic bench, reset test or OpenROAD flow applies to it. The register that will hold the trim code is not built, and until it is the trim pins take the code directly.
 
 ## Running it
 
@@ -139,18 +151,18 @@ make datasheet  # every bench at the three corners, then the datasheet's table a
 make records    # the model at the crossing corners and over temperature, then doc/records.md
 ```
 
-`make layout` writes the core's GDS to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, `make crossings` and `make mismatch` write the page of crossing corners and mismatch, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the layout picture from the GDS. `.ci/run` installs what is missing and then runs `make test`.
+`make layout` writes the GDS of the core and the divider to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, `make crossings` and `make mismatch` write the page of crossing corners and mismatch, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the core's layout picture from its GDS, and `$PYTHON_EXE layout/plot.py build/gds/mustep_divider.gds doc/img/mustep_divider_layout.png` the divider's. `.ci/run` installs what is missing and then runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
-| `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, and `model.py`, the model bench, with its block decks in `benches/model/` |
-| `benches/blocks/` | block benches, each loaded by its next stage; only the core's configuration reads one (`core.sp`) |
-| `layout/` | the core's Magic layout script and the script that draws its picture |
-| `mustep/` | the model (`model.py`), the measurement code (loop gain by double injection, phase margin, ring-down damping) and the model bench's deck runner |
+| `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, `trim.py`, the trim bench, and `model.py`, the model bench, with its block decks in `benches/model/` |
+| `benches/blocks/` | block benches, each loaded by its next stage; the core's and the divider's configurations read one each (`core.sp`, `divider.sp`) |
+| `layout/` | the Magic layout scripts of the core and the divider, and the script that draws their pictures |
+| `mustep/` | the model (`model.py`), the measurement code (loop gain by double injection, phase margin, ring-down damping, the trim search in `trim.py`) and the model bench's deck runner |
 | `tests/` | unit tests of the model and the measurement code; `tests/cases/` holds inputs that the project wrote; `tests/faults/` the planted faults |
 | `crossings/`, `records/` | the configuration of the crossing corners, and the scripts that write the crossing and records pages |
-| `signoff/` | the sign-off configurations (the regulator's rows, and the drawn core), the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the regulator's rows, the drawn core and the drawn divider), the locked limits, and the pending list |
 | `doc/` | the datasheet and the scripts that draw its table and plots, the pages of crossing corners and long records, the review table, and short notes on design failures met on the way |

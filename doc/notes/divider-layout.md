@@ -41,7 +41,7 @@ We keep the core's rule for DC average current at 105 C, which allows 0.65 mA/um
 
 ## Results
 
-From `signoff run signoff/mustep_divider.toml -j 2` on the working tree of commit 195cd62 with the divider's changes uncommitted: SIGNOFF PASS. Magic's full rules and the kit's KLayout deck find no violation, and netgen matches the extracted layout to `ip/mustep_divider.spice` uniquely. The cell is 218.9 x 53.5 um (mustep_divider.area_um2 = 11,686 um²), with 277 fF of extracted wiring capacitance.
+From `signoff run signoff/mustep_divider.toml -j 2` on the working tree of commit 195cd62 with the divider's changes uncommitted, and again on commit fdc1b6c with the same area: SIGNOFF PASS. Magic's full rules and the kit's KLayout deck find no violation, and netgen matches the extracted layout to `ip/mustep_divider.spice` uniquely. The cell is 218.9 x 53.5 um (mustep_divider.area_um2 = 11,686 um²), with 277 fF of extracted wiring capacitance.
 
 | Figure of blk_divider on the extracted cell | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -54,6 +54,10 @@ From `signoff run signoff/mustep_divider.toml -j 2` on the working tree of commi
 The same run plants `tests/faults/divider_taps_swapped.patch`, which draws the level-0 pair of a8 mirrored. Its gate contacts then swap sides, so code 16 takes tap 15 and code 17 tap 16. LVS catches it. The row sees it too: `signoff sim` of the patched cell at tt read a ratio error of -0.22%, one code step.
 
 The block bench now drives vin from a supply source through 0.2 Ohm, vsense through 1 Ohm, and the trim pins at code 16 through 1 kOhm. Its noise expectation integrates 4kT times the real part of the impedance at vfb, measured with a 1 A AC probe, from 10 kHz to 10 MHz. The old formula, ratio (1 - ratio) R, no longer gives the source resistance once the fine string and the switches sit between the units and vfb. A plain 30 k / 20 k divider in the same control block reads 44.58 uV against the 44.58 uV of 4kT x 12 kOhm over the band.
+
+## Crossing corners
+
+The block bench ran once on the extracted divider at the five crossing corners of crossings/mustep_crossings.toml (`signoff sim crossings/mustep_crossings.toml blk_divider --corner CORNER --samples 0 -j 1` on commit fdc1b6c). The ratio at code 16 read -0.0036% to -0.0006% against 0.4, the current 6.66 uA (ff_hot_high_rc) to 9.73 uA (ss_cold_low_rc), and noise_ratio 0.985 to 0.993.
 
 ## MIM spacing
 

@@ -191,3 +191,5 @@ The switchover moved from 0.4 to about 0.85 mA with the dynamic bias, which took
 | 45 | 12.2 | 10.3 | 12.9 |
 
 The capacitor is 20 um a side (0.8 pF). On the extracted core the row reads 16.4 to 18.3 dB (make datasheet on commit f7d3bf9), and it stays a missed stretch row on the pending list. A feed-forward that scales with the threshold source's own current, rather than one fixed capacitor, is the next thing to try.
+
+With the trimmed divider the source at vfb carries the fine string and the tap selector, and on the schematic divider without the feed-forward capacitor the noise read 487 uV at ff_hot. With the capacitor and the divider extracted it reads 463 uV at ff_hot and 359 uV at tt (make datasheet on commit fdc1b6c), and the supply rejection at 1 MHz 16.9 to 18.0 dB.

@@ -15,4 +15,4 @@ Each attempt ran the trim bench at tt over 30 mismatch samples, `signoff sim` wi
 | 2 | two thirds of it (L = 12) | 0.438% | bias-loop gain +0.85 at ff_hot with no mismatch, over the 0.5 of that row |
 | 3 | fixed part of the amplifier's reference 0.40 uA rather than 0.35 (XRbn1 at 245 um) | 0.432% | about 2 degrees of the no-load margin at ff_hot, as recorded in the amplifier's comments, which takes it under 45 |
 
-Every attempt that flattens the light-load end of the curve gives back what the dynamic bias was tuned for: the current from g1 holds the bias-loop gain under 0.5 at ff_hot, and the low fixed bias holds the no-load margin. The design keeps attempt 0. Where the extracted run misses the row, it stands on the pending list with its best figure.
+Every attempt that flattens the light-load end of the curve gives back what the dynamic bias was tuned for: the current from g1 holds the bias-loop gain under 0.5 at ff_hot, and the low fixed bias holds the no-load margin. The design keeps attempt 0. With the core and the divider extracted (make datasheet on commit fdc1b6c) the row reads 0.509% at tt in sample 16, so it stands on the pending list with that figure.
