@@ -14,7 +14,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from mustep import model  # noqa: E402
+from mustep import model, trim  # noqa: E402
 from mustep.loopgain import MeasurementError, crossover, loop_gain  # noqa: E402
 from mustep.spice import Runner, SimulationError, echoed, read_netlist_capacitors, subckt_lines  # noqa: E402
 
@@ -24,9 +24,6 @@ LOADS = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3]
 LOOP_LOADS = {"0p1ma": (0.1e-3, "0.1m"), "2ma": (2e-3, "2m"), "20ma": (20e-3, "20m")}
 LINE = (1.75, 1.95)
 
-# production trim: the point where it is applied, and the register's reset code
-TRIM_TEMPERATURE, TRIM_SUPPLY, TRIM_LOAD = 27.0, 1.8, 1e-3
-RESET_CODE = 16
 DIVIDER = ROOT / "ip" / "mustep_divider.spice"
 
 # extracted and top-level nets that the model keeps; every other net is AC ground to it
@@ -67,7 +64,7 @@ def divider_block(runner, supply, temperature, tag):
     ratio, current = echoed(log, "divider", ["ratio", "current"])[0]
     codes = echoed(log, "code", ["code", "ratio"])
     ratios = {round(code): value for code, value in codes}
-    if len(ratios) != len(codes) or sorted(ratios) != [RESET_CODE - 1, RESET_CODE, RESET_CODE + 1]:
+    if len(ratios) != len(codes) or sorted(ratios) != [trim.RESET_CODE + step for step in (-1, 0, 1)]:
         raise SimulationError(f"divider_{tag}: ratios at codes {sorted(codes[:, 0])}")
     freq, ratio_re, ratio_im, vs_re, vs_im = runner.table(
         f"divider_open_{tag}.txt", ["frequency", "ratio_re", "ratio_im", "vs_re", "vs_im"])
@@ -286,7 +283,7 @@ def selected_tap(lines, code, name):
     return node
 
 
-def divider_units(schematic, code=RESET_CODE):
+def divider_units(schematic, code=trim.RESET_CODE):
     """The divider's units above and below the window, the window, the fine string across it, and
     the string's segments below the tap that the code selects."""
     name = Path(schematic).name
@@ -400,11 +397,11 @@ def main():
 
 def trim_point(runner):
     """Untrimmed output at the trim point, and the divider's ratios there around the reset code."""
-    divider, current, _, ratios = divider_block(runner, TRIM_SUPPLY, TRIM_TEMPERATURE, "trim")
-    curves = stage_sweeps(runner, [TRIM_SUPPLY], TRIM_TEMPERATURE, "pass_dc_trim")
-    gate_axis, stage, _, _ = curves[TRIM_SUPPLY]
-    gate = model.gate_for_current(gate_axis, stage, TRIM_LOAD + current)
-    vfb = balances(runner, TRIM_SUPPLY, [gate], TRIM_TEMPERATURE, "ea_balance_trim")[0]
+    divider, current, _, ratios = divider_block(runner, trim.TRIM_SUPPLY, trim.TRIM_TEMP, "trim")
+    curves = stage_sweeps(runner, [trim.TRIM_SUPPLY], trim.TRIM_TEMP, "pass_dc_trim")
+    gate_axis, stage, _, _ = curves[trim.TRIM_SUPPLY]
+    gate = model.gate_for_current(gate_axis, stage, trim.TRIM_LOAD + current)
+    vfb = balances(runner, trim.TRIM_SUPPLY, [gate], trim.TRIM_TEMP, "ea_balance_trim")[0]
     return model.output_voltage(vfb, divider.ratio), ratios
 
 
@@ -516,14 +513,14 @@ def report(runner, vdd, temperature, header, netlist, folder):
     figure("switchover_model_ma", switch * 1e3)
 
     # production trim, from the trim point to this corner
-    if temperature == TRIM_TEMPERATURE and vdd == TRIM_SUPPLY:
-        trimmed, trim_ratios = vout[TRIM_SUPPLY, TRIM_LOAD], ratios
+    if temperature == trim.TRIM_TEMP and vdd == trim.TRIM_SUPPLY:
+        trimmed, trim_ratios = vout[trim.TRIM_SUPPLY, trim.TRIM_LOAD], ratios
     else:
         trimmed, trim_ratios = trim_point(runner)
     step = max(model.trim_steps(trim_ratios))
-    at_trim_supply = model.output_at_supply(supplies, [vout[supply, TRIM_LOAD] for supply in supplies],
-                                            TRIM_SUPPLY)
-    drift, line, loads = model.trim_shifts(trimmed, at_trim_supply, vout[vdd, TRIM_LOAD],
+    at_trim_load = [vout[supply, trim.TRIM_LOAD] for supply in supplies]
+    at_trim_supply = model.output_at_supply(supplies, at_trim_load, trim.TRIM_SUPPLY)
+    drift, line, loads = model.trim_shifts(trimmed, at_trim_supply, vout[vdd, trim.TRIM_LOAD],
                                            [vout[vdd, load] for load in LOADS])
     residual = model.trim_residual(step, drift, line, loads)
     figure("trim_step_model_pct", step)

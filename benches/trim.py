@@ -23,9 +23,6 @@ FAILURE = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
-TRIM_TEMP = 27.0
-TRIM_SUPPLY = 1.8
-TRIM_LOAD = 1e-3
 LOAD_POINTS = 200
 
 # The search walks the codes in one transient, because a DC sweep over the codes solved a third of
@@ -87,7 +84,7 @@ def bit_sources(order, ends):
     lines = []
     for pin in reversed(range(trim.BITS)):
         def level(code):
-            return TRIM_SUPPLY * ((code >> pin) & 1)
+            return trim.TRIM_SUPPLY * ((code >> pin) & 1)
 
         points = [(0.0, level(order[0]))]
         for index in range(1, len(order)):
@@ -104,8 +101,8 @@ def bit_sources(order, ends):
 
 
 def circuit(header, netlist, order, ends):
-    return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, supply=TRIM_SUPPLY,
-                          bits=bit_sources(order, ends), load=TRIM_LOAD)
+    return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, supply=trim.TRIM_SUPPLY,
+                          bits=bit_sources(order, ends), load=trim.TRIM_LOAD)
 
 
 class Session:
@@ -152,6 +149,8 @@ class Session:
             raise SimulationError(f"'{line_of(text, failure)}', see {self.log_path}")
 
     def close(self):
+        if self.stderr.closed:
+            return self.process.returncode
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
@@ -194,7 +193,7 @@ def search(session, order, ends):
         "set numdgt=12",
         # The bridge lowers trtol to 1 for every transient; the settling check covers the default 7.
         "set xtrtol=7",
-        f"option temp={TRIM_TEMP}",
+        f"option temp={trim.TRIM_TEMP}",
         f"option reltol={WALK_RELTOL:g}",
         "save v(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(celsius)",
         f"tran {DWELL / 2:g} {ends[-1]:.9g}",
@@ -210,10 +209,10 @@ def search(session, order, ends):
     ])
     names = ["time", "vout_v", "trim4_v", "trim3_v", "trim2_v", "trim1_v", "trim0_v", "temp_c"]
     time, vout, *pins, temp = table(session.folder, "trim_walk.txt", names)
-    check_temperature("trim_walk", temp, TRIM_TEMP)
+    check_temperature("trim_walk", temp, trim.TRIM_TEMP)
 
     levels = zip(*(trim.samples_at(time, pin, ends) for pin in pins))
-    codes = [trim.pins_code(level, TRIM_SUPPLY) for level in levels]
+    codes = [trim.pins_code(level, trim.TRIM_SUPPLY) for level in levels]
     if codes != order:
         raise SimulationError(f"trim_walk: the pins carried codes {codes}, not {order}")
     drift = trim.unsettled(time, vout, ends, SETTLE_SPAN)

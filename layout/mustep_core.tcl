@@ -10,36 +10,7 @@ box values 0 0 0 0
 set gds_out build/gds/mustep_core.gds
 if {[info exists env(MUSTEP_CORE_GDS)]} {set gds_out $env(MUSTEP_CORE_GDS)}
 
-# Geometry helpers
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [format %.3fum [grid $x0]] [format %.3fum [grid $y0]] \
-        [format %.3fum [grid $x1]] [format %.3fum [grid $y1]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via12 {x y} {square via1 $x $y 0.32}
-proc via23 {x y} {square via2 $x $y 0.4}
-proc via34 {x y} {square via3 $x $y 0.4}
-
-# Kit device, centred on (x, y)
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set scale 200.0
-    set llx [expr {$x - ($x1 - $x0) / $scale / 2.0}]
-    set lly [expr {$y - ($y1 - $y0) / $scale / 2.0}]
-    move to [format %.3fum [grid $llx]] [format %.3fum [grid $lly]]
-    select clear
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # MOSFET geometry measured on the kit's generator (sky130A.tcl)
 proc pitch_of {l} {expr {$l < 0.185 ? 0.48 : $l + 0.29}}

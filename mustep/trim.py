@@ -8,6 +8,11 @@ BITS = 5
 CODES = 2**BITS
 RESET_CODE = 16
 
+# where a production tester trims: temperature (C), supply (V) and load (A)
+TRIM_TEMP = 27.0
+TRIM_SUPPLY = 1.8
+TRIM_LOAD = 1e-3
+
 
 class TrimError(ValueError):
     pass

@@ -160,7 +160,7 @@ make records    # the model at the crossing corners and over temperature, then d
 | `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
 | `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, `trim.py`, the trim bench, and `model.py`, the model bench, with its block decks in `benches/model/` |
 | `benches/blocks/` | block benches, each loaded by its next stage; the core's and the divider's configurations read one each (`core.sp`, `divider.sp`) |
-| `layout/` | the Magic layout scripts of the core and the divider, and the script that draws their pictures |
+| `layout/` | the Magic layout scripts of the core and the divider, the geometry helpers that both source (`geometry.tcl`), and the script that draws their pictures |
 | `mustep/` | the model (`model.py`), the measurement code (loop gain by double injection, phase margin, ring-down damping, the trim search in `trim.py`) and the model bench's deck runner |
 | `tests/` | unit tests of the model and the measurement code; `tests/cases/` holds inputs that the project wrote; `tests/faults/` the planted faults |
 | `crossings/`, `records/` | the configuration of the crossing corners, and the scripts that write the crossing and records pages |
