@@ -36,3 +36,7 @@ The whole of CI went from 27 min 10 s (`.ci/run` on a clean clone of commit d53f
 ## Transient fallback in the enable-level bench
 
 With the dynamic bias, the enable-level bench's first operating point at ss_cold and 20 mA, with en low and the 20 mA load source pulling the disabled output down, fails gmin and source stepping and is found by ngspice's transient fallback (signoff prints a note on it). That point is the disabled state before the enable edge, and every figure is read 30 to 40 us after the edge, once the wake-up detector and the holds have come up from it, so the rows do not rest on it. The deck was left as it is.
+
+## Dynamic gmin failure in the model's regulator deck
+
+With the divider extracted, one operating point of the model's regulator deck at ff_hot failed dynamic gmin stepping and converged by true gmin stepping (signoff run signoff/mustep.toml on commit fdc1b6c). The model runner treated any gmin failure as a failed simulation, so both model rows at ff_hot went unmeasured. A point that true gmin or source stepping solves is a converged solution, so the runner now fails on a true gmin failure, a source stepping failure or the transient fallback (commit 5dec03b). The trim bench fails on the last two. The model's figures at ff_hot came out with 0.39% and 6.0% of unity-gain error.
