@@ -65,7 +65,7 @@ endef
 
 .ONESHELL:
 
-sim: | tools
+sim: logic | tools
 	@$(call run_benches,$(BENCHES))
 
 blocks: | tools
@@ -73,8 +73,8 @@ blocks: | tools
 
 # CI
 # Only PASS and OPEN verdicts count, so a run cut short without a verdict line fails.
-# The GDS of the core and the divider are not committed, so the layout is built first.
-test: layout | tools
+# The GDS of the core and the divider and the register's routed views are not committed, so they are built first.
+test: layout logic | tools
 	@status=0
 	mkdir -p build/test
 	echo "== unit tests"
@@ -100,7 +100,7 @@ test: layout | tools
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # A missed row is a result, so it is written to the table and does not fail the target.
 # Both read the core's GDS as make layout left it, so they can run beside make datasheet.
-crossings: | tools
+crossings: logic | tools
 	@$(call start_runs,build/crossings,BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH)
 	corners=$$($(TABLE) list corners)
 	benches=$$($(TABLE) list benches)
@@ -114,7 +114,7 @@ crossings: | tools
 	done
 	$(TABLE) write
 
-mismatch: | tools
+mismatch: logic | tools
 	@$(call start_runs,build/mismatch,BENCH --corner CORNER -j $(JOBS) --out build/mismatch/CORNER/BENCH)
 	runs=$$($(TABLE) list mismatch)
 	for run in $$runs; do
@@ -132,10 +132,10 @@ mismatch: | tools
 # A missed row is a result, so a run counts as the crossing pages count it.
 # Generated pages from an earlier run do not count as changes, so they are left out of the change test.
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch model
+DATASHEET_BENCHES := iq loadstep loadsteps stability dropout psr startup noise biasloop nolatch model cosim
 DATASHEET_MISMATCH := loadsweep trim
 
-datasheet: layout | tools
+datasheet: layout logic | tools
 	@$(call fresh_runs,build/datasheet,':!doc/img' ':!doc/datasheet_figures.rst')
 	echo "signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH" > build/datasheet/command
 	for corner in $(DATASHEET_CORNERS); do
@@ -156,7 +156,7 @@ datasheet: layout | tools
 # now holds the drawn core) and the temperatures on the extracted one.
 # Every run goes ahead after a failure; the table step then names the failures and fails.
 # The page and plots from an earlier run do not count as changes.
-records: layout | tools
+records: layout logic | tools
 	@$(call fresh_runs,build/records,':!doc/records.md' ':!doc/img/records_*')
 	corners=$$(python3 records/table.py list corners)
 	temperatures=$$(python3 records/table.py list temperatures)
@@ -189,6 +189,41 @@ layout: | tools
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mustep_divider.tcl < /dev/null > build/magic_divider.log 2>&1 || true
 	tail -n 1 build/magic_divider.log
 	[ -s build/gds/mustep_divider.gds ] || { echo "make: layout/mustep_divider.tcl wrote no GDS, see build/magic_divider.log" >&2; exit 1; }
+
+# Trim register: the stock flow and its Icarus tests
+# The reset test reads the routed netlist that make logic leaves, and refuses one older than its sources.
+LOGIC_RUN := build/trim
+LOGIC_NETLIST := $(LOGIC_RUN)/results/sky130hd/mustep_trim/base/6_final_power.v
+
+LOGIC_SPICE := $(LOGIC_RUN)/mustep_trim.spice
+LOGIC_SOURCES := rtl/mustep_trim.sv $(wildcard flow/*)
+
+.PHONY: logic logic-test
+
+logic: $(LOGIC_SPICE)
+
+$(LOGIC_SPICE): $(LOGIC_SOURCES)
+	@[ -n "$${FLOW_HOME:-}" ] || { echo "make: FLOW_HOME is not set; point it at the stock OpenROAD flow" >&2; exit 1; }
+	for tool in yosys openroad klayout; do
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }
+	done
+	mkdir -p $(LOGIC_RUN)
+	flow/run.sh $(LOGIC_RUN) > $(LOGIC_RUN)/flow.log 2>&1 || { tail -n 20 $(LOGIC_RUN)/flow.log; echo "make: the flow failed, see $(LOGIC_RUN)/flow.log" >&2; exit 1; }
+	echo "flow done, log in $(LOGIC_RUN)/flow.log"
+	MUSTEP_ODB=$(LOGIC_RUN)/results/sky130hd/mustep_trim/base/6_final.odb MUSTEP_CDL=$@ \
+		openroad -no_init -exit flow/netlist.tcl > $(LOGIC_RUN)/netlist.log 2>&1 || { cat $(LOGIC_RUN)/netlist.log; echo "make: no transistor netlist of the register" >&2; exit 1; }
+	echo "transistor netlist in $@"
+
+logic-test:
+	@status=0
+	for tool in iverilog vvp; do
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }
+	done
+	echo "== logic bench"
+	python3 benches/logic.py logic_bench --work build/logic/bench || status=1
+	echo "== reset test"
+	python3 benches/logic.py reset_test --work build/logic/reset --netlist $(LOGIC_NETLIST) || status=1
+	exit $$status
 
 clean:
 	rm -rf build

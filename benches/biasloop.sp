@@ -13,12 +13,12 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
@@ -31,6 +31,7 @@ Xmp2 vin g2 vout mustep_mp2
 Xdiv vsense vfb 0 vin trim4 trim3 trim2 trim1 trim0 mustep_divider
 Xss vin 0 enh enb vref vrefs vout mustep_softstart
 Xcout vout 0 mustep_cout
+Xtrim ld rst_n sclk sdi sdo trim0 trim1 trim2 trim3 trim4 0 vin mustep_trim
 
 * The outer loop is closed at DC and held above a few mHz: vsense sees vout through 1 TH
 * and sits on 1 kF, so at 1 Hz it moves 4e-14 of vout.

@@ -9,16 +9,16 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
-XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vout rst_n sclk sdi ld sdo mustep
 Iload vout 0 1m
 
 * warm start of the DC sweeps (note on bench traps)
@@ -30,7 +30,7 @@ Awarm [sup] [warm] warm_bridge
 set xtrtol=7
 * Each level starts the regulator from the off state, so the wake-up detector and the
 * holds come up as they do in use; the output is read once it has settled.
-save v(vout) v(xdut.enh)
+save v(vout) v(xdut.xanalog.enh)
 let supply = @vsup[dc]
 let levels = vector(4)
 let levels[0] = 1.2
@@ -70,7 +70,7 @@ option reltol=1e-5
 dc ven 0 1.2 5m
 option reltol=1e-3
 let half = supply/2
-meas dc en_threshold when v(xdut.enh)=$&half cross=1
+meas dc en_threshold when v(xdut.xanalog.enh)=$&half cross=1
 echo "en_threshold_v = $&en_threshold"
 .endc
 .end

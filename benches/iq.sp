@@ -9,17 +9,17 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator at no load
-XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vout rst_n sclk sdi ld sdo mustep
 
 .control
 save v(vout) i(vsup) v(ibias)

@@ -9,17 +9,17 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator
-XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vout rst_n sclk sdi ld sdo mustep
 Vload vout load 0
 Iload load 0 pwl(0 0.1m 40u 0.1m 41u 20m 70u 20m 71u 0.1m)
 
@@ -32,7 +32,7 @@ Awarm [sup] [warm] warm_bridge
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vout) @iload[current] i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+save v(vout) @iload[current] i(vload) @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 tran 2n 100u 0 20n
 meas tran before_rise avg v(vout) from=38u to=40u
 meas tran low min v(vout) from=40u to=55u
@@ -68,7 +68,7 @@ option reltol=1e-5
 dc iload 0.2m 1m 10u
 option reltol=1e-3
 alter @ven[pwl] = [ 0 0 1u 0 1.01u $supply ]
-let share = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
+let share = @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
 meas dc switch_a when share=0.1 cross=1
 let switch_ma = switch_a*1e3
 echo "switch_ma = $&switch_ma"

@@ -10,17 +10,17 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator
-XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vout rst_n sclk sdi ld sdo mustep
 
 * warm start of the DC sweeps (note on bench traps)
 Awarm [sup] [warm] warm_bridge
@@ -45,13 +45,13 @@ Ikick vout 0 pulse(0 50u 3u 5n 5n 200n 15u)
 * The bridge would lower trtol from 7 to 1 for every transient.
 set xtrtol=7
 * switchover current: the load where Mp2 carries a tenth of it
-save i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+save i(vload) @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 * a warm-started point stops within reltol of the last one, which moves a crossing
 option reltol=1e-5
 dc iload 0.2m 4m 20u
 option reltol=1e-3
 * the kit model reports a PMOS drain current as positive
-let share = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
+let share = @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]/i(vload)
 meas dc switch_a when share=0.1 cross=1
 let switch_ma = switch_a*1e3
 echo "switch_ma = $&switch_ma"

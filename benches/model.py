@@ -345,7 +345,7 @@ def wiring(netlist, top):
     """Extracted core wiring and the top level's wire-load estimates, on the model's nodes."""
     capacitors = model.Capacitors()
     for a, b, value in read_netlist_capacitors(netlist, "mustep_core") + \
-            read_netlist_capacitors(top, "mustep", prefix="cw_"):
+            read_netlist_capacitors(top, "mustep_analog", prefix="cw_"):
         a, b = MODEL_NETS.get(a), MODEL_NETS.get(b)
         if a and b and a != b:
             key = tuple(sorted((a, b)))
@@ -432,7 +432,7 @@ def report(runner, vdd, temperature, header, netlist, folder):
     switch = model.switchover(stage - divider_current, mp2)
 
     # small-signal blocks at each loop load
-    capacitors = wiring(netlist, ROOT / "ip" / "mustep.spice")
+    capacitors = wiring(netlist, ROOT / "ip" / "mustep_analog.spice")
     runner.run(DECKS / "cout.sp", "cout", vout=VOUT)
     freq, out_re, out_im = runner.table("cout_y.txt", ["frequency", "out_re", "out_im"])
     capacitors.to_ground["out"] = capacitors.to_ground.get("out", 0) + \

@@ -9,17 +9,17 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator, loop broken between vout and vsense
-XDUT vin 0 en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vsense rst_n sclk sdi ld sdo mustep
 Vx vout junction dc 0 ac 0
 Vy junction vsense dc 0
 Iinj 0 junction dc 0 ac 0
@@ -44,14 +44,14 @@ option keepopinfo
 
 * switchover current: the load where Mp2 carries a tenth of it
 * the core is simulated as its flat extraction, where the EA's nets are xea_fb and xea_s4
-save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id] v(xdut.xcore.xea_fb) v(xdut.xcore.xea_s4)
+save v(vout) v(vsense) i(vx) i(vy) i(vload) @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id] v(xdut.xanalog.xcore.xea_fb) v(xdut.xanalog.xcore.xea_s4)
 * A point that starts from the last one stops within reltol of it, which at the default moves the
 * crossing by 0.02%; 1e-5 gives the same crossing as a solve from scratch at a few more iterations.
 option reltol=1e-5
 dc iload 0.2m 4m 20u
 option reltol=1e-3
 * the kit model reports a PMOS drain current as positive
-let mp2 = @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+let mp2 = @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 let share = mp2/i(vload)
 meas dc switch_a when share=0.1 cross=1
 let switch_ma = switch_a*1e3
@@ -61,10 +61,10 @@ set switch = $&switch_a
 * Mp1 current at 20 mA
 alter iload dc = 20m
 op
-let mp1_20 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+let mp1_20 = i(vload) + i(vx) - @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
 let mp1_20ma_ma = mp1_20*1e3
 echo "mp1_20ma_ma = $&mp1_20ma_ma"
-let sink_vds_20ma_mv = 1e3*(v(xdut.xcore.xea_fb) - v(xdut.xcore.xea_s4))
+let sink_vds_20ma_mv = 1e3*(v(xdut.xanalog.xcore.xea_fb) - v(xdut.xanalog.xcore.xea_s4))
 echo "sink_vds_20ma_mv = $&sink_vds_20ma_mv"
 
 * loads around the switchover, and 1 mA
@@ -101,7 +101,7 @@ foreach tag $tags
     echo "error: the AC run at $tag kept no operating point"
     quit 1
   end
-  let mp1 = i(vload) + i(vx) - @m.xdut.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
+  let mp1 = i(vload) + i(vx) - @m.xdut.xanalog.xmp2.xmp2.msky130_fd_pr__pfet_01v8[id]
   let kick = 0.1*mp1
   if kick > 50u
     let kick = 50u

@@ -46,7 +46,7 @@ SWEEP_RELTOL = 1e-5
 CIRCUIT = """\
 .include {header}
 .include {netlist}
-.include {root}/ip/mustep.spice
+.include {root}/ip/mustep_analog.spice
 
 * Plain Newton from the junction defaults never converges on the regulator, so noopiter goes
 * straight to gmin stepping. KLU takes a quarter off the walk; it only breaks .noise runs.
@@ -65,8 +65,8 @@ Rib ibias 0 100meg
 * trim pins through 1 kOhm, each at 0 or the supply, walking the codes
 {bits}
 
-* regulator, vsense tied at the load
-XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep
+* regulator without its register, vsense tied at the load
+XDUT vin 0 en vref ibias vout vout trim4 trim3 trim2 trim1 trim0 mustep_analog
 Iload vout 0 dc {load}
 
 * temperature as the devices see it

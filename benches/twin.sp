@@ -17,15 +17,16 @@ Vena ensrca 0 pwl(0 0 1u 0 1.01u {vdd})
 Rena ensrca ena 1k
 Venb ensrcb 0 pwl(0 0 1u 0 1.01u {vdd} 60u {vdd} 60.01u 0 120u 0 120.01u {vdd})
 Renb ensrcb enb 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdoa sdoa 0 10f
+Csdob sdob 0 10f
 
-XA vin 0 ena vref ibiasa vouta vouta trim4 trim3 trim2 trim1 trim0 mustep
-XB vin 0 enb vref ibiasb voutb voutb trim4 trim3 trim2 trim1 trim0 mustep
+XA vin 0 ena vref ibiasa vouta vouta rst_n sclk sdi ld sdoa mustep
+XB vin 0 enb vref ibiasb voutb voutb rst_n sclk sdi ld sdob mustep
 Iloada vouta 0 20m
 Iloadb voutb 0 20m
 

@@ -1,16 +1,17 @@
-* Mustep: 1.5 V capacitor-less LDO
-.subckt mustep vin vss en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0
+* Mustep: 1.5 V capacitor-less LDO with its trim register
+.include mustep_analog.spice
 
-Xcore vin vss en vrefs vfb vsense vout g2 ibias enh enb mustep_core
-Xmp2 vin g2 vout mustep_mp2
-Xdiv vsense vfb vss vin trim4 trim3 trim2 trim1 trim0 mustep_divider
-Xss vin vss enh enb vref vrefs vout mustep_softstart
-Xcout vout vss mustep_cout
+.subckt mustep vin vss en vref ibias vout vsense rst_n sclk sdi ld sdo
+
+Xanalog vin vss en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0 mustep_analog
+
+* trim register, the routed netlist of the stock flow (make logic), supplied from vin
+Xtrim ld rst_n sclk sdi sdo trim0 trim1 trim2 trim3 trim4 vss vin mustep_trim
 
 * wire loads, estimates until the top level is drawn
-Cw_g2 g2 vss 100f
-Cw_vout vout vss 200f
-Cw_vsense vsense vss 50f
-Cw_vfb vfb vss 10f
-Cw_vrefs vrefs vss 10f
+Cw_trim4 trim4 vss 5f
+Cw_trim3 trim3 vss 5f
+Cw_trim2 trim2 vss 5f
+Cw_trim1 trim1 vss 5f
+Cw_trim0 trim0 vss 5f
 .ends mustep

@@ -8,17 +8,17 @@ Vref refsrc 0 0.6
 Rref refsrc vref 10k
 Ven ensrc 0 @supply@
 Ren ensrc en 1k
-* trim code 16, the register's reset code: trim4 high from the supply, every pin through 1 kOhm
-Rt4 sup trim4 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+* trim register held in reset, so the divider takes code 16; every pin through 1 kOhm
+Rrst rst_n 0 1k
+Rsclk sclk 0 1k
+Rsdi sdi 0 1k
+Rld ld 0 1k
+Csdo sdo 0 10f
 Iib 0 ibias 1u
 Rib ibias 0 100meg
 
 * regulator, loop broken between vout and vsense
-XDUT vin 0 en vref ibias vout vsense trim4 trim3 trim2 trim1 trim0 mustep
+XDUT vin 0 en vref ibias vout vsense rst_n sclk sdi ld sdo mustep
 Vx vout junction dc 0 ac 0
 Vy junction vsense dc 0
 Iinj 0 junction dc 0 ac 0
@@ -38,8 +38,8 @@ foreach load @loads@
   alter iload dc = $load
   op
   let output = v(vout)
-  let gate = v(xdut.xcore.g1)
-  let gate2 = v(xdut.g2)
+  let gate = v(xdut.xanalog.xcore.g1)
+  let gate2 = v(xdut.xanalog.g2)
   echo "operating load = $load vout = $&output g1 = $&gate g2 = $&gate2"
   destroy all
 
