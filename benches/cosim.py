@@ -13,8 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mustep import cosim, trim  # noqa: E402
-from mustep.loopgain import MeasurementError, read_wrdata  # noqa: E402
-from mustep.spice import SimulationError, echoed, fill  # noqa: E402
+from mustep.spice import Runner, SimulationError, echoed, environment  # noqa: E402
 
 DECKS = ROOT / "benches" / "cosim"
 WRAPPER = DECKS / "mustep_trim_cosim.sv"
@@ -88,42 +87,6 @@ FAILURE = re.compile(
     r"|impossible delay|queue overflow|event is in the past|output in the past|mismatched|syntax error",
     re.IGNORECASE | re.MULTILINE,
 )
-
-
-class Decks:
-    """Runs the bench's decks in the run folder, each with the run's models and cells included."""
-
-    def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
-        self.includes = ""
-        for path in (Path(header), Path(netlist)):
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
-            self.includes += f".include {path}\n"
-        (self.folder / ".spiceinit").write_text((ROOT / ".spiceinit").read_text())
-
-    def run(self, template, name, **values):
-        title, _, body = fill(Path(template).read_text(), values).partition("\n")
-        (self.folder / f"{name}.sp").write_text(f"{title}\n{self.includes}{body}")
-        log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.PIPE, text=True)
-        log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-        for text in (result.stdout, result.stderr):
-            failure = FAILURE.search(text)
-            if failure:
-                start = text.rfind("\n", 0, failure.start()) + 1
-                end = text.find("\n", failure.end())
-                raise SimulationError(f"{name}: '{text[start:end if end >= 0 else None].strip()}', see {log}")
-        return result.stdout
-
-    def table(self, name, columns):
-        try:
-            return read_wrdata(self.folder / name, columns)
-        except (OSError, MeasurementError) as error:
-            raise SimulationError(str(error)) from None
 
 
 def find_ivlng():
@@ -310,21 +273,18 @@ def dwell_outputs(timeline, table, supply, temp):
 def main():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
              "SIGNOFF_VDD", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"cosim: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        supply = float(os.environ["SIGNOFF_VDD"])
+        settings = environment(names)
+        folder = Path(settings["SIGNOFF_DIR"])
+        temp = float(settings["SIGNOFF_TEMP"])
+        supply = float(settings["SIGNOFF_VDD"])
         find_ivlng()
         views = routed_views()
         compile_register(folder)
-        library = Library(os.environ["SIGNOFF_PROCESS"], temp, supply)
+        library = Library(settings["SIGNOFF_PROCESS"], temp, supply)
         timing = register_timing(folder, library, views)
-        decks = Decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        decks = Runner(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], spiceinit=ROOT / ".spiceinit",
+                       failure=FAILURE)
         predicted = predicted_shifts(decks)
         timeline, table = run_regulator(decks, supply, library, timing)
         after_reset, *loaded = dwell_outputs(timeline, table, supply, temp)

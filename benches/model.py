@@ -16,7 +16,8 @@ import numpy as np  # noqa: E402
 
 from mustep import model, trim  # noqa: E402
 from mustep.loopgain import MeasurementError, crossover, loop_gain  # noqa: E402
-from mustep.spice import Runner, SimulationError, echoed, read_netlist_capacitors, subckt_lines  # noqa: E402
+from mustep.spice import (  # noqa: E402
+    Runner, SimulationError, echoed, environment, read_netlist_capacitors, subckt_lines)
 
 DECKS = ROOT / "benches" / "model"
 VOUT = model.VOUT
@@ -376,17 +377,13 @@ def regulator(runner, supply):
 
 def main():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
     try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
+        settings = environment(names)
+        folder = Path(settings["SIGNOFF_DIR"])
+        header = settings["SIGNOFF_HEADER"]
+        netlist = settings["SIGNOFF_NETLIST"]
+        vdd = float(settings["SIGNOFF_VDD"])
+        temperature = float(settings["SIGNOFF_TEMP"])
         runner = Runner(folder, header, netlist, spiceinit=ROOT / ".spiceinit")
         report(runner, vdd, temperature, header, netlist, folder)
     except (SimulationError, MeasurementError, model.ModelError, OSError, KeyError, ValueError) as error:

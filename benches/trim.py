@@ -1,7 +1,6 @@
 """Mustep trim bench: a tester's code search at 27 C, 1.8 V and 1 mA, then the trimmed part over load."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from mustep import trim  # noqa: E402
 from mustep.loopgain import MeasurementError, read_wrdata  # noqa: E402
-from mustep.spice import SimulationError  # noqa: E402
+from mustep.spice import SimulationError, environment  # noqa: E402
 
 # The model runner's failures, less gmin stepping's, since source stepping often finds the point
 # after gmin stepping fails. An operating point that only the transient fallback found is one: at
@@ -251,17 +250,13 @@ def figure(name, value, digits=5):
 
 def main():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"trim: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        settings = environment(names)
+        folder = Path(settings["SIGNOFF_DIR"])
+        header = Path(settings["SIGNOFF_HEADER"])
+        netlist = Path(settings["SIGNOFF_NETLIST"])
+        temp = float(settings["SIGNOFF_TEMP"])
+        vdd = float(settings["SIGNOFF_VDD"])
         for path in (header, netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")

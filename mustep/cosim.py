@@ -1,11 +1,10 @@
 """The trim register in d_cosim: its routed timing, its pin waveforms, and the trim's shifts."""
 
-import math
 import numbers
 import re
 from dataclasses import dataclass, field
 
-from mustep import trim
+from mustep import checks, trim
 
 
 class CosimError(ValueError):
@@ -13,12 +12,7 @@ class CosimError(ValueError):
 
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise CosimError(f"{name} is not a number: {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise CosimError(f"{name} is {value}")
-    return value
+    return checks.real(value, name, CosimError)
 
 
 def _positive(value, name):

@@ -1,5 +1,6 @@
 """Writing and running the model's ngspice decks."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -40,11 +41,12 @@ def fill(template, values):
 class Runner:
     """Runs decks in one folder, each with the run's models and cells included."""
 
-    def __init__(self, folder, header, netlist, spiceinit=None, timeout=600):
+    def __init__(self, folder, header, netlist, spiceinit=None, timeout=600, failure=FAILURE):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.timeout = timeout
+        self.failure = failure
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -74,7 +76,7 @@ class Runner:
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
         for text in (result.stdout, result.stderr):
-            failure = FAILURE.search(text)
+            failure = self.failure.search(text)
             if failure:
                 line = text[: failure.end()].splitlines()[-1].strip()
                 raise SimulationError(f"{name}: '{line}', see {log_path}")
@@ -85,6 +87,14 @@ class Runner:
             return read_wrdata(self.folder / name, columns)
         except (OSError, MeasurementError) as error:
             raise SimulationError(str(error)) from None
+
+
+def environment(names):
+    """The run's settings that signoff passes to a command bench, each one set."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
 
 
 def echoed(log, key, names):

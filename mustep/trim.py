@@ -1,7 +1,8 @@
 """Production trim of the output: the code search, its steps and the errors it leaves."""
 
-import math
 import numbers
+
+from mustep import checks
 
 TARGET = 1.5
 BITS = 5
@@ -21,12 +22,7 @@ class TrimError(ValueError):
 # input checks
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TrimError(f"{name} is not a number: {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise TrimError(f"{name} is {value}")
-    return value
+    return checks.real(value, name, TrimError)
 
 
 def _series(values, name, length=None):

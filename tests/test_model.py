@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mustep import model  # noqa: E402
-from mustep.spice import SimulationError, echoed, fill, read_netlist_capacitors  # noqa: E402
+from mustep.spice import SimulationError, echoed, environment, fill, read_netlist_capacitors  # noqa: E402
 
 FREQ = np.logspace(1, 9, 161)
 
@@ -340,6 +340,15 @@ def test_fill_replaces_and_refuses_leftovers():
     assert fill("V1 a 0 @supply@", {"supply": 1.8}) == "V1 a 0 1.8"
     with pytest.raises(SimulationError):
         fill("V1 a 0 @supply@ @vout@", {"supply": 1.8})
+
+
+def test_environment_gives_every_setting_or_names_the_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert environment(["SIGNOFF_VDD"]) == {"SIGNOFF_VDD": "1.8"}
+    with pytest.raises(SimulationError, match="SIGNOFF_TEMP, SIGNOFF_DIR not set"):
+        environment(["SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"])
 
 
 def test_echoed_lines():
