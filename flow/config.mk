@@ -30,6 +30,11 @@ export SLOW_LIB_FILES = $(MUSTEP_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(MUSTEP_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# hold buffers
+# The kit's transistor netlist of dlygate4sd3_1 has a pfet_01v8_hvt of 0.42/0.5 whose ss model
+# conducts 80 to 350 nA while off, which would show in the regulator's quiescent current.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
+
 # timing repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(MUSTEP_FLOW)/post_cts.tcl
