@@ -1,7 +1,6 @@
 """Mustep trim bench: a tester's code search at 27 C, 1.8 V and 1 mA, then the trimmed part over load."""
 
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,16 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from mustep import trim  # noqa: E402
 from mustep.loopgain import MeasurementError, read_wrdata  # noqa: E402
-from mustep.spice import SimulationError, environment  # noqa: E402
+from mustep.spice import FAILURE, SimulationError, environment  # noqa: E402
 
-# The model runner's failures, less gmin stepping's, since source stepping often finds the point
-# after gmin stepping fails. An operating point that only the transient fallback found is one: at
-# ff_hot it put code 2 of samples 2 and 8 0.6 mV off the curve through codes 1 and 3.
-FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small|iteration limit"
-    r"|could not find|unknown subckt|not converge|source stepping failed|transient op",
-    re.IGNORECASE | re.MULTILINE,
-)
 
 LOAD_POINTS = 200
 

@@ -15,13 +15,13 @@ class SimulationError(RuntimeError):
 
 
 # ngspice exits 0 after most of these, so the log is read as well
-# Dynamic gmin stepping may fail where true gmin stepping then converges, which is a solution
-# like any other (the regulator deck at ff_hot with the divider extracted); past that, the
-# transient fallback is not one.
+# A point that gmin or source stepping finds is a solution like any other (the regulator deck at
+# ff_hot needed true gmin stepping with the divider extracted, and source stepping with the trim
+# register inside). The transient fallback is not one: in the trim bench at ff_hot it put code 2 of
+# samples 2 and 8 0.6 mV off the curve through codes 1 and 3.
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small|iteration limit"
-    r"|true gmin stepping failed|source stepping failed|transient op|could not find|unknown subckt"
-    r"|not converge",
+    r"|could not find|unknown subckt|not converge|source stepping failed|transient op",
     re.IGNORECASE | re.MULTILINE,
 )
 PLACEHOLDER = re.compile(r"@(\w+)@")

@@ -516,9 +516,10 @@ def test_supply_columns_interpolate_and_refuse_outside():
         supply.columns(2j * math.pi * 1e6)
 
 
-def test_failure_accepts_true_gmin_after_dynamic_gmin_fails():
+def test_failure_accepts_a_point_that_gmin_or_source_stepping_finds():
     from mustep.spice import FAILURE
     assert not FAILURE.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
-    assert FAILURE.search("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n")
+    assert not FAILURE.search("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                              "Note: Starting source stepping\nNote: Source stepping completed\n")
     assert FAILURE.search("Warning: source stepping failed\n")
     assert FAILURE.search("Note: Transient op started\n")

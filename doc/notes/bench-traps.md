@@ -40,3 +40,7 @@ With the dynamic bias, the enable-level bench's first operating point at ss_cold
 ## Dynamic gmin failure in the model's regulator deck
 
 With the divider extracted, one operating point of the model's regulator deck at ff_hot failed dynamic gmin stepping and converged by true gmin stepping (signoff run signoff/mustep.toml on commit fdc1b6c). The model runner treated any gmin failure as a failed simulation, so both model rows at ff_hot went unmeasured. A point that true gmin or source stepping solves is a converged solution, so the runner now fails on a true gmin failure, a source stepping failure or the transient fallback (commit 5dec03b). The trim bench fails on the last two. The model's figures at ff_hot came out with 0.39% and 6.0% of unity-gain error.
+
+## Source stepping in the model's regulator deck
+
+With the trim register's routed netlist inside the regulator, the seventh operating point of the model's regulator deck at ff_hot failed dynamic and true gmin stepping and converged by source stepping (signoff run signoff/mustep.toml on commit d220084), so both model rows at ff_hot went unmeasured again. The runner now fails only as the trim and cosim benches do, on a source stepping failure or the transient fallback, and the trim bench takes its failure pattern from the runner.
