@@ -83,11 +83,11 @@ vref    input      0.6 V reference, no load while en is low
 ibias   input      1 uA bias current, sourced into the pin
 vout    output     1.5 V, 0 to 20 mA
 vsense  input      divider top and compensation return, tied to vout at the load
-trim4   input      output trim code, bit 4 (trim[4]), 1.8 V logic from vin
-trim3   input      trim[3]
-trim2   input      trim[2]
-trim1   input      trim[1]
-trim0   input      trim[0]; code 16 (10000) is the untrimmed output
+rst_n   input      trim register reset, active low, loads code 16 (untrimmed)
+sclk    input      trim register shift clock, up to 10 MHz
+sdi     input      trim code, most significant bit first, on the rising edge of sclk
+ld      input      a rising edge copies the shifted code to the divider
+sdo     output     last bit of the shift register, on the falling edge of sclk, for a chain
 ======  =========  =========================================================
 
 Operating conditions
@@ -111,8 +111,10 @@ Every figure below comes from one ``make datasheet`` run, named under the table,
 (1.8 V, 27 C), ss_cold (ss devices, 1.75 V, -40 C, high R and C) and ff_hot (ff devices, 1.95 V, 105 C,
 low R and C). Min and max are taken over those corners, and typ is the tt figure. Each figure says what it
 comes from. "Extracted" means the regulator with its drawn core and divider extracted (capacitance only),
-while Mp2, the soft-start block and Cout are simulated from their schematics with estimated wire loads.
-Every bench holds the trim at code 16, so these figures are untrimmed unless a row says otherwise.
+while Mp2, the soft-start block and Cout are simulated from their schematics with estimated wire loads,
+and the trim register as the transistors of its routed netlist. Every bench holds that register in reset,
+so the trim sits at code 16 and these figures are untrimmed unless a row says otherwise. The cosim rows
+run the register's RTL in d_cosim instead.
 "Model" means the Python model in mustep/model.py, built from block runs at the same corner.
 
 .. include:: datasheet_figures.rst
@@ -122,8 +124,8 @@ Production trim
 
 A production tester trims each part once, at 27 C, 1.8 V and 1 mA of load. It reads the output at every
 code and keeps the code whose output is nearest 1.5 V, and the code then holds at every temperature and
-supply. A higher code gives a higher output, by 0.21 to 0.23% a step. Until the register that holds the
-code is built, the code comes from the trim pins, which are 1.8 V logic from vin.
+supply. A higher code gives a higher output, by 0.21 to 0.23% a step. The code is loaded through the
+serial interface below, and the trim register resets to code 16.
 
 The table gives the output at some codes, nominal at tt (``signoff sim signoff/mustep.toml trim --corner
 tt --samples 0`` on commit fdc1b6c, extracted core and divider). The nominal part reads 1.5034 V at code
@@ -152,6 +154,35 @@ adds half a step, the drift from 27 C, the line shift from 1.8 V and the load re
 Over 30 mismatch samples the trim leaves 0.49 to 0.64% over load at the three corners, and one sample
 at tt reads 0.509%, just over the 0.5% of our own row. The trim itself lands within 0.11% at 1 mA, and the
 rest is the output's fall from 0.1 to 1 mA as the amplifier's bias grows, up to 7 mV in the worst samples.
+
+Serial interface
+================
+
+The trim register, ``mustep_trim``, is standard-cell logic supplied from vin, and its five pins are
+1.8 V logic from vin. A 5-bit shift register takes sdi on every rising edge of sclk, most significant bit
+first, and a rising edge of ld copies it into the register that drives the divider, so the output changes
+only at ld. rst_n low puts code 16 in both registers. sdo carries the shift register's last bit, changed on
+the falling edge of sclk, so registers on one sclk can be chained sdo to sdi, the far register's code
+shifted first. To load code 21 (10101), shift 1, 0, 1, 0, 1 and raise ld.
+
+==============================================================  ==============
+Parameter                                                       Limit
+==============================================================  ==============
+sclk period                                                     100 ns or more
+sdi setup and hold, to the rising edge of sclk                  10 ns or more
+rst_n release, before and after any sclk edge and rising ld     10 ns or more
+ld rising after the last rising edge of sclk                    50 ns or more
+next rising edge of sclk after ld rises                         50 ns or more
+sdo valid after the falling edge of sclk, 50 fF                 40 ns or less
+trim code at the divider after the rising edge of ld, 50 fF     100 ns or less
+==============================================================  ==============
+
+The routed register meets this timing with 9.47 ns of setup slack and 0.25 ns of hold slack at
+the worst of the ss_100C_1v60 and ff_n40C_1v95 libraries, with a 5% derate (``signoff run
+signoff/mustep_trim.toml`` on commit d220084). The kit's slow libraries stop at 100 C, 5 C short of
+the regulator's range, and the one used is 150 mV below its least supply. After ld the output settles
+within a few microseconds, and the table above gives the shifts that the cosim bench reads through the
+register at every corner.
 
 Model and transistors
 =====================

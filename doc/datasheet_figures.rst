@@ -68,26 +68,58 @@
      - 
      - model
      - model.trim_step_model_pct
+   * - Output shift from code 16 at code 0, loaded through the register, 1 mA
+     - -3.4
+     - -3.398
+     - -3.396
+     - %
+     - 
+     - extracted
+     - cosim.shift_code0_pct
+   * - Output shift from code 16 at code 31, loaded through the register, 1 mA
+     - 3.407
+     - 3.41
+     - 3.41
+     - %
+     - 
+     - extracted
+     - cosim.shift_code31_pct
+   * - Shift through the register against the divider's taps, codes 0 and 31
+     - 0.0008361
+     - 0.0008361
+     - 0.002723
+     - %
+     - at most 0.05
+     - extracted
+     - cosim.trim_shift_error_pct
+   * - Output with code 16 loaded again, against after reset
+     - 3.193e-05
+     - 3.193e-05
+     - 0.0003029
+     - %
+     - at most 0.02
+     - extracted
+     - cosim.code16_return_pct
    * - Quiescent current, no load, ibias included
      - 16.39
      - 17.39
-     - 18.31
+     - 18.33
      - uA
      - at most 30 at tt
      - extracted
      - iq.iq_ua
    * - Shutdown current, en at 0 V, ibias included
-     - 1
-     - 1.109
-     - 77.82
+     - 1.001
+     - 1.11
+     - 77.84
      - uA
      - 
      - extracted
      - iq.shutdown_ua
    * - Shutdown current, en at VIL (0.4 V), ibias included
-     - 1
-     - 1.115
-     - 77.94
+     - 1.001
+     - 1.116
+     - 77.96
      - uA
      - 
      - extracted
@@ -189,7 +221,7 @@
      - model
      - model.load_regulation_model_mv
    * - Line regulation at 0.1 mA, 1.75 to 1.95 V
-     - -0.8
+     - -0.75
      - -0.7
      - -0.05
      - mV/V
@@ -429,15 +461,15 @@
      - model
      - model.ugf_model_20ma_mhz
    * - Model against transistors, unity-gain frequency at 0.1 mA
-     - 0.04516
-     - 0.04516
+     - 0.04511
+     - 0.04511
      - 0.6708
      - %
      - at most 20
      - model
      - model.ugf_error_0p1ma_pct
    * - Model against transistors, unity-gain frequency at 20 mA
-     - 0.846
+     - 0.8459
      - 2.85
      - 5.994
      - %
@@ -573,6 +605,6 @@
      - extracted
      - startup.off_v
 
-Run: ``make datasheet`` on commit fdc1b6c, each bench by ``signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH``; the mismatch samples of
+Run: ``make datasheet`` on commit d220084, each bench by ``signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/CORNER/BENCH``; the mismatch samples of
 loadsweep and trim by the same command with ``--samples 30``. Min and max are over tt, ss_cold and ff_hot,
 typ is tt, and a mismatch figure is the worst of its samples at each corner.

@@ -217,8 +217,13 @@ The later work (the dynamic bias, the trim and the off-chip capacitor mode) chan
      - A 170 fF MIM across the divider's upper leg, near the compensated value for the 190 fF at vfb. With 100, 135 and 170 fF the switchover margin read 46.6, 47.1 and 47.7 degrees at ff_hot (schematic divider, same run). With the divider extracted the margins read 47.0 degrees near the switchover and 46.6 with no load at ff_hot (make datasheet on commit fdc1b6c).
      - pm_switchover and no_load_margin at every corner, extracted divider
      - Exists now
+   * - Minor: the kit's sky130_fd_sc_hd timing libraries stop at 100 C, against the specification's 105 C. Checked and holding: a register supplied from vin stays inside the libraries' 1.95 V.
+     - The register's slow corner could be taken as covering the whole range
+     - The flow repairs and the flow bench times the register at ss_100C_1v60 and ff_n40C_1v95, with a 5% derate. The slow library is 5 C cooler than the hottest part but 150 mV below the least supply, and the README, the datasheet and the flow's settings say so.
+     - Slack rows of signoff/mustep_trim.toml; the register's leakage in iq_noload, with the routed netlist's transistors in every row bench
+     - Exists now
 
 Open points
 -----------
 
-Two rows of our own stay pending after three recorded attempts each: the bias-loop gain across mismatch and the step from no load (see the rows above). The off-chip capacitor mode and the register that holds the trim code are not built yet.
+Three rows of our own stay pending after three recorded attempts each: the bias-loop gain across mismatch and the step from no load (see the rows above), and the output error after the trim at tt (0.509% in one sample of 30 against 0.5%, note 'Output error after the trim'). The off-chip capacitor mode is not built yet.

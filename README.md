@@ -31,7 +31,7 @@ Every NMOS mirror of the bias has 0.1 V of source degeneration at a 1 uA referen
 
 The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes.
 
-The output is trimmed in production through the divider. Three matched units above and two below a window set the ratio 0.4, and a fine string of 40 equal segments hangs across the window. A tree of NMOS switches, one level for each bit of `trim[4:0]`, takes one of 32 taps on that string to the amplifier's gate, so no switch carries the divider's current. Code 16 gives exactly the untrimmed ratio, because tap 16 and the window's bottom both sit at 0.4 of their strings, and each code step moves the output by 0.21 to 0.23% over -3.4% to +3.4%. A higher code gives a higher output. The fine string and the switches raise the source resistance at vfb from 47 to 72 kOhm, so a 170 fF capacitor across the divider's upper leg gives back the phase that this cost near the switchover. The trim is applied as a production tester would apply it, at 27 C, 1.8 V and 1 mA, and the code then holds at every temperature and supply. Every row bench drives code 16, the code that the trim register will reset to, through 1 kOhm a pin, so the locked rows are judged untrimmed.
+The output is trimmed in production through the divider. Three matched units above and two below a window set the ratio 0.4, and a fine string of 40 equal segments hangs across the window. A tree of NMOS switches, one level for each bit of `trim[4:0]`, takes one of 32 taps on that string to the amplifier's gate, so no switch carries the divider's current. Code 16 gives exactly the untrimmed ratio, because tap 16 and the window's bottom both sit at 0.4 of their strings, and each code step moves the output by 0.21 to 0.23% over -3.4% to +3.4%. A higher code gives a higher output. The fine string and the switches raise the source resistance at vfb from 47 to 72 kOhm, so a 170 fF capacitor across the divider's upper leg gives back the phase that this cost near the switchover. The trim is applied as a production tester would apply it, at 27 C, 1.8 V and 1 mA, and the code then holds at every temperature and supply. The code is held in `mustep_trim`, a small serial register on the kit's standard cells (section Logic). Every row bench holds that register in reset, so the divider takes code 16 and the locked rows are judged untrimmed.
 
 ## Pins
 
@@ -44,11 +44,17 @@ The output is trimmed in production through the divider. Three matched units abo
 | ibias | input | 1 uA bias current, sourced into the pin |
 | vout | output | 1.5 V, 0 to 20 mA |
 | vsense | input | divider top and compensation return, tied to vout at the load |
-| trim[4:0] | input | output trim code, 1.8 V logic from vin, code 16 (10000) untrimmed; the SPICE views name the bits trim4 to trim0 |
+| rst_n | input | trim register reset, active low, asynchronous; loads code 16 (untrimmed) |
+| sclk | input | trim register shift clock, up to 10 MHz |
+| sdi | input | trim code in, most significant bit first, taken on the rising edge of sclk |
+| ld | input | a rising edge copies the shifted code to the divider |
+| sdo | output | last bit of the shift register, changed on the falling edge of sclk, for the next register of a chain |
+
+The five logic pins are 1.8 V logic from vin, like en, and the register runs from vin and vss.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit fdc1b6c, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep and trim with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The model's run at ff_hot in it came after commit 5dec03b had changed the model runner's failure test, and figures do not depend on that test. The core and the divider are simulated as their extracted layouts (capacitance only) inside the regulator. Mp2, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level. The bias-loop bench needs the replica's gate on a net of its own, so it builds the regulator from the schematic blocks. Every row bench holds the trim at code 16.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with minimum, typical and maximum figures, the model beside the transistors, and the plots. Every figure below comes from its run, `make datasheet` on commit d220084, which runs each bench with `signoff sim signoff/mustep.toml BENCH --corner CORNER --samples 0 -j 1` (loadsweep and trim with `--samples 30`) at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C, high R and C) and ff_hot (1.95 V, 105 C, low R and C). The model's run at ff_hot in it came after commit f7db52d had changed the model runner's failure test, and figures do not depend on that test. The core and the divider are simulated as their extracted layouts (capacitance only) inside the regulator. Mp2, the soft-start block and the output capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads at the top level, and the trim register as the transistors of its routed netlist. The bias-loop bench needs the replica's gate on a net of its own, so it builds the regulator from the schematic blocks, the register included. Every row bench holds the register in reset, so the trim sits at code 16.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -88,7 +94,7 @@ Rows of our own judge the dynamic bias, the pins and the trim.
 | Largest output step between adjacent trim codes, 30 samples | 0.3% | 0.240% | tt, sample 8 |
 | Least output step between adjacent trim codes, 30 samples | 0.05% | 0.201% | ss_cold, sample 5 |
 
-The bias-loop row is judged over 30 mismatch samples at every corner, and there it reads up to +6.98 (tt, sample 20), so it stays on the pending list with the step from no load, each after three recorded attempts (notes 'Bias-loop gain across mismatch' and 'Step from no load'). The twin, enlevel and bias-loop mismatch figures come from `signoff run signoff/mustep.toml` on commit fdc1b6c.
+The bias-loop row is judged over 30 mismatch samples at every corner, and there it reads up to +6.98 (tt, sample 20), so it stays on the pending list with the step from no load, each after three recorded attempts (notes 'Bias-loop gain across mismatch' and 'Step from no load'). The twin, enlevel and bias-loop mismatch figures come from the spec check of `signoff run signoff/mustep.toml` on commit d220084, in which the model bench stopped at ff_hot on an operating point that source stepping had found (runner mended in commit f7db52d, note on bench traps).
 
 The trim takes each sample to within half a step (0.11%) of 1.5 V at 27 C, 1.8 V and 1 mA. Over load the output then moves as the dynamic bias does, falling by about 4 mV from 0.1 to 1 mA with no mismatch and by up to 7 mV in the worst samples, so one sample of 30 reads 0.509% at tt against the 0.5% of our own row. That row is on the pending list after three recorded attempts (note 'Output error after the trim'). Before the trim the same samples read up to 0.99% at the trim conditions. The model's residual, half a step plus the drift from 27 C, the line shift and the load regulation with no mismatch, is 0.36% at tt and 0.41% at ff_hot.
 
@@ -138,11 +144,50 @@ The five units lie along the top in one guard ring between dummies, in the order
 
 The datasheet, doc/datasheet.rst, puts the model and the transistors side by side. The records too long for CI (supply rejection and noise spectra at the crossing corners, and regulation over temperature) are on the page doc/records.md, from `make records`.
 
-Mustep has no logic yet, so no logic bench, reset test or OpenROAD flow applies to it. The register that will hold the trim code is not built, and until it is the trim pins take the code directly.
+## Logic
+
+The trim code is held in `mustep_trim` (rtl/mustep_trim.sv), two 5-bit registers on sky130_fd_sc_hd cells supplied from vin. The shift register takes sdi on every rising edge of sclk, most significant bit first, and a rising edge of ld copies it into the output register, which drives the divider's tap selector. A new code can therefore be shifted in while the regulator runs, and the output moves only at ld. rst_n low puts code 16 in both registers, so the regulator comes up untrimmed. sdo is the shift register's last bit, moved to the falling edge of sclk, so registers on one sclk can be chained sdo to sdi. A chain of two takes ten bits, the far register's code first.
+
+| Register | Bits | Reset | Loaded |
+|---|---|---|---|
+| shift | 5 | 10000 | sdi, on every rising edge of sclk, most significant bit first |
+| trim | 5 | 10000 | the shift register, on the rising edge of ld |
+
+For example, code 21 (10101) is loaded by shifting 1, 0, 1, 0, 1 and then raising ld. The pin timing below is what the register is signed off to. The flow times it with 0.25 ns of clock uncertainty and a 5% derate, early and late, on cells and nets.
+
+| Parameter | Limit |
+|---|---|
+| sclk period | 100 ns or more |
+| sdi setup to the rising edge of sclk | 10 ns or more |
+| sdi hold after the rising edge of sclk | 10 ns or more |
+| rst_n release, before and after any edge of sclk or rising edge of ld | 10 ns or more |
+| ld rising after the last rising edge of sclk | 50 ns or more |
+| next rising edge of sclk after ld rises | 50 ns or more |
+| sdo valid after the falling edge of sclk, 50 fF | 40 ns or less |
+| trim valid after the rising edge of ld, 50 fF | 100 ns or less |
+
+The register goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by one script, `flow/run.sh`, with its settings in `flow/config.mk` and its constraints in `flow/mustep_trim.sdc`. The flow repairs at two Liberty corners: ss_100C_1v60, the kit's hottest slow library, which is 5 C cooler than the regulator's 105 C but 150 mV below its least supply of 1.75 V, and ff_n40C_1v95. `make logic` runs it into build/trim and writes the register's transistor netlist for the regulator's benches from the routed database, with the kit's cell netlists (OpenROAD's write_cdl). The GDS is not committed. The block is 30.36 x 35.36 um, with its VDD and VSS pins on the met5 stripes at its left and right edges.
+
+`signoff/mustep_trim.toml` checks the register with three benches of `benches/logic.py`, which no analog corner bears on:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failed checks of the self-checking testbench (Icarus, two registers chained, every code loaded once) | 0 | 0 (3,218 checks) |
+| Output bits at x or z after reset, sclk and ld idle low and high, RTL and routed netlist (Icarus) | 0 | 0 and 0 |
+| Output bits off the reset code after reset, RTL and routed netlist | 0 | 0 and 0 |
+| Setup slack, slow and fast corner, 5% derate | 0 ns | 9.47 and 9.54 ns |
+| Hold slack, slow and fast corner, 5% derate | 0 ns | 1.18 and 0.25 ns |
+| Routing violations, antenna violations (nets and pins), unconstrained endpoints | 0 | 0 |
+
+The testbench keeps a model of each register and checks every output after every edge, with codes and loads in random order from a fixed seed, stray bits, stray loads and resets at random points. The reset test runs the RTL and the routed netlist on the kit's Verilog models, where every flip-flop starts unknown. The flow bench routes the register afresh and times the routed block with its extracted parasitics in one OpenROAD session a corner. Both corners read the one SPEF that the flow extracts with the platform's nominal rules, so no corner has its own minimum or maximum RC. A planted fault, `tests/faults/trim_shift_reversed.patch`, shifts the code in least significant bit first, and the testbench catches it. Figures from `signoff run signoff/mustep_trim.toml` on commit d220084, SIGNOFF PASS in 61 s with two jobs.
+
+Inside the regulator the register is simulated as the transistors of its routed netlist, supplied from vin. Every row bench holds rst_n low through 1 kOhm, so the divider takes code 16, and the quiescent and shutdown currents include the register's leakage. The bench `cosim` runs the regulator with the register's RTL in d_cosim (Icarus) at every corner and 1 mA. It releases the reset, shifts in codes 0, 31 and 16 at 10 MHz, and reads the settled output after each. The register's pins are driven through 1 kOhm with 1 ns edges, and its bridges carry the routed block's delays at the nearest Liberty corner. The output moves by -3.396 to -3.400% at code 0 and by +3.407 to +3.410% at code 31 over the three corners, within 0.0027% of what the divider's taps give (limit 0.05%, a quarter step), and comes back to its reset value within 0.0003% when code 16 is loaded again (rows trim_shift_error and code16_return, `make datasheet` on commit d220084). The taps' prediction takes each resistor's value from a run of one unit, the window and one fine segment at the corner, because the kit's head resistance weighs more in the short segments than in the units (note 'Predicted trim shifts need the resistors' heads'). Codes 0, 31 and 16 catch a reversed shift order and a wrong top bit, but not two of the lower four bits swapped.
+
+The trim bench walks all 32 codes on the regulator without its register (`mustep_analog`), driving the divider's code inputs directly, so that one transient holds the whole walk. The cosim bench is the one that loads codes through the register.
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy, scipy, python-control, matplotlib and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, Magic, Netgen, KLayout, OpenROAD with Yosys and the stock OpenROAD flow under `$FLOW_HOME`, Icarus Verilog (iverilog and vvp), the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the packages in `requirements.txt` (numpy, scipy, python-control, matplotlib and pytest). Only a last line of SIGNOFF PASS from `signoff run` means signed off; OPEN means that everything that failed is on the pending list.
 
 ```
 make            # every row bench at tt, one at a time, with its figures
@@ -151,18 +196,19 @@ make datasheet  # every bench at the three corners, then the datasheet's table a
 make records    # the model at the crossing corners and over temperature, then doc/records.md
 ```
 
-`make layout` writes the GDS of the core and the divider to `build/gds/` (`make test` does it first), `make blocks` runs the block benches, `make crossings` and `make mismatch` write the page of crossing corners and mismatch, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the core's layout picture from its GDS, and `$PYTHON_EXE layout/plot.py build/gds/mustep_divider.gds doc/img/mustep_divider_layout.png` the divider's. `.ci/run` installs what is missing and then runs `make test`.
+`make layout` writes the GDS of the core and the divider to `build/gds/`, and `make logic` runs the stock flow on the trim register into `build/trim/` with the register's transistor netlist (`make test` does both first, and every target that runs the regulator does the second). `make logic-test` runs the register's testbench and reset test in Icarus. `make blocks` runs the block benches, `make crossings` and `make mismatch` write the page of crossing corners and mismatch, and `make cout` writes the output capacitor's netlist again from its generator. `$PYTHON_EXE layout/plot.py` draws the core's layout picture from its GDS, and `$PYTHON_EXE layout/plot.py build/gds/mustep_divider.gds doc/img/mustep_divider_layout.png` the divider's. `.ci/run` installs what is missing and then runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core` and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
-| `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, `trim.py`, the trim bench, and `model.py`, the model bench, with its block decks in `benches/model/` |
+| `ip/` | one hand-written SPICE subcircuit per block, and the top levels `mustep_core`, `mustep_analog` (the regulator without its register) and `mustep`; `mustep_cout.spice` is written by `gen_cout.py` |
+| `rtl/`, `tb/`, `flow/` | the trim register in SystemVerilog, its testbench and reset test, and its stock-flow script, settings, constraints and the script that writes its transistor netlist |
+| `benches/` | one ngspice deck per group of rows, `stability_post.py`, which reads the stability deck's loop and ring-down data, `trim.py`, the trim bench, `cosim.py`, the regulator with its register in d_cosim (decks in `benches/cosim/`), `logic.py`, the register's benches, and `model.py`, the model bench, with its block decks in `benches/model/` |
 | `benches/blocks/` | block benches, each loaded by its next stage; the core's and the divider's configurations read one each (`core.sp`, `divider.sp`) |
 | `layout/` | the Magic layout scripts of the core and the divider, the geometry helpers that both source (`geometry.tcl`), and the script that draws their pictures |
 | `mustep/` | the model (`model.py`), the measurement code (loop gain by double injection, phase margin, ring-down damping, the trim search in `trim.py`) and the model bench's deck runner |
 | `tests/` | unit tests of the model and the measurement code; `tests/cases/` holds inputs that the project wrote; `tests/faults/` the planted faults |
 | `crossings/`, `records/` | the configuration of the crossing corners, and the scripts that write the crossing and records pages |
-| `signoff/` | the sign-off configurations (the regulator's rows, the drawn core and the drawn divider), the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the regulator's rows, the drawn core, the drawn divider and the trim register), the locked limits, and the pending list |
 | `doc/` | the datasheet and the scripts that draw its table and plots, the pages of crossing corners and long records, the review table, and short notes on design failures met on the way |
