@@ -193,7 +193,8 @@ layout: | tools
 # Trim register: the stock flow and its Icarus tests
 # The reset test reads the routed netlist that make logic leaves, and refuses one older than its sources.
 LOGIC_RUN := build/trim
-LOGIC_NETLIST := $(LOGIC_RUN)/results/sky130hd/mustep_trim/base/6_final_power.v
+LOGIC_RESULTS := $(LOGIC_RUN)/results/sky130hd/mustep_trim/base
+LOGIC_NETLIST := $(LOGIC_RESULTS)/6_final_power.v
 
 LOGIC_SPICE := $(LOGIC_RUN)/mustep_trim.spice
 LOGIC_SOURCES := rtl/mustep_trim.sv $(wildcard flow/*)
@@ -210,7 +211,7 @@ $(LOGIC_SPICE): $(LOGIC_SOURCES)
 	mkdir -p $(LOGIC_RUN)
 	flow/run.sh $(LOGIC_RUN) > $(LOGIC_RUN)/flow.log 2>&1 || { tail -n 20 $(LOGIC_RUN)/flow.log; echo "make: the flow failed, see $(LOGIC_RUN)/flow.log" >&2; exit 1; }
 	echo "flow done, log in $(LOGIC_RUN)/flow.log"
-	MUSTEP_ODB=$(LOGIC_RUN)/results/sky130hd/mustep_trim/base/6_final.odb MUSTEP_CDL=$@ \
+	MUSTEP_ODB=$(LOGIC_RESULTS)/6_final.odb MUSTEP_CDL=$@ \
 		openroad -no_init -exit flow/netlist.tcl > $(LOGIC_RUN)/netlist.log 2>&1 || { cat $(LOGIC_RUN)/netlist.log; echo "make: no transistor netlist of the register" >&2; exit 1; }
 	echo "transistor netlist in $@"
 

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mustep import cosim, trim  # noqa: E402
+from mustep import cosim, spice, trim  # noqa: E402
 from mustep.spice import Runner, SimulationError, echoed, environment  # noqa: E402
 
 DECKS = ROOT / "benches" / "cosim"
@@ -78,14 +78,12 @@ STEP = 0.5e-6
 
 COLUMNS = ["time", "vout_v", "trim4_v", "trim3_v", "trim2_v", "trim1_v", "trim0_v", "sdo_v", "temp_c"]
 
-# The trim bench's failures: an operating point that source stepping finds after gmin stepping
-# fails is one, the transient fallback is not. d_cosim and Icarus report theirs as plain messages.
+# The runner's failures, and d_cosim's and Icarus's, which they report as plain messages
 FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small|iteration limit"
-    r"|could not find|unknown subckt|not converge|source stepping failed|transient op"
-    r"|cannot open|d_cosim failed|icarus shim failed|no entry function|unable to open|time reversal"
+    spice.FAILURE.pattern
+    + r"|cannot open|d_cosim failed|icarus shim failed|no entry function|unable to open|time reversal"
     r"|impossible delay|queue overflow|event is in the past|output in the past|mismatched|syntax error",
-    re.IGNORECASE | re.MULTILINE,
+    spice.FAILURE.flags,
 )
 
 
