@@ -25,9 +25,10 @@ compensation. With Mp2 on, the loop has a third stage, and the nested Miller cap
 vsense sets the crossover, near 100 MHz at 20 mA. Both capacitors and the divider return to the vsense pin,
 so a break between vout and vsense opens every loop. The reference enters through a 200 kOhm and 10 pF
 soft-start filter. While en is low a switch opens that filter from vref, so a disabled regulator draws no
-current from a reference that other lanes share, and the output is discharged. The en pin drives one buffer
-of two inverters from vin, and every enable switch takes the buffer's outputs, so a logic high below vin
-leaves no switch partly on.
+current from a reference that other lanes share, and the output is discharged. When a lane is enabled, its
+soft-start filter charges from the shared reference, which dips the reference and moves the running lanes'
+outputs for some microseconds. The en pin drives one buffer of two inverters from vin, and every enable
+switch takes the buffer's outputs, so a logic high below vin leaves no switch partly on.
 
 The amplifier's bias follows the load. Its reference carries a fixed 0.35 uA from the ibias pin, which
 gives the loop its margin with no load, plus a dynamic part from a replica of one Mp1 finger whose gate is on
@@ -114,7 +115,8 @@ comes from. "Extracted" means the regulator with its drawn core and divider extr
 while Mp2, the soft-start block and Cout are simulated from their schematics with estimated wire loads,
 and the trim register as the transistors of its routed netlist. Every bench holds that register in reset,
 so the trim sits at code 16 and these figures are untrimmed unless a row says otherwise. The cosim rows
-run the register's RTL in d_cosim instead.
+run the register's RTL in d_cosim instead. Supply rejection is the nominal part's. Across mismatch at
+ss_cold, some samples fall below 30 dB at 10 kHz and 20 mA.
 "Model" means the Python model in mustep/model.py, built from block runs at the same corner.
 
 .. include:: datasheet_figures.rst

@@ -29,7 +29,7 @@ Three details keep that bias loop in order. The filter holds the bias still over
 
 Every NMOS mirror of the bias has 0.1 V of source degeneration at a 1 uA reference, the ncas diode included, so the sinks' headroom holds as the bias grows, and a 1 pF capacitor filters ncas. Without them the folding sinks and the bias chain put 638 uVrms of noise on the output at tt (signoff run on commit 7a32c9c). A 0.8 pF capacitor holds the gate of the threshold source, so above a few hundred kHz that source pushes a current that follows vin into g2 and turns Mp2 down against its own drain conductance. With the threshold source at 72 fingers that feed-forward no longer brings the supply rejection at 1 MHz to 20 dB, and the stretch row is missed at every corner (note 'Stretch rows: output noise and supply rejection at 1 MHz').
 
-The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes.
+The enable pin drives one buffer, two inverters supplied from vin inside the error amplifier, and every enable switch of the regulator takes the buffer's outputs (enh, enb) rather than the pin. A PMOS switch whose source sits at vin cannot take a 1.8 V logic high on its gate directly, because with vin at 1.95 V a high of 1.62 V leaves it partly on, and at ff, 105 C that leak pulled the output 6.5% low. The first inverter has a long, narrow PMOS, so it switches near 0.65 V. While en is low, a series switch opens the soft-start string from the vref pin and only the 10 pF at vrefs is discharged, so a disabled lane draws no current from a reference that it shares with other lanes. When a lane is enabled, its soft-start filter charges from the shared reference, which dips the reference and moves the running lanes' outputs for some microseconds.
 
 The output is trimmed in production through the divider. Three matched units above and two below a window set the ratio 0.4, and a fine string of 40 equal segments hangs across the window. A tree of NMOS switches, one level for each bit of `trim[4:0]`, takes one of 32 taps on that string to the amplifier's gate, so no switch carries the divider's current. Code 16 gives exactly the untrimmed ratio, because tap 16 and the window's bottom both sit at 0.4 of their strings, and each code step moves the output by 0.21 to 0.23% over -3.4% to +3.4%. A higher code gives a higher output. The fine string and the switches raise the source resistance at vfb from 47 to 72 kOhm, so a 170 fF capacitor across the divider's upper leg gives back the phase that this cost near the switchover. The trim is applied as a production tester would apply it, at 27 C, 1.8 V and 1 mA, and the code then holds at every temperature and supply. The code is held in `mustep_trim`, a small serial register on the kit's standard cells (section Logic). Every row bench holds that register in reset, so the divider takes code 16 and the locked rows are judged untrimmed.
 
@@ -67,7 +67,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table with m
 | Phase margin at 20 mA | 45 deg | 64.1 deg | ff_hot |
 | Phase margin at 0.7 to 2.5 times the switchover current and at 1 mA | 45 deg | 47.0 deg | ff_hot |
 | Dropout at 20 mA | 200 mV | 179 mV | ss_cold |
-| Supply rejection at 10 kHz, 20 mA | 30 dB | 35.2 dB | ss_cold |
+| Supply rejection at 10 kHz, 20 mA | 30 dB | 35.2 dB | ss_cold, nominal part; some mismatch samples at ss_cold fall below 30 dB |
 | Start-up settling within 2% | 20 us | 9.9 us | ss_cold |
 | Start-up peak | 1.6 V | 1.509 V | tt |
 | Settled error over the stepped load, tt | 1% | 0.53% | tt |
@@ -87,7 +87,7 @@ Rows of our own judge the dynamic bias, the pins and the trim.
 | Overshoot, 20 to 0 mA in 1 us | 200 mV | 114 mV | ff_hot |
 | Bias-loop gain, vsense held, 0 to 20 mA, no mismatch | 0.5 | 0.37 | ff_hot, 2 mA |
 | Output difference, load stepped up to 20 mA and back | 0.1% | 0.0095% | ss_cold |
-| Shift of one regulator when a second on the same reference switches (twin) | 0.1% | 0.0046% | ss_cold |
+| Settled shift of one regulator, 50 us after a second on the same reference switches (twin) | 0.1% | 0.0046% | ss_cold |
 | Output with en high at 1.2, 1.62 or 1.75 V against en at vin (enlevel) | 0.1% | 0.0009% | ss_cold |
 | Output error after the trim, 0.1 to 20 mA, 30 mismatch samples, tt | 0.5% | 0.509%, missed | tt, sample 16 |
 | Output error after the trim, 0.1 to 20 mA, 30 mismatch samples, ss_cold and ff_hot | 1% | 0.644% | ss_cold, sample 16 |
